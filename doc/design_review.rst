@@ -1,0 +1,219 @@
+Design review
+=============
+
+This note keeps the table of the design review of the dds11t plan. The plan
+is *dds11t: an 11-track SG13G2 cell library for a CMOS DDS front end*, and the
+findings come from *Design review of the dds11t plan*. Each finding has one
+row with its key and title, the case that fails, its severity, the fix or the
+reason for none, and the test or run that covers it. Later changes to the
+architecture get the same review by one reviewer, and their cases join the
+second table.
+
+We are at the first stage of the plan's order of work. Built now are the rule
+table (``tech/rules.py`` writing ``tech/rules.toml`` from the kit's JSON rule
+table and the extra-rules deck ``sg13g2_maximal.drc``), the template, the gdstk
+generator, the cells XOR2_X1, TAP and FILL1 with CDL and LEF, our ring check
+(``rules/ring.drc`` with ``tests/test_ring.py``) and sign-off in CI
+(``signoff run signoff/dds11t.toml`` with drc, abutment, lvs, pex, lef and
+original). Where the part that a row needs is not built, the
+row names its test or run as the plan gives it and marks it *not built yet*.
+The mark goes when that test or run passes in CI.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 30 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1 Device rows break pSD.j, pSD.i and Gat.d at the rails
+     - With NMOS Activ from y = 0.36 the NFET gate lies 0.18 um from the
+       ptap's pSD, where pSD.j asks 0.30, and its end cap comes within
+       0.03 um of the ptap, where Gat.d asks 0.07. With PMOS up to y = 4.26
+       the pSD ends 0.18 um past the PFET gate, where pSD.i asks 0.30. A
+       scratch layout drawn this way failed both decks that signoff runs.
+     - high
+     - NMOS Activ starts at y = 0.48, PMOS Activ ends at y = 4.14, and no
+       gate comes nearer than 0.48 um to a ring leg. The template derives
+       these limits from the rule table, which takes the stricter value of
+       the JSON table and the extra-rules deck.
+     - signoff drc and abutment on XOR2_X1, TAP and FILL1. The flops join
+       the same runs when they are drawn (not built yet).
+   * - O2 FA_X1 and TIEHILO never reach the routed block
+     - ABC leaves out multi-output cells, so a registered 4-bit add came out
+       as NAND2, INV and XOR2, and no constant was left to need a tie.
+       signoff's routed check, which asks for every row cell, fails on both.
+     - high
+     - The generated platform gives the flow an adder map (extract_fa onto
+       FA_X1), and TIEHILO ties the lowest stage's carry-in.
+     - Synthesis test counting every row cell before place and route (not
+       built yet). signoff routed (not built yet).
+   * - O3 Constraints of the two-stage cells never show at Q
+     - A setup search on SYNC2RN_X1 that watches Q within one cycle never
+       passes, so the bisection cannot bracket. Recovery of RSTSYNC_X1 fails
+       in the same way, and signoff lists these constraints as not simulated.
+     - high
+     - The characteriser judges the first stage's net in the extracted
+       netlist. A pytest case re-simulates each such constraint at one grid
+       point through Q after the second edge, and requires the Liberty value
+       to hold and a value 30% shorter to fail.
+     - pytest case on the constraints of SYNC2RN_X1 and RSTSYNC_X1 (not
+       built yet).
+   * - O4 The datasheet's own checks miss a factor of 2 in T_W and swapped
+       edges
+     - Both fits share the T_W formula, so an error in it passes both. The
+       hand check of clock energy summed both clock edges, so swapped edges
+       keep the sum.
+     - medium
+     - Clock energy is hand-checked per edge from the nodes that rise at that
+       edge. T_W is also checked without its formula. The review asked for
+       T_W from the raw sweep, as the distance between the two offsets where
+       t_cq crosses t_cq0 + S. The plan's section *Synchroniser study* states
+       only the extra transient of L5.
+     - pytest on the synchroniser study (not built yet). The energy bench's
+       test (not built yet).
+   * - O5 The held word is stable just over two periods, not three
+     - A flag that meets setup at the first clk edge gives the load at the
+       third, 2.1 periods after the word settled. A bound of three periods on
+       the word paths would let a slow path through.
+     - medium
+     - The plan says more than two periods. The SDC bounds the word paths by
+       two clk periods less the flag path's skew, and the testbench finds the
+       load cycle in simulation.
+     - Gate-level test with SDF over increments 1 to 16 (not built yet).
+   * - B1 The synchroniser study would run three times
+     - One run of the kit flop at a 0.1 ps step limit took 12 to 25 s, and a
+       cell at one corner needs about 59 runs. The plan ran the study in the
+       bench stage, again as a spec row at each corner and again in the
+       datasheet fault's copies. This came to about 128 CPU-minutes.
+     - high
+     - The study runs once in ``make`` and is judged by pytest. The datasheet
+       check reads the build's results. The step limit follows the
+       convergence of tau, at most 1 ps, within 5 CPU-minutes a cell and
+       corner.
+     - Stage times printed by ``.ci/run`` for the study (study not built
+       yet).
+   * - B2 A 1.0 ns clock does not close at typical
+     - A kit flop driving four kit-sized mirror adders with 4 fF a net gave
+       0.93 ns from CLK to S3. Setup adds 0.125 ns before any wire or skew.
+     - high
+     - The block's clk period is 1.25 ns at typ_1p20V_25C.
+     - The flow's timing report (not built yet). Gate-level test at that
+       clock (not built yet).
+   * - B3 The two fits disagree on a correct cell, and the T_W bound
+       contradicted the tau bound
+     - On a synthetic sweep one fit took in the levelled-off points and the
+       other did not, which gave tau of 24.1 and 21.2 ps. With S counted from
+       the clock edge, 5% in tau moved T_W by a factor of 2.
+     - high
+     - Both fits use the same point selection, and S counts from the nominal
+       clock-to-Q. tau must agree within 3% and T_W within a factor of 1.25.
+       These bounds are pytest checks, not spec rows (see B1).
+     - pytest on the study with a synthetic sweep as fixture (not built yet).
+   * - B4 Characterisation did not fit 12 minutes, and 2 cores were not
+       budgeted
+     - The plan's grids give about 5,400 transients a corner, about 150
+       CPU-minutes for two corners. The budget had no figure for a 2-core
+       machine.
+     - high
+     - This release characterises typ_1p20V_25C only, as the request asks,
+       and ``make corners`` adds the other two corners later. Bisections
+       start from the neighbouring point and loads are swept inside one
+       ngspice process. The budget is given in CPU-minutes with a 2-core
+       column.
+     - Stage times printed by ``.ci/run`` for characterisation
+       (characteriser not built yet).
+   * - B5 The clock-energy hand check counted only wiring
+     - The extracted netlist holds only wiring capacitors. They give about
+       6 fJ of C V2 on the kit flop's clock nodes against 21.9 fJ simulated.
+     - medium
+     - The hand value adds the gate and junction capacitance of the devices
+       on each node.
+     - The energy bench's test (not built yet).
+   * - L1 ABC never maps FA_X1
+     - Found again on its own. Yosys 0.69 printed the multi-output warning
+       and built a 4-bit add from 12 NAND2 and 8 XOR2. TIEHILO reaches a
+       netlist only through hilomap.
+     - high
+     - Same fix as O2.
+     - As O2 (not built yet).
+   * - L2 The d0 bisection settles on ngspice aborts
+     - On the kit flop at typical with a 0.1 ps step limit, the runs at 93.75
+       and 91.25 ps stopped with "Timestep too small". Taking an abort as a
+       low resolution gave d0 = 93.750 ps, where retrying gave 90.123 ps. At
+       the true d0, Q never reached 50% on the late side, and t_cq at +1 fs
+       was 722 ps, longer than a short clock high time.
+     - high
+     - An abort is retried with the offset nudged by a counted number of
+       femtoseconds and then fails the study. d0 is confirmed by t_cq rising
+       on both sides at 1 fs. The late side is measured on the first stage's
+       internal node, and the clock's high time is stated for each corner.
+     - The study's own tests, with an aborting case among the fixtures (not
+       built yet).
+   * - L3 The study's cost, counted again
+     - A study takes about 8 CPU-minutes and a pass runs four. signoff runs a
+       command fault on a clean and on a patched copy, so a study inside the
+       datasheet check would run twice more.
+     - high
+     - Same fix as B1.
+     - As B1 (not built yet).
+   * - L4 signoff re-simulates no constraint of the two-stage cells
+     - signoff's arcs check keeps only constraints whose two orders differ
+       after one event. A recovery value for RSTSYNC_X1 at half the true one
+       would pass.
+     - medium
+     - Same fix as O3. These constraints are listed as not judged by
+       signoff.
+     - The pytest case of O3 (not built yet).
+   * - L5 Hand checks blind to swapped edges and a factor of 2 in T_W
+     - The kit's typical Liberty has 11.0 fJ for a rising and 21.1 fJ for a
+       falling CLK edge. A window shifted by half a period swaps them and
+       keeps the sum. A factor of 2 in T_W passes both fits.
+     - medium
+     - As O4. In addition, one more transient at the offset that the fit
+       predicts for t_cq0 + 5 tau must land within 0.3 tau of it. A factor of
+       2 in T_W moves it by 0.69 tau.
+     - pytest on the study (not built yet).
+
+Cases from the second review
+----------------------------
+
+Two cases were filed after the design review. Both were found by reading the
+plan, nothing was simulated, and both hold for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 32 30 22
+
+   * - Case
+     - Failing case
+     - Fix planned
+     - Covered by
+   * - 1 Increments 1 to 16 never set control-word bits 8 to 5
+     - The block's only functional test loads increments 1 to 16, so
+       cfg_fcw[8:5] stays 0. A swap of word bits 6 and 7, bit 8 tied low, or
+       a missing skew register on bit 8 passes every sign-off row.
+     - The routed gate-level test also loads 32, 64, 128, 256, 511 and mixed
+       words one after another without reset. It compares every output word
+       through each change.
+     - That routed test (not built yet). Listed in ``signoff/pending`` as
+       ``request:figure:fcw_high_bits``.
+   * - 2 The energy rows leave out the energy that the CLK and D sources
+       deliver
+     - The bench integrates only the cell's supply current. A cell that drops
+       its local clock buffer and loads CLK with a larger pin capacitance
+       lowers the ratio while the clock tree pays. The kit flop at 20 fJ plus
+       4.3 fJ for a 3 fF clock pin, against 18 fJ plus 14.4 fJ for a 10 fF
+       clock pin, gives a supply-only ratio of 0.90, which passes. The full
+       ratio is 1.33.
+     - For DFFRN_X1 and SYNC2RN_X1 and their kit references, the energy in
+       the ratio adds VDD times the charge that the CLK and D sources deliver
+       on their rising edges.
+     - The energy bench ``benches/energy.py`` and its test (not built yet).
+       Listed in ``signoff/pending`` as
+       ``request:figure:energy_input_charge``.
