@@ -5,6 +5,7 @@ from pathlib import Path
 
 import gdstk
 
+from . import tech
 from .cell import LayoutError
 from .tech import ROOT, TemplateError
 
@@ -28,7 +29,10 @@ def main(argv=None):
     parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
     parser.add_argument("--out", default="build/gds")
     parser.add_argument("--library", default="dds11t")
+    parser.add_argument("--rules", default=str(tech.RULES_FILE))
+    parser.add_argument("--template", default=str(tech.TEMPLATE_FILE))
     args = parser.parse_args(argv)
+    tech.RULES_FILE, tech.TEMPLATE_FILE = Path(args.rules), Path(args.template)
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import gdstk
 
-from layers import METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT, PR_BOUNDARY, VIA1
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from layout.layers import METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT, PR_BOUNDARY, VIA1
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 TEMPLATE = REPOSITORY / "tech" / "template.toml"

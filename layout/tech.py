@@ -12,14 +12,14 @@ class TemplateError(Exception):
     pass
 
 
-def load_rules(path=RULES_FILE):
+def load_rules(path):
     try:
         return tomllib.loads(Path(path).read_text())["rules"]
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
         raise TemplateError(f"cannot read rule table {path}: {error}")
 
 
-def load_template(path=TEMPLATE_FILE):
+def load_template(path):
     try:
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -101,8 +101,8 @@ def check_template(t, r):
                 raise TemplateError(f"template value {name} = {value} is off the 5 nm grid")
 
 
-def load(rules_path=RULES_FILE, template_path=TEMPLATE_FILE):
-    rules = Rules(load_rules(rules_path))
-    template = load_template(template_path)
+def load(rules_path=None, template_path=None):
+    rules = Rules(load_rules(rules_path or RULES_FILE))
+    template = load_template(template_path or TEMPLATE_FILE)
     check_template(template, rules)
     return template, rules

@@ -76,8 +76,8 @@ def lyrdb_categories(path):
 
 
 # KLAYOUT RUNS
-# Every case goes through one runner call, with the two runs that need their own
-# exit code started alongside, since each klayout start costs a few seconds.
+# Every case goes through one runner call, and the runs that need their own exit
+# code start alongside it, since each klayout start costs a few seconds.
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     base = tmp_path_factory.mktemp("ring")

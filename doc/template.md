@@ -1,0 +1,28 @@
+# The 11-track template
+
+Every cell of dds11t is a whole number of CoreSite11T sites, 0.48 um wide and 4.62 um tall, so that Metal2 and the horizontal tracks at 0.42 um keep one grid over the whole row. The numbers live in tech/template.toml, each with the rule it follows. layout/tech.py recomputes every bound from tech/rules.toml when a cell is generated and stops with the template key and the rule names when a number breaks a rule.
+
+## Rows
+
+| item | y (um) | set by |
+| --- | --- | --- |
+| VSS rail, Metal1 0.44 wide | -0.22 to 0.22 | shared by flipped rows |
+| ptap ring, Activ 0.30 wide | -0.15 to 0.15 | Act.a, Cnt.c |
+| NMOS Activ | 0.48 to at most 1.79 | pSD.j from the ptap pSD, NW.d |
+| NWell lower edge | 2.10 | track k = 5, between the device rows |
+| PMOS Activ | at least 2.41 to 4.14 | NW.c, pSD.i to the pSD top at 4.44 |
+| ntap ring | 4.47 to 4.77 | Act.a, Cnt.c |
+| VDD rail | 4.40 to 4.84 | shared by flipped rows |
+| NWell top | 5.01 | NW.e past the ntap |
+
+The vertical ring legs are centred on x = 0 and x = width. The ptap leg runs up to y = 1.76, where its pSD keeps pSD.b from the PMOS pSD that starts at the well edge. The ntap leg starts at y = 2.34, NW.e above the well edge. Each leg therefore has one opening of 0.58 um at the well edge. Leg contacts sit every 0.48 um from y = 0.48 up and from y = 4.14 down, strapped to their rail by 0.16 um Metal1 on the boundary. The horizontal ring has a Cont in the middle of every site, so no contact lands on the boundary and abutting cells never stack two.
+
+The PMOS pSD runs from x = 0.18 to width - 0.18, keeping pSD.d1 from the ntap legs. No gate comes nearer than 0.48 um to a ring leg, which holds pSD.j and pSD.i from the legs' implants. A one-site cell (FILL1) and the tap cell (TAP) draw one tie strip across the whole cell with a leg on every site line, since two 0.30 um legs one site apart would break Act.b.
+
+## Gaps above and below the devices
+
+Between the ptap ring and the NMOS row, and between the PMOS row and the ntap ring, there is 0.33 um with no Activ. A 0.13 um GatPoly line fits there with Gat.d to both. XOR2_X1 uses both gaps as poly channels for its inputs. Gates that such a channel passes have their Activ cut back so that their end caps keep Gat.b from it, which makes those devices narrower (0.51 um NMOS, 0.89 um PMOS instead of 0.74 and 1.12).
+
+## Pins
+
+Signal pins are Metal1, each covering at least two points of the routing grid x = 0.24 + k 0.48, y = k 0.42 with k = 2..9. The generator refuses a cell whose pin covers fewer. The supply pins are the rails and the leg straps, which cross the boundary where the neighbour's identical straps land.
