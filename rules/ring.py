@@ -15,7 +15,6 @@ DECK = ROOT / "rules" / "ring.drc"
 ROW = ROOT / "layout" / "row.py"
 TEMPLATE = ROOT / "tech" / "template.toml"
 REPORTS = ROOT / "build" / "ring"
-ROW_GDS = ROOT / "build" / "gds" / "ring_row.gds"
 
 ORDER = ("ring.run", "ring.input", "ring.missing", "ring.opening", "ring.cont")
 TIMEOUT = 600  # seconds per klayout run
@@ -152,8 +151,8 @@ def line(name, findings):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Substrate-tap ring check of dds11t cells.")
     parser.add_argument("gds", nargs="+", type=Path, help="cell GDS files, or an abutted row")
-    parser.add_argument("--row", nargs="?", type=Path, const=ROW_GDS, metavar="GDS",
-                        help=f"also build the abutted row of the cells (default {ROW_GDS.relative_to(ROOT)}) and check it")
+    parser.add_argument("--row", type=Path, metavar="GDS",
+                        help="also build the abutted row of the cells into GDS and check it")
     parser.add_argument("--top", help="top cell, when a file holds several")
     parser.add_argument("--reports", type=Path, default=REPORTS, help="directory of the .lyrdb reports and logs")
     parser.add_argument("--klayout", default="klayout", help="klayout executable")
