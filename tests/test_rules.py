@@ -128,28 +128,29 @@ def test_exact_rule_disagreement_stops(tmp_path, capsys):
 
 
 # TEMPLATE AGAINST RULES
-def test_template_number_breaking_a_rule_names_both(tmp_path):
+def template_with(tmp_path, *changes):
     text = (ROOT / "tech/template.toml").read_text()
-    text = text.replace("nmos_bottom = 0.48", "nmos_bottom = 0.43")
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new)
     path = tmp_path / "template.toml"
     path.write_text(text)
+    return path
+
+
+def test_template_number_breaking_a_rule_names_both(tmp_path):
+    path = template_with(tmp_path, ("nmos_bottom = 0.48", "nmos_bottom = 0.43"))
     with pytest.raises(tech.TemplateError, match=r"devices.nmos_bottom.*pSD.j"):
         tech.load(template_path=path)
 
 
 def test_template_just_within_rule_loads(tmp_path):
-    text = (ROOT / "tech/template.toml").read_text()
-    text = text.replace("ptap_top = 1.76", "ptap_top = 1.755").replace("opening = 0.58", "opening = 0.585")
-    path = tmp_path / "template.toml"
-    path.write_text(text)
-    tech.load(template_path=path)
+    tech.load(template_path=template_with(tmp_path, ("ptap_top = 1.76", "ptap_top = 1.755"),
+                                          ("opening = 0.58", "opening = 0.585")))
 
 
 def test_template_just_past_rule_stops(tmp_path):
-    text = (ROOT / "tech/template.toml").read_text()
-    text = text.replace("ptap_top = 1.76", "ptap_top = 1.765").replace("opening = 0.58", "opening = 0.575")
-    path = tmp_path / "template.toml"
-    path.write_text(text)
+    path = template_with(tmp_path, ("ptap_top = 1.76", "ptap_top = 1.765"), ("opening = 0.58", "opening = 0.575"))
     with pytest.raises(tech.TemplateError, match=r"ring.ptap_top.*pSD.b"):
         tech.load(template_path=path)
 
