@@ -7,7 +7,8 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from layout.layers import METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN, METAL2_TEXT, PR_BOUNDARY, VIA1
+from layout.layers import (ACTIV, CONT, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN,
+                           METAL2_TEXT, NSD, NWELL, PR_BOUNDARY, PSD, VIA1)
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 TEMPLATE = REPOSITORY / "tech" / "template.toml"
@@ -24,6 +25,10 @@ OBS_LAYERS = (
     ("Via1", VIA1, None),
     ("Metal2", METAL2, METAL2_PIN),
 )
+
+# Layers below Metal1 need no abstract; anything else stops the writer
+KNOWN_LAYERS = {ACTIV, GATPOLY, CONT, NSD, PSD, NWELL, PR_BOUNDARY, METAL1, METAL1_PIN, METAL1_TEXT,
+                VIA1, METAL2, METAL2_PIN, METAL2_TEXT}
 
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
@@ -342,6 +347,10 @@ def layer_lines(by_layer, indent):
 def macro_lef(gds_path, cdl_path, cell_class, template):
     cell = read_gds(gds_path)
     name = cell.name
+    unknown = sorted({(p.layer, p.datatype) for p in cell.get_polygons()} - KNOWN_LAYERS)
+    if unknown:
+        listed = ", ".join(f"{layer}/{datatype}" for layer, datatype in unknown)
+        raise LefError(f"{gds_path}: shapes on layers the writer does not abstract: {listed}")
     ports, directions = read_cdl(cdl_path, name)
     width, height = boundary(cell, gds_path)
     if width % template["width"] or height != template["height"]:

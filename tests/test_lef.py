@@ -217,6 +217,11 @@ def diagonal_edge(cell, cdl):
     return cdl
 
 
+def metal3_shape(cell, cdl):
+    cell.add(gdstk.rectangle((0.40, 3.20), (0.80, 3.50), layer=30, datatype=0))
+    return cdl
+
+
 def wrong_width(cell, cdl):
     cell.filter([layouts.PR_BOUNDARY])
     layouts.box(cell, layouts.PR_BOUNDARY, 0, 0, 1.20, layouts.HEIGHT)
@@ -235,6 +240,7 @@ def wrong_width(cell, cdl):
     (off_grid, "off the 5 nm grid"),
     (diagonal_edge, "not horizontal or vertical"),
     (wrong_width, "not a whole number of CoreSite11T sites"),
+    (metal3_shape, "layers the writer does not abstract: 30/0"),
 ])
 def test_layout_and_netlist_errors_stop_the_writer(tmp_path, change, message):
     cell = layouts.two_pin()
