@@ -18,8 +18,8 @@ gds:
 
 lef: gds
 	mkdir -p build/lef
-	$(PYTHON) layout/lef.py --site -o build/lef/dds11t_site.lef
-	$(foreach cell,$(CELLS),$(PYTHON) layout/lef.py --gds build/gds/$(cell).gds \
+	$(PYTHON) -m layout.lef --site -o build/lef/dds11t_site.lef
+	$(foreach cell,$(CELLS),$(PYTHON) -m layout.lef --gds build/gds/$(cell).gds \
 	    --cdl cells/$(cell)/$(cell).cdl --class $(LEF_CLASS_$(cell)) -o build/lef/$(cell).lef &&) true
 
 # committed views, refreshed by hand after a layout change

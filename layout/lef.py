@@ -6,7 +6,6 @@ from pathlib import Path
 
 import gdstk
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from layout.layers import (ACTIV, CONT, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN,
                            METAL2_TEXT, NSD, NWELL, PR_BOUNDARY, PSD, VIA1)
 

@@ -5,7 +5,6 @@ from pathlib import Path
 
 import gdstk
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from layout.layers import PR_BOUNDARY
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -12,7 +12,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "rules" / "ring.drc"
-ROW = ROOT / "layout" / "row.py"
 TEMPLATE = ROOT / "tech" / "template.toml"
 REPORTS = ROOT / "build" / "ring"
 
@@ -120,8 +119,9 @@ def check(gds, report, klayout, values, top):
 
 
 def build_row(cells, output):
-    command = [sys.executable, str(ROW), "-o", str(output), *map(str, cells)]
-    run = subprocess.run(command, capture_output=True, text=True)
+    command = [sys.executable, "-m", "layout.row", "-o", str(Path(output).resolve()),
+               *(str(Path(cell).resolve()) for cell in cells)]
+    run = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     if run.returncode != 0:
         lines = run.stderr.strip().splitlines()
         return lines[-1] if lines else f"row builder exited with {run.returncode}"

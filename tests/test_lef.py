@@ -10,7 +10,6 @@ import pytest
 TESTS = Path(__file__).resolve().parent
 REPOSITORY = TESTS.parent
 CASES = TESTS / "cases"
-WRITER = REPOSITORY / "layout" / "lef.py"
 TEMPLATE = REPOSITORY / "tech" / "template.toml"
 SITE_LEF = REPOSITORY / "lef" / "dds11t_site.lef"
 
@@ -23,7 +22,7 @@ TWO_PIN_CDL = (CASES / "TWOPIN.cdl").read_text()
 # HELPERS
 
 def run_writer(*args):
-    return subprocess.run([sys.executable, str(WRITER), *map(str, args)],
+    return subprocess.run([sys.executable, "-m", "layout.lef", *map(str, args)],
                           capture_output=True, text=True, cwd=REPOSITORY)
 
 

@@ -10,7 +10,6 @@ from cases.ring_cells import RingCell, write
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNNER = ROOT / "rules" / "ring.py"
-ROW = ROOT / "layout" / "row.py"
 
 # CASES
 # Cell name: (cell, expected category or None for a pass).
@@ -95,8 +94,8 @@ def runs(tmp_path_factory):
         folder = base / row
         folder.mkdir()
         paths = [write(folder / f"{cell.name}.gds", cell) for cell in members]
-        subprocess.run([sys.executable, str(ROW), "-o", str(base / f"{row}.gds"), *map(str, paths)],
-                       check=True, capture_output=True)
+        subprocess.run([sys.executable, "-m", "layout.row", "-o", str(base / f"{row}.gds"), *map(str, paths)],
+                       check=True, capture_output=True, cwd=ROOT)
         files.append(base / f"{row}.gds")
 
     good = [cells / "GOOD3.gds", cells / "FILL1.gds"]

@@ -24,7 +24,7 @@ def measures(tmp_path_factory):
     sim = subprocess.run(["ngspice", "-b", "xor2_truth.sp"], cwd=run, env=environment,
                          capture_output=True, text=True, timeout=300)
     assert sim.returncode == 0, sim.stdout + sim.stderr
-    assert "error" not in sim.stdout.lower().replace("reltol", ""), sim.stdout
+    assert not re.search(r"^\s*error", sim.stdout + sim.stderr, re.I | re.M), sim.stdout + sim.stderr
     found = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", sim.stdout, re.M))
     return {name: float(value) for name, value in found.items()}
 
