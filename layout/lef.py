@@ -20,9 +20,9 @@ PIN_LAYERS = (
     ("Metal2", METAL2, METAL2_PIN, METAL2_TEXT),
 )
 OBS_LAYERS = (
-    ("Metal1", METAL1, METAL1_PIN),
-    ("Via1", VIA1, None),
-    ("Metal2", METAL2, METAL2_PIN),
+    ("Metal1", METAL1),
+    ("Via1", VIA1),
+    ("Metal2", METAL2),
 )
 
 # Layers below Metal1 need no abstract; anything else stops the writer
@@ -273,52 +273,76 @@ def boundary(cell, path):
     return rects[0][2], rects[0][3]
 
 
-def pin_shapes(cell, path):
-    """Rectangles of every labelled pin net, by net and LEF layer."""
+def pin_shapes(cell, layer, path):
+    """Rectangles of every labelled pin net on one routing layer, by net."""
+    layer_name, drawing, pin, text = layer
+    what = f"{path}: {layer_name}"
+    pin_polygons = shapes(cell, pin, what)
+    if rectangles(pin_polygons, shapes(cell, drawing, what)):
+        raise LefError(f"{what}: pin shapes ({pin[0]}/{pin[1]}) reach outside "
+                       f"the drawn metal ({drawing[0]}/{drawing[1]})")
+
+    groups = connected_groups(rectangles(pin_polygons))
+    nets = [set() for _ in groups]
+    for label in cell.get_labels(depth=0):
+        if (label.layer, label.texttype) != text:
+            continue
+        where = f"{what}: label {label.text}"
+        point = (to_grid(label.origin[0], where), to_grid(label.origin[1], where))
+        inside = [index for index, group in enumerate(groups) if any(contains(r, point) for r in group)]
+        if not inside:
+            raise LefError(f"{what}: label {label.text} at {um(point[0])} {um(point[1])} "
+                           f"is outside every pin shape ({pin[0]}/{pin[1]})")
+        for index in inside:
+            nets[index].add(label.text)
+
     pins = {}
-    labels = cell.get_labels(depth=0)
-    for layer_name, drawing, pin, text in PIN_LAYERS:
-        what = f"{path}: {layer_name}"
-        pin_polygons = shapes(cell, pin, what)
-        if rectangles(pin_polygons, shapes(cell, drawing, what)):
-            raise LefError(f"{what}: pin shapes ({pin[0]}/{pin[1]}) reach outside "
-                           f"the drawn metal ({drawing[0]}/{drawing[1]})")
-
-        groups = connected_groups(rectangles(pin_polygons))
-        nets = [set() for _ in groups]
-        for label in labels:
-            if (label.layer, label.texttype) != text:
-                continue
-            where = f"{what}: label {label.text}"
-            point = (to_grid(label.origin[0], where), to_grid(label.origin[1], where))
-            inside = [index for index, group in enumerate(groups) if any(contains(r, point) for r in group)]
-            if not inside:
-                raise LefError(f"{what}: label {label.text} at {um(point[0])} {um(point[1])} "
-                               f"is outside every pin shape ({pin[0]}/{pin[1]})")
-            for index in inside:
-                nets[index].add(label.text)
-
-        for group, names in zip(groups, nets):
-            x0, y0 = min(r[0] for r in group), min(r[1] for r in group)
-            x1, y1 = max(r[2] for r in group), max(r[3] for r in group)
-            where = f"pin shape {um(x0)} {um(y0)} {um(x1)} {um(y1)}"
-            if not names:
-                raise LefError(f"{what}: {where} has no label ({text[0]}/{text[1]})")
-            if len(names) > 1:
-                raise LefError(f"{what}: {where} carries labels {', '.join(sorted(names))}")
-            pins.setdefault(names.pop(), {}).setdefault(layer_name, []).extend(group)
+    for group, names in zip(groups, nets):
+        where = "pin shape {} {} {} {}".format(*map(um, bounding_box(group)))
+        if not names:
+            raise LefError(f"{what}: {where} has no label ({text[0]}/{text[1]})")
+        if len(names) > 1:
+            raise LefError(f"{what}: {where} carries labels {', '.join(sorted(names))}")
+        pins.setdefault(names.pop(), []).extend(group)
     return pins
 
 
-def obstructions(cell, path):
-    found = {}
-    for layer_name, drawing, pin in OBS_LAYERS:
-        what = f"{path}: {layer_name}"
-        holes = shapes(cell, pin, what) if pin else []
-        rects = rectangles(shapes(cell, drawing, what), holes)
-        if rects:
-            found[layer_name] = rects
-    return found
+def rect_points(rect):
+    x0, y0, x1, y1 = rect
+    return [(x0, y0), (x1, y0), (x1, y1), (x0, y1)]
+
+
+def bounding_box(rects):
+    return (min(r[0] for r in rects), min(r[1] for r in rects),
+            max(r[2] for r in rects), max(r[3] for r in rects))
+
+
+def pins_and_obstructions(cell, path):
+    """Each pin's port holds all metal joined to its pin shapes on that layer, as
+    Magic's lef write gives it; OBS keeps the metal of no pin and every via."""
+    pins, found = {}, {}
+    for layer in PIN_LAYERS:
+        layer_name, drawing = layer[0], layer[1]
+        pin_rects = pin_shapes(cell, layer, path)
+        for piece in connected_groups(rectangles(shapes(cell, drawing, f"{path}: {layer_name}"))):
+            names = sorted(name for name, rects in pin_rects.items()
+                           if any(touching(a, b) for a in rects for b in piece))
+            if len(names) > 1:
+                where = "{} {} {} {}".format(*map(um, bounding_box(piece)))
+                raise LefError(f"{path}: {layer_name} at {where} joins pins {' and '.join(names)}")
+            rects = rectangles([rect_points(rect) for rect in piece])
+            if names:
+                pins.setdefault(names[0], {}).setdefault(layer_name, []).extend(rects)
+            else:
+                found.setdefault(layer_name, []).extend(rects)
+
+    routing = {layer[0] for layer in PIN_LAYERS}
+    for layer_name, drawing in OBS_LAYERS:
+        if layer_name not in routing:
+            rects = rectangles(shapes(cell, drawing, f"{path}: {layer_name}"))
+            if rects:
+                found[layer_name] = rects
+    return pins, found
 
 
 # LEF TEXT
@@ -356,7 +380,7 @@ def macro_lef(gds_path, cdl_path, cell_class, template):
         raise LefError(f"{gds_path}: cell {name} is {um(width)} by {um(height)}, not a whole number of "
                        f"{template['name']} sites of {um(template['width'])} by {um(template['height'])}")
 
-    pins = pin_shapes(cell, gds_path)
+    pins, obs = pins_and_obstructions(cell, gds_path)
     unknown = sorted(set(pins) - set(ports))
     if unknown:
         raise LefError(f"{gds_path}: labelled pin(s) {', '.join(unknown)} are not ports of {name} in {cdl_path}")
@@ -386,7 +410,6 @@ def macro_lef(gds_path, cdl_path, cell_class, template):
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", *layer_lines(pins[port], "      "), "    END", f"  END {port}"]
 
-    obs = obstructions(cell, gds_path)
     if obs:
         lines += ["  OBS", *layer_lines(obs, "    "), "  END"]
     lines += [f"END {name}", "", "END LIBRARY"]

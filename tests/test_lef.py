@@ -77,6 +77,10 @@ def overlap(a, b):
     return min(a[2], b[2]) > max(a[0], b[0]) and min(a[3], b[3]) > max(a[1], b[1])
 
 
+def common(a, b):
+    return max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3])
+
+
 def bounding_box(rects):
     return (min(r[0] for r in rects), min(r[1] for r in rects),
             max(r[2] for r in rects), max(r[3] for r in rects))
@@ -95,19 +99,33 @@ def test_output_does_not_depend_on_shape_order(tmp_path):
     assert first == again == reordered
 
 
-def test_obs_excludes_pin_shapes_and_keeps_internal_wire(tmp_path):
+def test_metal_joined_to_a_pin_is_in_its_port(tmp_path):
     cell = layouts.two_pin()
 
     # Y's metal runs on past its pin shape
     layouts.box(cell, layouts.METAL1, 0.64, 3.36, 0.80, 3.78)
     macro = parse_macro(write_lef(tmp_path, cell))
 
-    obs = macro["obs"]["Metal1"]
-    assert (400, 2000, 560, 3000) in obs
-    assert (640, 3360, 800, 3780) in obs
-    pin_rects = [rect for pin in macro["pins"].values() for rect in pin["layers"]["Metal1"]]
-    assert not [(o, p) for o, p in itertools.product(obs, pin_rects) if overlap(o, p)]
-    assert macro["pins"]["Y"]["layers"]["Metal1"] == [(640, 1680, 800, 3360)]
+    assert macro["obs"]["Metal1"] == [(400, 2000, 560, 3000)]
+    assert macro["pins"]["Y"]["layers"]["Metal1"] == [(640, 1680, 800, 3780)]
+
+
+def test_contact_cover_touching_a_pin_is_in_its_port(tmp_path):
+    macro = parse_macro(write_lef(tmp_path, layouts.covered_input()))
+
+    port = macro["pins"]["A"]["layers"]["Metal1"]
+    cover = (320, 1560, 480, 1820)
+    assert sum(area(rect) for rect in port) == 400 * 160 + 160 * 1520 + area(cover)
+    assert sum(area(common(rect, cover)) for rect in port if overlap(rect, cover)) == area(cover)
+    assert macro["obs"]["Metal1"] == [(400, 2000, 560, 3000)]
+    assert not [pair for pair in itertools.combinations(port, 2) if overlap(*pair)]
+
+
+def test_cover_meeting_a_pin_at_a_corner_stays_obstruction(tmp_path):
+    macro = parse_macro(write_lef(tmp_path, layouts.covered_input(cover=(0.56, 1.42, 0.64, 1.60))))
+
+    assert (560, 1420, 640, 1600) in macro["obs"]["Metal1"]
+    assert macro["pins"]["A"]["layers"]["Metal1"] == [(160, 1260, 560, 1420), (160, 1420, 320, 2940)]
 
 
 def test_metal2_pin_and_via_obstruction(tmp_path):
@@ -201,6 +219,12 @@ def short_two_pins(cell, cdl):
     return cdl
 
 
+def cover_bridging_two_pins(cell, cdl):
+    layouts.box(cell, layouts.CONT, 0.40, 1.61, 0.56, 1.77)
+    layouts.box(cell, layouts.METAL1, 0.32, 1.56, 0.64, 1.82)
+    return cdl
+
+
 def pin_without_metal(cell, cdl):
     layouts.box(cell, layouts.METAL1_PIN, 0.64, 3.36, 0.80, 3.60)
     return cdl
@@ -235,6 +259,7 @@ def wrong_width(cell, cdl):
     (drop_pininfo, "no *.PININFO line"),
     (drop_boundary, "no prBoundary"),
     (short_two_pins, "carries labels A, Y"),
+    (cover_bridging_two_pins, "Metal1 at 0.160 1.260 0.800 3.360 joins pins A and Y"),
     (pin_without_metal, "outside the drawn metal"),
     (off_grid, "off the 5 nm grid"),
     (diagonal_edge, "not horizontal or vertical"),

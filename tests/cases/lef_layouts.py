@@ -1,6 +1,8 @@
 import gdstk
 
 # Kit layers, written out here so that the tests do not share the writer's table
+GATPOLY = (5, 0)
+CONT = (6, 0)
 METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
@@ -56,6 +58,18 @@ def two_pin():
     pin(cell, "A", [(0.16, 1.26, 0.32, 2.94), (0.16, 1.26, 0.56, 1.42)])
     pin(cell, "Y", [(0.64, 1.68, 0.80, 3.36)])
     box(cell, METAL1, 0.40, 2.00, 0.56, 3.00)
+    return cell
+
+
+def covered_input(cover=(0.32, 1.56, 0.48, 1.82)):
+    """TWOPIN whose A reaches a poly contact; the contact's Metal1 cover touches
+    A's pin shape without being one."""
+    cell = two_pin()
+    x0, y0, x1, y1 = cover
+    x = (x0 + x1) / 2
+    box(cell, GATPOLY, x - 0.15, 1.54, x + 0.15, 1.84)
+    box(cell, CONT, x - 0.08, 1.61, x + 0.08, 1.77)
+    box(cell, METAL1, *cover)
     return cell
 
 

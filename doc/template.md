@@ -26,3 +26,7 @@ Between the ptap ring and the NMOS row, and between the PMOS row and the ntap ri
 ## Pins
 
 Signal pins are Metal1, each covering at least two points of the routing grid x = 0.24 + k 0.48, y = k 0.42 with k = 2..9. The generator refuses a cell whose pin covers fewer. The supply pins are the rails and the leg straps, which cross the boundary where the neighbour's identical straps land.
+
+In the LEF, each pin's port holds all the Metal1 joined to its pin shapes, such as the caps of a poly contact and the source straps on a rail, as Magic's `lef write` gives it. OBS holds only metal of no pin. A piece of metal that joins two pins stops the writer with both names.
+
+OpenROAD lays the same grid from tech/make_tracks.tcl, which layout/tracks.py generates from the [grid] table: vertical tracks at x = 0.24 + k 0.48 and horizontal tracks at y = k 0.42 on Metal1 to Metal5. Our pin-access check and the block's platform both read this file.
