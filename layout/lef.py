@@ -436,6 +436,16 @@ def site_lef(template, template_path):
     return "\n".join(lines) + "\n"
 
 
+def write_output(text, path):
+    """Write text to a file, making its folder, or to standard output when path is None."""
+    if path:
+        output = Path(path)
+        output.parent.mkdir(parents=True, exist_ok=True)
+        output.write_text(text)
+    else:
+        sys.stdout.write(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the LEF of one cell from its GDS and CDL, or the site LEF.")
     mode = parser.add_mutually_exclusive_group(required=True)
@@ -464,12 +474,7 @@ def main(argv=None):
         print(f"lef.py: error: {error}", file=sys.stderr)
         return 1
 
-    if args.output:
-        output = Path(args.output)
-        output.parent.mkdir(parents=True, exist_ok=True)
-        output.write_text(text)
-    else:
-        sys.stdout.write(text)
+    write_output(text, args.output)
     return 0
 
 

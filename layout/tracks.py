@@ -1,9 +1,8 @@
 import argparse
 import sys
-from pathlib import Path
 
 from . import tech
-from .lef import source_name
+from .lef import source_name, write_output
 from .tech import TemplateError
 
 
@@ -37,12 +36,7 @@ def main(argv=None):
     except TemplateError as error:
         print(f"tracks: {error}", file=sys.stderr)
         return 1
-    if args.output:
-        output = Path(args.output)
-        output.parent.mkdir(parents=True, exist_ok=True)
-        output.write_text(text)
-    else:
-        sys.stdout.write(text)
+    write_output(text, args.output)
     return 0
 
 
