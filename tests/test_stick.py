@@ -1,0 +1,105 @@
+import pytest
+
+from layout import layers, tech
+from layout.cell import LayoutError
+from layout.stick import Stick
+
+TEMPLATE, RULES = tech.load()
+TRACKS = (1.26, 1.68, 2.10, 2.52, 2.94)
+
+
+def stick(nmos, pmos):
+    return Stick("STICKTEST", nmos, pmos, 0.42, 0.64, "clkn", "clkp", TRACKS, TEMPLATE, RULES)
+
+
+def routed(nmos, pmos, routes, pins):
+    made = stick(nmos, pmos)
+    made.layout()
+    made.route(routes, pins)
+    return made
+
+
+def metal2(made):
+    return [(net, box) for layer, net, box in made.shapes if layer == layers.METAL2]
+
+
+# DESCRIPTION
+def test_island_that_does_not_alternate_stops():
+    with pytest.raises(LayoutError, match="does not alternate"):
+        stick("VSS A", "VDD A Y")
+
+
+def test_rows_with_other_gates_stop():
+    with pytest.raises(LayoutError, match="differ"):
+        stick("Y A VSS", "Y B VDD")
+
+
+def test_island_width_is_read():
+    made = stick("{0.74} Y A VSS", "{1.12} Y A VDD")
+    made.layout()
+    n_bottom, n_top = made.extent[0]["N"]
+    p_bottom, p_top = made.extent[0]["P"]
+    assert n_top - n_bottom == pytest.approx(0.74)
+    assert p_top - p_bottom == pytest.approx(1.12)
+
+
+def test_device_wider_than_the_template_stops():
+    made = stick("{1.20} Y A VSS", "Y A VDD")
+    with pytest.raises(LayoutError, match="NMOS width 1.2 leaves the device area"):
+        made.layout()
+
+
+# ROUTING
+def test_inverter_output_passes_the_input_pad_on_metal2():
+    # the pad of A sits 0.255 um from the contacts of Y, closer than M1.b allows
+    made = routed("Y A VSS", "Y A VDD", {"A": 2, "Y": 3}, ("A", "Y"))
+    assert [net for net, _ in metal2(made)] == ["Y"]
+    made.cell.check_pins()
+
+
+@pytest.mark.parametrize("routes", [{"p": 1, "q": 3}, {"p": 3, "q": 1}])
+def test_nets_that_swap_rows_at_one_column_stop(routes):
+    # p and q cross at both ends, so their branches meet on Metal2 too
+    made = stick("p A VSS B q", "q A VDD B p")
+    made.layout()
+    with pytest.raises(LayoutError, match="crosses another net on Metal1 and Metal2"):
+        made.route({**routes, "A": 2, "B": 4}, ("A", "B"))
+
+
+def test_poly_contact_on_a_device_row_stops():
+    made = stick("Y A VSS", "Y A VDD")
+    made.layout()
+    with pytest.raises(LayoutError, match="poly contact of A .* overlaps a device row"):
+        made.route({"A": 0, "Y": 3}, ("A", "Y"))
+
+
+def test_two_trunks_on_one_track_stop():
+    made = stick("p A VSS B q", "q A VDD B p")
+    made.layout()
+    with pytest.raises(LayoutError, match="meets another net"):
+        made.route({"p": 1, "q": 1, "A": 2, "B": 4}, ("A", "B"))
+
+
+def test_net_without_a_track_stops():
+    made = stick("Y A VSS", "Y A VDD")
+    made.layout()
+    with pytest.raises(LayoutError, match="net Y has no track"):
+        made.route({"A": 2}, ("A",))
+
+
+def test_unknown_net_stops():
+    made = stick("Y A VSS", "Y A VDD")
+    made.layout()
+    with pytest.raises(LayoutError, match="no net Z to route"):
+        made.route({"A": 2, "Y": 3, "Z": 1}, ("A", "Y"))
+
+
+def test_column_with_no_nmos_draws_no_nmos():
+    made = stick("Y A VSS | - B -", "Y A VDD B Z")
+    cell = made.layout()
+    activ = [polygon.bounding_box() for polygon in cell.cell.polygons
+             if (polygon.layer, polygon.datatype) == layers.ACTIV]
+    column = made.columns[1]
+    n_row = made.extent[0]["N"]
+    assert not any(x0 <= column <= x1 and y0 < n_row[1] and y1 > n_row[0]
+                   for (x0, y0), (x1, y1) in activ)

@@ -9,12 +9,42 @@ Layout is generated in Python with gdstk. tech/rules.py reads the rule values ou
 | cell | function | size (um) | area (um2) | nearest kit cell | kit area (um2) |
 | --- | --- | --- | --- | --- | --- |
 | XOR2_X1 | Y = A ^ B | 4.32 x 4.62 | 19.96 | sg13g2_xor2_1 (3.84 x 3.78) | 14.52 |
+| DFFRN_X1 | rising-edge flop, RN low clears Q | 11.04 x 4.62 | 51.01 | sg13g2_dfrbpq_1 (12.96 x 3.78) | 48.99 |
+| SYNC2RN_X1 | two such stages in series, common clear | 18.72 x 4.62 | 86.49 | two sg13g2_dfrbpq_1 | 97.98 |
+| RSTSYNC_X1 | reset synchroniser, Q rises on the second CLK edge after RN rises | 19.20 x 4.62 | 88.70 | two sg13g2_dfrbpq_1 | 97.98 |
 | TAP | ring and well ties only | 0.96 x 4.62 | 4.44 | none | |
 | FILL1 | ring and wells only | 0.48 x 4.62 | 2.22 | sg13g2_fill_1 (0.48 x 3.78) | 1.81 |
 
-Areas are signoff's lvs figures (XOR2_X1.area_um2 = 19.958) from `signoff run signoff/dds11t.toml` in `make test` on 2026-12-19; sizes are the LEF SIZE lines of lef/NAME.lef. XOR2_X1 is 37% larger than the kit cell. The ring legs and their spacing keep device Activ at least 0.36 um inside each side of the cell, and the 11-track height adds 0.84 um over the kit's 3.78 um.
+Areas are signoff's lvs figures (for example DFFRN_X1.area_um2 = 51.005, SYNC2RN_X1.area_um2 = 86.486, RSTSYNC_X1.area_um2 = 88.704) from `signoff run signoff/dds11t.toml` on 2026-12-20; sizes are the LEF SIZE lines of lef/NAME.lef. XOR2_X1 is 37% larger than the kit cell. The ring legs and their spacing keep device Activ at least 0.36 um inside each side of the cell, and the 11-track height adds 0.84 um over the kit's 3.78 um. DFFRN_X1 is 4% larger than sg13g2_dfrbpq_1, and the two-stage cells are 12% and 9% smaller than two kit flops because their stages share one pair of clock inverters and one ring.
 
 XOR2_X1 is a NOR2 feeding an AOI21 whose AND term is A & B (ten transistors, cells/XOR2_X1/XOR2_X1.cdl). The NMOS diffusion runs unbroken under all five gates and the PMOS diffusion breaks once. A and B reach their second gates through poly channels drawn under the NMOS and over the PMOS rows, so the cell uses Metal1 only.
+
+## Flip-flops
+
+The three sequential cells are built from one master-slave stage with transmission gates and an asynchronous active-low clear.
+
+| net | meaning |
+| --- | --- |
+| clkn, clkp | CLK inverted once and twice by the cell's own clock inverters |
+| m | master node, fed from D while CLK is low |
+| mn | NAND(m, RN), the master's output; RN low forces it high |
+| s | slave node, fed from mn while CLK is high; RN low pulls it high |
+| sn | inverse of s, the input of the slave keeper |
+| Q | output inverter on s |
+
+The master keeps its state through a clocked inverter from mn back to m while CLK is high. The slave keeps its state through a clocked inverter from sn back to s while CLK is low, whose NMOS stack is cut by RN, and a PMOS driven by RN pulls s high. RN low therefore sets mn and s high and Q low whatever CLK does, and neither keeper fights the clear. DFFRN_X1 has 26 transistors (cells/DFFRN_X1/DFFRN_X1.cdl).
+
+SYNC2RN_X1 puts two stages on one pair of clock inverters. The first stage's slave inverter drives the net q1, which is the second stage's D, so q1 has a plain name in the extracted netlist for the characterisation and the metastability study. The first stage's master loop (NAND and keeper) is widened to 0.64 um NMOS and 0.96 um PMOS against 0.42 and 0.64 in the other latches, which shortens its regeneration time. RSTSYNC_X1 is SYNC2RN_X1 with the first D tied high. Its first input gate is then the PMOS alone, pulling m1 up while CLK is low.
+
+The layouts come from layout/stick.py, which draws a single-row cell from two strings, the NMOS and the PMOS diffusion with their gate columns. Every column is one poly line shared by an NMOS and a PMOS. clkn runs in a poly channel under the NMOS row and clkp in one over the PMOS row, so every clocked gate reaches its clock without metal. The other nets run on five Metal1 tracks between the rows (y = 1.26 to 2.94, on the pin grid), each net on the track that its cell script names. A contact reaches its track on Metal1, or through Via1 and a short vertical Metal2 where Metal1 would cross another net. The tracks were chosen with a search over assignments that keeps every route legal and the Metal2 count low. The script that searched is not part of the repository, and the tracks are fixed in each cell script.
+
+| cell | Metal2 branches | vertical Metal2 tracks that a branch blocks |
+| --- | --- | --- |
+| DFFRN_X1 | 10 | 14 of 23 |
+| SYNC2RN_X1 | 17 | 21 of 39 |
+| RSTSYNC_X1 | 16 | 20 of 40 |
+
+A track counts as blocked when a 0.20 um Metal2 wire on it would come within M2.b of a branch. The Metal2 goes to the LEF's OBS, so the router cannot pass a vertical wire over those columns of a flop. This is the main weakness of these layouts, since the kit's flop uses Metal1 only. Most branches cross the long trunks of RN, s and mn.
 
 TAP and FILL1 have no logic. They take the bench benches/tie_leakage.sp, supply current with the ring tied, at most 1 pA at each corner. Their extracted netlists hold no device (the ties are wires and the well junction is not extracted), so the bench reads 0 pA.
 
