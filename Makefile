@@ -12,7 +12,7 @@ LEF_CLASS_RSTSYNC_X1 := CORE
 LEF_CLASS_TAP := CORE WELLTAP
 LEF_CLASS_FILL1 := CORE SPACER
 
-.PHONY: all library rules gds lef tracks ring access test pytest signoff views clean
+.PHONY: all library rules gds lef tracks ring access sizing test pytest signoff views clean
 
 all: library
 
@@ -51,13 +51,17 @@ access: $(SETUP)
 	$(PYTHON) rules/pin_access.py --tech $(TECH_LEF) --site lef/dds11t_site.lef --tracks tech/make_tracks.tcl \
 	    $(addprefix lef/,$(addsuffix .lef,$(CELLS)))
 
+# flops against the kit flop, schematic and extracted; writes benches/flop_energy_schematic.md
+sizing: gds
+	$(PYTHON) benches/flop_energy_schematic.py
+
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 signoff: library
 	signoff run signoff/dds11t.toml
 
-test: pytest ring access signoff
+test: pytest ring access sizing signoff
 
 clean:
-	rm -rf build/gds build/lef build/tech build/ring build/pin_access build/signoff
+	rm -rf build/gds build/lef build/tech build/ring build/pin_access build/bench_sizing build/signoff

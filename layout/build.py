@@ -10,14 +10,20 @@ from .cell import LayoutError
 from .tech import ROOT, TemplateError
 
 
-def load_cell(name, cells_dir):
+def cell_module(name, cells_dir=ROOT / "cells"):
+    """A cell's layout script as a module, for its build() or for a cell drawn after it."""
     path = Path(cells_dir) / name / "layout.py"
     if not path.exists():
         raise LayoutError(f"no layout script {path}")
     spec = importlib.util.spec_from_file_location(f"cells_{name}", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    layout = module.build()
+    return module
+
+
+def load_cell(name, cells_dir):
+    path = Path(cells_dir) / name / "layout.py"
+    layout = cell_module(name, cells_dir).build()
     if layout.name != name:
         raise LayoutError(f"{path} builds {layout.name}, not {name}")
     return layout

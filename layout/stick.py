@@ -1,8 +1,3 @@
-"""Single-row cells from a stick description: gate columns shared by an NMOS and a
-PMOS row, the two clocks on poly channels under the NMOS and over the PMOS, and
-signal nets on Metal1 trunks in the channel between the rows, reached by Metal1
-or, where a Metal1 branch would cross another net, by Via1 and Metal2."""
-
 import math
 from dataclasses import dataclass, field
 
@@ -10,13 +5,7 @@ from . import layers, tech
 from .cell import CellLayout, LayoutError, snap
 
 SUPPLIES = ("VDD", "VSS")
-
-
-@dataclass
-class Island:
-    nets: list            # diffusion nets, one more than gates; "~x" has no contact
-    gates: list           # gate column indices
-    width: float
+TRACKS = (1.26, 1.68, 2.10, 2.52, 2.94)    # pin rows k = 3..7 between the device rows
 
 
 @dataclass
@@ -85,7 +74,6 @@ class Stick:
         for index in range(len(self.gate_nets)):
             self.columns.append(snap(x))
             x += 2 * self.to_gate + (across_break if index + 1 in breaks else 0)
-        self.breaks = breaks
         right = self.columns[-1] + self.to_gate + self.to_edge + t.devices.activ_x_min
         self.sites = math.ceil(right / t.site.width - 1e-6)
         slack = self.sites * t.site.width - right
@@ -175,6 +163,8 @@ class Stick:
         cont_half, cap = r["Cnt.a"] / 2, r["M1.c1"]
         low, high = y0 + r["Cnt.c"], y1 - r["Cnt.c"]
         if net in SUPPLIES:
+            if (side, net) not in (("N", "VSS"), ("P", "VDD")):
+                raise LayoutError(f"{c.name}: {net} contact in the {side}MOS row at x = {x:.3f} has no rail to reach")
             bottom, top = c.contact_column(x, low, high)
             self.shapes.append((layers.METAL1, net, (x - cont_half, bottom, x + cont_half, top)))
             if net == "VSS":
@@ -392,3 +382,14 @@ class Stick:
                     y0 < b1 + space - 1e-6 and b0 < y1 + space - 1e-6:
                 return True
         return False
+
+
+def row_cell(name, nmos, pmos, routes, pins, taps=None, widths=(0.42, 0.64), clocks=("clkn", "clkp")):
+    """Draw and route a stick cell; the clocks are tapped at their first gate columns unless
+    taps names others."""
+    stick = Stick(name, nmos, pmos, *widths, *clocks, TRACKS)
+    stick.layout()
+    if taps is None:
+        taps = {clock: [stick.gate_nets.index(clock)] for clock in clocks if clock in stick.gate_nets}
+    stick.route(routes, pins, taps)
+    return stick

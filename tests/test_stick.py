@@ -34,6 +34,12 @@ def test_rows_with_other_gates_stop():
         stick("Y A VSS", "Y B VDD")
 
 
+def test_supply_in_the_other_row_stops():
+    made = stick("Y A VDD", "Y A VSS")
+    with pytest.raises(LayoutError, match="VDD contact in the NMOS row"):
+        made.layout()
+
+
 def test_island_width_is_read():
     made = stick("{0.74} Y A VSS", "{1.12} Y A VDD")
     made.layout()

@@ -1,4 +1,4 @@
-from layout.stick import Stick
+from layout.stick import row_cell
 
 # two DFFRN_X1 stages on one pair of clock inverters; stage 1's master is widened
 NMOS = ("clkn CLK VSS clkn clkp"
@@ -13,16 +13,11 @@ PMOS = ("clkn CLK VDD clkn clkp"
         " | slave1_keep_p clkp s1 clkn mn1 | slave1_keep_p q1 VDD RN s1"
         " | VDD s1 q1 clkp m2 clkn ~master2_keep_p mn2 VDD RN mn2 m2 VDD"
         " | slave2_keep_p clkp s2 clkn mn2 | slave2_keep_p sn2 VDD RN s2 | sn2 s2 VDD | {1.12} VDD s2 Q")
-TRACKS = (1.26, 1.68, 2.10, 2.52, 2.94)
 ROUTES = {"CLK": 3, "clkn": 2, "clkp": 1, "D": 2, "RN": 2, "q1": 1, "Q": 1,
           "m1": 3, "mn1": 1, "s1": 3, "master1_keep_n": 0, "slave1_keep_p": 4,
           "m2": 3, "mn2": 1, "s2": 3, "sn2": 1, "master2_keep_n": 0, "slave2_keep_p": 4}
-TAPS = {"clkn": [1], "clkp": [2]}
 PINS = ("D", "CLK", "RN", "Q")
 
 
 def build():
-    stick = Stick("SYNC2RN_X1", NMOS, PMOS, 0.42, 0.64, "clkn", "clkp", TRACKS)
-    cell = stick.layout()
-    stick.route(ROUTES, PINS, TAPS)
-    return cell
+    return row_cell("SYNC2RN_X1", NMOS, PMOS, ROUTES, PINS).cell

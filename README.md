@@ -46,12 +46,28 @@ The layouts come from layout/stick.py, which draws a single-row cell from two st
 
 A track counts as blocked when a 0.20 um Metal2 wire on it would come within M2.b of a branch. The Metal2 goes to the LEF's OBS, so the router cannot pass a vertical wire over those columns of a flop. This is the main weakness of these layouts, since the kit's flop uses Metal1 only. Most branches cross the long trunks of RN, s and mn.
 
+## Energy on the sizing bench
+
+benches/flop_energy_schematic.py sized the flops before they were drawn and now runs on both their schematics and their extracted layouts, beside the extracted kit flop sg13g2_dfrbpq_1 on the same testbench (500 MHz clock, 50 ps edges, 5 fF on Q, 16 cycles counted after 4). The energy adds to the supply's the charge that the CLK and D sources deliver on their rising edges, times VDD. Its note benches/flop_energy_schematic.md holds the testbench, every figure and the function checks, and benches/flop_energy_schematic.sp is one of its decks.
+
+| cell | reference | D | energy, schematic (fJ) | energy, extracted (fJ) | kit (fJ) | ratio, extracted |
+| --- | --- | --- | --- | --- | --- | --- |
+| DFFRN_X1 | sg13g2_dfrbpq_1 | static | 16.80 | 20.79 | 26.66 | 0.78 |
+| DFFRN_X1 | sg13g2_dfrbpq_1 | toggling | 40.00 | 47.67 | 61.57 | 0.77 |
+| SYNC2RN_X1 | two sg13g2_dfrbpq_1 | static | 26.09 | 32.77 | 53.32 | 0.61 |
+| SYNC2RN_X1 | two sg13g2_dfrbpq_1 | toggling | 69.29 | 82.19 | 119.55 | 0.69 |
+| RSTSYNC_X1 | two sg13g2_dfrbpq_1, D tied high | static | 26.32 | 32.88 | 53.32 | 0.62 |
+
+The figures are from `make sizing` on 2026-12-20. The kit flop gives 21.88 and 55.31 fJ from its supply alone against the 21.9 and 55 fJ that the project was given for it, and the script fails beyond 5%. The locked specification rows dffrn_energy_vs_kit and sync2rn_energy_vs_kit (at most 1.0) are judged by the full energy bench benches/energy.py, which is not built yet, so they stand in signoff/pending. The same run gives clock-to-Q of 224 ps (Q rising) and 197 ps (Q falling) for the drawn DFFRN_X1 against 152 and 162 ps for the kit flop. Our flop is slower because its clock inverters and transmission gates are small, which is also what saves its energy.
+
+The same script checks function on every netlist: Q follows D one edge later (two for SYNC2RN_X1), RN low clears Q with CLK held high and held low, and RSTSYNC_X1's Q rises on the second CLK edge after RN rises. `make test` runs it, so these checks stand in for signoff's logic check of the flops until their Verilog exists.
+
 TAP and FILL1 have no logic. They take the bench benches/tie_leakage.sp, supply current with the ring tied, at most 1 pA at each corner. Their extracted netlists hold no device (the ties are wires and the well junction is not extracted), so the bench reads 0 pA.
 
 ## Build and test
 
     make          # venv, GDS in build/gds, LEF in build/lef, tracks in build/tech
-    make test     # pytest, our ring and pin-access checks, then signoff run signoff/dds11t.toml
+    make test     # pytest, our ring and pin-access checks, the flop sizing bench, then signoff run signoff/dds11t.toml
 
 `make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make views` copies the freshly built LEF and tech/make_tracks.tcl over the committed files after a layout or template change; signoff's rebuilt check compares them. `make rules` regenerates tech/rules.toml from the kit.
 
@@ -76,6 +92,17 @@ A cell counts only when OpenROAD can reach every pin. rules/pin_access.py runs r
 | XOR2_X1 | A | 3 |
 | XOR2_X1 | B | 3 |
 | XOR2_X1 | Y | 8 |
+| DFFRN_X1 | D | 4 |
+| DFFRN_X1 | CLK | 2 |
+| DFFRN_X1 | RN | 5 |
+| DFFRN_X1 | Q | 4 |
+| SYNC2RN_X1 | D | 5 |
+| SYNC2RN_X1 | CLK | 3 |
+| SYNC2RN_X1 | RN | 11 |
+| SYNC2RN_X1 | Q | 3 |
+| RSTSYNC_X1 | CLK | 2 |
+| RSTSYNC_X1 | RN | 11 |
+| RSTSYNC_X1 | Q | 3 |
 
 The figures are from `make access` on 2026-12-20; each pin has the same count in all four orientations. No pin has fewer than two access points, so no pin is listed as weak. A pin with fewer than two would be printed as a note and listed here; it does not fail the check.
 
@@ -84,3 +111,13 @@ The planted case tests/cases/pin_access/XOR2_X1_m2_obs_over_a.lef lays a Metal2 
 ## Ring rule
 
 The ring rule is ours, not the kit's: every cell's Activ ring is closed except for the two openings at the well edge, each at most the template's ring opening (0.58 um), and every ring segment longer than one site carries a Cont at least every 0.96 um. rules/ring.py runs rules/ring.drc on each cell and on an abutted row of all cells in both orientations and both row flips. The fault tests/faults/ring_opening.patch shortens one ptap leg of XOR2_X1 by 5 nm and must be caught by this check.
+
+## Faults
+
+| fault | patch | caught by |
+| --- | --- | --- |
+| ring_opening | tests/faults/ring_opening.patch | our ring check (make ring) |
+| dffrn_d_rn_swapped | tests/faults/dffrn_d_rn_swapped.patch, D and RN exchanged in the rows of DFFRN_X1 | signoff lvs on DFFRN_X1 |
+| sync2rn_stage_net_cut | tests/faults/sync2rn_stage_net_cut.patch, the Metal1 trunk of q1 removed from SYNC2RN_X1 | signoff lvs on SYNC2RN_X1 |
+
+signoff's faults check applies each patch to a copy of the project, rebuilds the GDS and requires the named check to fail there while it passes on the clean copy.

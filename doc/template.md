@@ -23,6 +23,22 @@ The PMOS pSD runs from x = 0.18 to width - 0.18, keeping pSD.d1 from the ntap le
 
 Between the ptap ring and the NMOS row, and between the PMOS row and the ntap ring, there is 0.33 um with no Activ. A 0.13 um GatPoly line fits there with Gat.d to both. XOR2_X1 uses both gaps as poly channels for its inputs. Gates that such a channel passes have their Activ cut back so that their end caps keep Gat.b from it, which makes those devices narrower (0.51 um NMOS, 0.89 um PMOS instead of 0.74 and 1.12).
 
+The flops carry their two clocks in these channels, clkn under the NMOS and clkp over the PMOS. Their NMOS Activ therefore starts at y = 0.71 and their PMOS Activ ends at y = 3.91.
+
+## Single-row cells
+
+layout/stick.py draws a cell from two strings, one for the NMOS row and one for the PMOS row. Each string lists the diffusion nets and the gate nets in turn, islands are separated by `|`, and a width in braces sets an island's width. A net written `~name` has no contact, and `- gate -` is a column with no device in that row. Both rows must list the same gates, since every gate column is one GatPoly line through both rows.
+
+| item | value | set by |
+| --- | --- | --- |
+| gate pitch with a contact between | 0.51 um | Cnt.a, 2 Cnt.f, Gat.a |
+| gate pitch across a break | 1.02 um | 2 Cnt.c, Act.b, the contacts on both sides |
+| signal tracks | y = 1.26, 1.68, 2.10, 2.52, 2.94 | the pin rows between the device rows |
+| NMOS signal contacts | low in the island, Metal1 at least M1.b below track 1.26 | track clearance |
+| PMOS signal contacts | high in the island, Metal1 at least M1.b above track 2.94 | track clearance |
+
+Each signal net has one Metal1 trunk on the track that the cell script gives it. A poly contact sits on the trunk at each gate column of the net, and it must keep Gat.d from the rows, so no poly contact lands on track 1.26. A diffusion contact reaches the trunk by a Metal1 branch, or, where that branch would come within M1.b of another net's metal, by Via1 and a vertical Metal2 branch. The generator stops when the Metal2 branch would also meet another net. A pin's trunk is widened, or given a vertical stub to the next pin row, until it has two grid points where a via keeps clear of other Metal2.
+
 ## Pins
 
 Signal pins are Metal1, each covering at least two points of the routing grid x = 0.24 + k 0.48, y = k 0.42 with k = 2..9. The generator refuses a cell whose pin covers fewer. The supply pins are the rails and the leg straps, which cross the boundary where the neighbour's identical straps land.
