@@ -2,7 +2,8 @@ import pytest
 
 from layout import layers, tech
 from layout.cell import LayoutError
-from layout.stick import Stick
+from layout.build import cell_module
+from layout.stick import Stick, row_cell
 
 TEMPLATE, RULES = tech.load()
 TRACKS = (1.26, 1.68, 2.10, 2.52, 2.94)
@@ -109,3 +110,20 @@ def test_column_with_no_nmos_draws_no_nmos():
     n_row = made.extent[0]["N"]
     assert not any(x0 <= column <= x1 and y0 < n_row[1] and y1 > n_row[0]
                    for (x0, y0), (x1, y1) in activ)
+
+
+# CELLS DRAWN FROM OTHERS
+def test_tie_off_of_a_missing_piece_stops():
+    rstsync = cell_module("RSTSYNC_X1")
+    with pytest.raises(LayoutError, match="has no 'clkn D' to tie off"):
+        rstsync.replaced("m1 clkn q1", "clkn D", "clkn VDD")
+
+
+def test_row_cell_taps_each_clock_at_its_first_column():
+    made = row_cell("TAPTEST", "clkn CLK VSS clkn clkp | VSS clkp y", "clkn CLK VDD clkn clkp | VDD clkp y",
+                    {"CLK": 2, "clkn": 1, "clkp": 3, "y": 4}, ("CLK",))
+    columns = {net: [round((box[0] + box[2]) / 2, 3) for layer, n, box in made.shapes
+                     if n == net and layer == layers.METAL1 and box[2] - box[0] == pytest.approx(0.26)]
+               for net in ("clkn", "clkp")}
+    assert columns["clkn"] == [made.columns[1]]
+    assert columns["clkp"] == [made.columns[2]]

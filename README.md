@@ -34,7 +34,7 @@ The three sequential cells are built from one master-slave stage with transmissi
 
 The master keeps its state through a clocked inverter from mn back to m while CLK is high. The slave keeps its state through a clocked inverter from sn back to s while CLK is low, whose NMOS stack is cut by RN, and a PMOS driven by RN pulls s high. RN low therefore sets mn and s high and Q low whatever CLK does, and neither keeper fights the clear. DFFRN_X1 has 26 transistors (cells/DFFRN_X1/DFFRN_X1.cdl).
 
-SYNC2RN_X1 puts two stages on one pair of clock inverters. The first stage's slave inverter drives the net q1, which is the second stage's D, so q1 has a plain name in the extracted netlist for the characterisation and the metastability study. The first stage's master loop (NAND and keeper) is widened to 0.64 um NMOS and 0.96 um PMOS against 0.42 and 0.64 in the other latches, which shortens its regeneration time. RSTSYNC_X1 is SYNC2RN_X1 with the first D tied high. Its first input gate is then the PMOS alone, pulling m1 up while CLK is low.
+SYNC2RN_X1 puts two stages on one pair of clock inverters. The first stage's slave inverter drives the net q1, which is the second stage's D, so q1 has a plain name in the extracted netlist for the characterisation and the metastability study. The first stage's master loop (NAND and keeper) is widened to 0.64 um NMOS and 0.96 um PMOS against 0.42 and 0.64 in the other latches, which should shorten its regeneration time. The synchroniser study will measure that time constant, which is not measured yet. RSTSYNC_X1 is SYNC2RN_X1 with the first D tied high. Its first input gate is then the PMOS alone, pulling m1 up while CLK is low.
 
 The layouts come from layout/stick.py, which draws a single-row cell from two strings, the NMOS and the PMOS diffusion with their gate columns. Every column is one poly line shared by an NMOS and a PMOS. clkn runs in a poly channel under the NMOS row and clkp in one over the PMOS row, so every clocked gate reaches its clock without metal. The other nets run on five Metal1 tracks between the rows (y = 1.26 to 2.94, on the pin grid), each net on the track that its cell script names. A contact reaches its track on Metal1, or through Via1 and a short vertical Metal2 where Metal1 would cross another net. The tracks were chosen with a search over assignments that keeps every route legal and the Metal2 count low. The script that searched is not part of the repository, and the tracks are fixed in each cell script.
 
