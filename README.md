@@ -15,7 +15,7 @@ Layout is generated in Python with gdstk. tech/rules.py reads the rule values ou
 | TAP | ring and well ties only | 0.96 x 4.62 | 4.44 | none | |
 | FILL1 | ring and wells only | 0.48 x 4.62 | 2.22 | sg13g2_fill_1 (0.48 x 3.78) | 1.81 |
 
-Areas are signoff's lvs figures (for example DFFRN_X1.area_um2 = 51.005, SYNC2RN_X1.area_um2 = 86.486, RSTSYNC_X1.area_um2 = 88.704) from `signoff run signoff/dds11t.toml` on 2026-12-20; sizes are the LEF SIZE lines of lef/NAME.lef. XOR2_X1 is 37% larger than the kit cell. The ring legs and their spacing keep device Activ at least 0.36 um inside each side of the cell, and the 11-track height adds 0.84 um over the kit's 3.78 um. DFFRN_X1 is 4% larger than sg13g2_dfrbpq_1, and the two-stage cells are 12% and 9% smaller than two kit flops because their stages share one pair of clock inverters and one ring.
+Areas are signoff's lvs figures (for example DFFRN_X1.area_um2 = 51.005, SYNC2RN_X1.area_um2 = 86.486, RSTSYNC_X1.area_um2 = 88.704) from `signoff run signoff/dds11t.toml` on 2026-12-20. Sizes are the LEF SIZE lines of lef/NAME.lef. XOR2_X1 is 37% larger than the kit cell. The ring legs and their spacing keep device Activ at least 0.36 um inside each side of the cell, and the 11-track height adds 0.84 um over the kit's 3.78 um. DFFRN_X1 is 4% larger than sg13g2_dfrbpq_1. The two-stage cells are 12% and 9% smaller than two kit flops, and their two stages share one pair of clock inverters and one ring.
 
 XOR2_X1 is a NOR2 feeding an AOI21 whose AND term is A & B (ten transistors, cells/XOR2_X1/XOR2_X1.cdl). The NMOS diffusion runs unbroken under all five gates and the PMOS diffusion breaks once. A and B reach their second gates through poly channels drawn under the NMOS and over the PMOS rows, so the cell uses Metal1 only.
 
@@ -27,8 +27,8 @@ The three sequential cells are built from one master-slave stage with transmissi
 | --- | --- |
 | clkn, clkp | CLK inverted once and twice by the cell's own clock inverters |
 | m | master node, fed from D while CLK is low |
-| mn | NAND(m, RN), the master's output; RN low forces it high |
-| s | slave node, fed from mn while CLK is high; RN low pulls it high |
+| mn | NAND(m, RN), the master's output, forced high by RN low |
+| s | slave node, fed from mn while CLK is high and pulled high by RN low |
 | sn | inverse of s, the input of the slave keeper |
 | Q | output inverter on s |
 
@@ -58,7 +58,7 @@ benches/flop_energy_schematic.py sized the flops before they were drawn and now 
 | SYNC2RN_X1 | two sg13g2_dfrbpq_1 | toggling | 69.29 | 82.19 | 119.55 | 0.69 |
 | RSTSYNC_X1 | two sg13g2_dfrbpq_1, D tied high | static | 26.32 | 32.88 | 53.32 | 0.62 |
 
-The figures are from `make sizing` on 2026-12-20. The kit flop gives 21.88 and 55.31 fJ from its supply alone against the 21.9 and 55 fJ that the project was given for it, and the script fails beyond 5%. The locked specification rows dffrn_energy_vs_kit and sync2rn_energy_vs_kit (at most 1.0) are judged by the full energy bench benches/energy.py, which is not built yet, so they stand in signoff/pending. The same run gives clock-to-Q of 224 ps (Q rising) and 197 ps (Q falling) for the drawn DFFRN_X1 against 152 and 162 ps for the kit flop. Our flop is slower because its clock inverters and transmission gates are small, which is also what saves its energy.
+The figures are from `make sizing` on 2026-12-20. The kit flop gives 21.88 and 55.31 fJ from its supply alone against the 21.9 and 55 fJ that the project was given for it, and the script fails beyond 5%. The locked specification rows dffrn_energy_vs_kit and sync2rn_energy_vs_kit (at most 1.0) are judged by the full energy bench benches/energy.py, which is not built yet, so they stand in signoff/pending. The same run gives clock-to-Q of 224 ps (Q rising) and 197 ps (Q falling) for the drawn DFFRN_X1 against 152 and 162 ps for the kit flop. Its clock inverters are 0.42 and 0.64 um wide against the kit flop's 0.74 and 1.12 um, and its transmission gates are no wider than 0.64 um. That saves energy and costs speed, but we have not measured how much of the gap in clock-to-Q each part makes.
 
 The same script checks function on every netlist: Q follows D one edge later (two for SYNC2RN_X1), RN low clears Q with CLK held high and held low, and RSTSYNC_X1's Q rises on the second CLK edge after RN rises. `make test` runs it, so these checks stand in for signoff's logic check of the flops until their Verilog exists.
 
