@@ -3,18 +3,25 @@ PYTHON ?= $(VENV)/bin/python
 SETUP := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/requirements.txt)
 FLOW_HOME ?= /opt/orfs/flow
 TECH_LEF ?= $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
+PDK_ROOT ?= /opt/pdk
+KIT_LIB ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-CELLS := XOR2_X1 DFFRN_X1 SYNC2RN_X1 RSTSYNC_X1 TAP FILL1
+CELLS := XOR2_X1 FA_X1 DFFRN_X1 SYNC2RN_X1 RSTSYNC_X1 TAP FILL1
 LEF_CLASS_XOR2_X1 := CORE
+LEF_CLASS_FA_X1 := CORE
 LEF_CLASS_DFFRN_X1 := CORE
 LEF_CLASS_SYNC2RN_X1 := CORE
 LEF_CLASS_RSTSYNC_X1 := CORE
 LEF_CLASS_TAP := CORE WELLTAP
 LEF_CLASS_FILL1 := CORE SPACER
 
-.PHONY: all library rules gds lef tracks ring access sizing test pytest signoff views clean
+# cells with Liberty and Verilog, and the corner they are characterised at
+CHAR_CELLS := XOR2_X1 FA_X1
+CORNER := typ_1p20V_25C
 
-all: library
+.PHONY: all library characterisation rules gds lef tracks extract lib verilog ring access sizing adder test pytest signoff views clean
+
+all: library characterisation
 
 library: gds lef tracks
 
@@ -39,10 +46,25 @@ lef: gds
 tracks: $(SETUP)
 	$(PYTHON) -m layout.tracks -o build/tech/make_tracks.tcl
 
-# committed views, refreshed by hand after a layout or template change
+characterisation: lib verilog
+
+extract: gds
+	signoff extract signoff/dds11t.toml $(CHAR_CELLS)
+
+lib: extract
+	$(PYTHON) -m char.characterise --corner $(CORNER) --out build/lib/dds11t_$(CORNER).lib \
+	    --json build/char/$(CORNER).json --run-dir build/char $(CHAR_CELLS)
+
+verilog: lib
+	$(PYTHON) -m char.verilog --lib build/lib/dds11t_$(CORNER).lib --out build/verilog $(CHAR_CELLS)
+
+# committed views, refreshed by hand after `make` when a layout, the template or a cell changes
 views: lef tracks
 	cp build/lef/*.lef lef/
 	cp build/tech/make_tracks.tcl tech/make_tracks.tcl
+	mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 ring: gds
 	$(PYTHON) rules/ring.py --row build/gds/ring_row.gds $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
@@ -55,6 +77,18 @@ access: $(SETUP)
 sizing: gds
 	$(PYTHON) benches/flop_energy_schematic.py
 
+# FA_X1 from the committed Liberty against ABC's mapping of one adder bit onto the kit's cells,
+# CI to CO at one input slew and output load
+adder:
+	mkdir -p build/adder
+	TMPDIR=/tmp yosys -q -p "read_verilog benches/kit_adder.v; synth -top kit_adder; abc -liberty $(KIT_LIB); \
+	    opt_clean; tee -q -o build/adder/kit_stat.txt stat -liberty $(KIT_LIB); write_verilog -noattr build/adder/kit_adder.v"
+	LIBERTY=$(KIT_LIB) NETLIST=build/adder/kit_adder.v TOP=kit_adder SLEW_NS=0.0966 LOAD_PF=0.0234 \
+	    sta -no_init -no_splash -exit benches/adder_carry.tcl > build/adder/kit_carry.txt
+	LIBERTY=lib/dds11t_$(CORNER).lib NETLIST=benches/fa_x1_adder.v TOP=fa_x1_adder SLEW_NS=0.0966 LOAD_PF=0.0234 \
+	    sta -no_init -no_splash -exit benches/adder_carry.tcl > build/adder/fa_x1_carry.txt
+	grep -h "co_.*_ns\|Chip area" build/adder/kit_stat.txt build/adder/kit_carry.txt build/adder/fa_x1_carry.txt
+
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
@@ -64,4 +98,5 @@ signoff: library
 test: pytest ring access sizing signoff
 
 clean:
-	rm -rf build/gds build/lef build/tech build/ring build/pin_access build/bench_sizing build/signoff
+	rm -rf build/gds build/lef build/tech build/ring build/pin_access build/bench_sizing build/signoff \
+	    build/extracted build/char build/lib build/verilog

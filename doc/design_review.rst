@@ -9,15 +9,17 @@ reason for none, and the test or run that covers it. Later changes to the
 architecture get the same review by one reviewer, and their cases join the
 second table.
 
-We are at the second stage of the plan's order of work. Built now are the rule
+We are in the third stage of the plan's order of work. Built now are the rule
 table (``tech/rules.py`` writing ``tech/rules.toml`` from the kit's JSON rule
 table and the extra-rules deck ``sg13g2_maximal.drc``), the template, the gdstk
-generator, the cells XOR2_X1, DFFRN_X1, SYNC2RN_X1, RSTSYNC_X1, TAP and FILL1
-with CDL and LEF, our ring check (``rules/ring.drc`` with
+generator, the cells XOR2_X1, FA_X1, DFFRN_X1, SYNC2RN_X1, RSTSYNC_X1, TAP and
+FILL1 with CDL and LEF, our ring check (``rules/ring.drc`` with
 ``tests/test_ring.py``), our pin-access check, the schematic-level sizing
-bench of the flops, and sign-off in CI (``signoff run signoff/dds11t.toml``
-with drc, abutment, lvs, pex, lef, original and the faults ring_opening,
-dffrn_d_rn_swapped and sync2rn_stage_net_cut).
+bench of the flops, the characteriser ``char/`` with typical Liberty and
+Verilog for XOR2_X1 and FA_X1, and sign-off in CI (``signoff run
+signoff/dds11t.toml`` with drc, abutment, lvs, pex, lef, original, rebuilt,
+logic, liberty and arcs, and the faults ring_opening, dffrn_d_rn_swapped and
+sync2rn_stage_net_cut). The flops have no Liberty or Verilog yet.
 Where the part that a row needs is not built, the
 row names its test or run as the plan gives it and marks it *not built yet*.
 The mark goes when that test or run passes in CI.
@@ -45,7 +47,7 @@ Findings of the design review
        gate comes nearer than 0.48 um to a ring leg. The template derives
        these limits from the rule table, which takes the stricter value of
        the JSON table and the extra-rules deck.
-     - signoff drc and abutment on XOR2_X1, DFFRN_X1, SYNC2RN_X1,
+     - signoff drc and abutment on XOR2_X1, FA_X1, DFFRN_X1, SYNC2RN_X1,
        RSTSYNC_X1, TAP and FILL1.
    * - O2 FA_X1 and TIEHILO never reach the routed block
      - ABC leaves out multi-output cells, so a registered 4-bit add came out
@@ -129,8 +131,10 @@ Findings of the design review
        start from the neighbouring point and loads are swept inside one
        ngspice process. The budget is given in CPU-minutes with a 2-core
        column.
-     - Stage times printed by ``.ci/run`` for characterisation
-       (characteriser not built yet).
+     - Stage times printed by ``.ci/run`` for characterisation. ``make
+       characterisation`` on 2026-12-20 took 6.60 CPU-minutes for XOR2_X1
+       and FA_X1 on 8 workers. The flops and the remaining cells are not
+       characterised yet.
    * - B5 The clock-energy hand check counted only wiring
      - The extracted netlist holds only wiring capacitors. They give about
        6 fJ of C V2 on the kit flop's clock nodes against 21.9 fJ simulated.

@@ -39,13 +39,14 @@ def parse_row(text, default_width):
 
 class Stick:
     def __init__(self, name, nmos, pmos, n_width, p_width, bottom_clock, top_clock, tracks,
-                 template=None, rules=None):
+                 template=None, rules=None, short_supplies=False):
         if template is None:
             template, rules = tech.load()
         self.name, self.t, self.r = name, template, rules
         self.cell = None
         self.bottom_clock, self.top_clock = bottom_clock, top_clock
         self.tracks = tracks
+        self.short_supplies = short_supplies      # supply contacts keep clear of the outer tracks too
         self.rows = {"N": parse_row(nmos, n_width), "P": parse_row(pmos, p_width)}
         gates = {side: [g for _, gs, _ in islands for g in gs] for side, islands in self.rows.items()}
         if gates["N"] != gates["P"]:
@@ -162,10 +163,19 @@ class Stick:
             return
         cont_half, cap = r["Cnt.a"] / 2, r["M1.c1"]
         low, high = y0 + r["Cnt.c"], y1 - r["Cnt.c"]
+        n_limit = self.tracks[0] - r["M1.a"] / 2 - r["M1.b"] - cap
+        p_limit = self.tracks[-1] + r["M1.a"] / 2 + r["M1.b"] + cap
         if net in SUPPLIES:
             if (side, net) not in (("N", "VSS"), ("P", "VDD")):
                 raise LayoutError(f"{c.name}: {net} contact in the {side}MOS row at x = {x:.3f} has no rail to reach")
-            bottom, top = c.contact_column(x, low, high)
+            if self.short_supplies and side == "N":
+                count = self.fit(low, min(high, n_limit))
+                bottom, top = c.contact_column(x, low, low + self.span(count), count)
+            elif self.short_supplies:
+                count = self.fit(max(low, p_limit), high)
+                bottom, top = c.contact_column(x, high - self.span(count), high, count)
+            else:
+                bottom, top = c.contact_column(x, low, high)
             self.shapes.append((layers.METAL1, net, (x - cont_half, bottom, x + cont_half, top)))
             if net == "VSS":
                 c.metal1(x - cont_half, t.rail.vss_y, x + cont_half, bottom + cont_half)
@@ -174,13 +184,11 @@ class Stick:
             return
         # signal contacts keep clear of the nearest track
         if side == "N":
-            limit = self.tracks[0] - r["M1.a"] / 2 - r["M1.b"] - cap
-            count = self.fit(low, min(high, limit))
+            count = self.fit(low, min(high, n_limit))
             bottom, top = c.contact_column(x, low, low + self.span(count), count)
             edge = top
         else:
-            limit = self.tracks[-1] + r["M1.a"] / 2 + r["M1.b"] + cap
-            count = self.fit(max(low, limit), high)
+            count = self.fit(max(low, p_limit), high)
             bottom, top = c.contact_column(x, high - self.span(count), high, count)
             edge = bottom
         self.shapes.append((layers.METAL1, net, (x - cont_half, bottom, x + cont_half, top)))
@@ -384,10 +392,11 @@ class Stick:
         return False
 
 
-def row_cell(name, nmos, pmos, routes, pins, taps=None, widths=(0.42, 0.64), clocks=("clkn", "clkp")):
+def row_cell(name, nmos, pmos, routes, pins, taps=None, widths=(0.42, 0.64), clocks=("clkn", "clkp"),
+             short_supplies=False):
     """Draw and route a stick cell; the clocks are tapped at their first gate columns unless
     taps names others."""
-    stick = Stick(name, nmos, pmos, *widths, *clocks, TRACKS)
+    stick = Stick(name, nmos, pmos, *widths, *clocks, TRACKS, short_supplies=short_supplies)
     stick.layout()
     if taps is None:
         taps = {clock: [stick.gate_nets.index(clock)] for clock in clocks if clock in stick.gate_nets}

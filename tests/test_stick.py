@@ -127,3 +127,38 @@ def test_row_cell_taps_each_clock_at_its_first_column():
                for net in ("clkn", "clkp")}
     assert columns["clkn"] == [made.columns[1]]
     assert columns["clkp"] == [made.columns[2]]
+
+
+# SHORT SUPPLY CONTACTS
+def supply_contact_tops(short):
+    made = Stick("STICKTEST", "{0.64} co_n A VSS B co_n", "{0.96} co_n A VDD B co_n", 0.42, 0.64,
+                 "clkn", "clkp", TRACKS, TEMPLATE, RULES, short_supplies=short)
+    made.layout()
+    inside = [(net, box) for layer, net, box in made.shapes
+              if layer == layers.METAL1 and box[0] > 0.3 and box[2] < made.cell.width - 0.3]
+    vss_top = max(box[3] for net, box in inside if net == "VSS")
+    vdd_bottom = min(box[1] for net, box in inside if net == "VDD")
+    return vss_top, vdd_bottom
+
+
+def test_short_supply_contacts_leave_the_outer_tracks_free():
+    clear = RULES["M1.a"] / 2 + RULES["M1.b"]
+    vss_top, vdd_bottom = supply_contact_tops(short=True)
+    assert vss_top <= TRACKS[0] - clear + 1e-6
+    assert vdd_bottom >= TRACKS[-1] + clear - 1e-6
+
+
+def test_full_supply_contacts_reach_past_the_outer_tracks():
+    clear = RULES["M1.a"] / 2 + RULES["M1.b"]
+    vss_top, vdd_bottom = supply_contact_tops(short=False)
+    assert vss_top > TRACKS[0] - clear
+    assert vdd_bottom < TRACKS[-1] + clear
+
+
+def test_fa_x1_internal_nets_ride_the_outer_tracks():
+    module = cell_module("FA_X1")
+    assert {module.ROUTES[net] for net in ("carry_n1", "sum_n1")} == {0}
+    assert {module.ROUTES[net] for net in ("carry_p1", "sum_p1")} == {len(TRACKS) - 1}
+    made = row_cell("FA_X1", module.NMOS, module.PMOS, module.ROUTES, module.PINS, taps=module.TAPS,
+                    widths=(0.64, 0.96), clocks=("A", "B"), short_supplies=True)
+    assert len(metal2(made)) == 4

@@ -1,0 +1,761 @@
+import argparse
+import concurrent.futures
+import itertools
+import json
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import threading
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.types import parse_boolean_function
+
+from char.liberty import LibertyError, write_library
+
+ROOT = Path(__file__).resolve().parents[1]
+LIBRARY = "dds11t"
+PDK = "ihp-sg13g2"
+SUPPLIES = ("VDD", "VSS")
+CELLS_FILE = ROOT / "char/cells.toml"
+NETLIST_DIR = ROOT / "build/extracted"
+LEF_DIR = ROOT / "lef"
+RUN_DIR = ROOT / "build/char"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    section: str                   # of cornerMOSlv.lib
+    vdd: float
+    temp: float
+
+
+CORNERS = {corner.name: corner for corner in (
+    Corner("typ_1p20V_25C", "tt", "mos_tt", 1.2, 25),
+)}
+
+# GRID
+SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)     # ns, 20% to 80%
+LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)           # pF
+CAPACITANCE_POINT = (0.0966, 0.0234)                               # slew ns, load pF
+
+# THRESHOLDS
+DELAY_LEVEL = 0.5
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+SETTLE_TOLERANCE = 0.001           # of VDD, at the close of each charge window
+
+# TRANSIENT
+LEAD = 0.1                         # ns of quiet input before the rising edge
+SETTLE_RAMPS = 0.5                 # full input ramps after each edge
+SETTLE_PER_PF = 40                 # ns after each edge per pF of load
+SETTLE_FLOOR = 0.5                 # ns after each edge
+OUTPUT_EDGE = 0.05                 # ns, shortest output edge expected
+OUTPUT_EDGE_PER_PF = 5             # ns of output edge per pF of load
+STEPS_PER_EDGE = 10
+STOP_OFFSET = 0.3819660113         # of the largest step, an irrational-like fraction
+
+EDGES = ("rise", "fall")           # input edges in the order of the transient
+EDGE_WORDS = {"rise": "rising", "fall": "falling"}
+RISE_GROUP = ("cell_rise", "rise_transition", "rise_power")
+FALL_GROUP = ("cell_fall", "fall_transition", "fall_power")
+LOAD_MARK = "dds11t load"
+
+
+class CharError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple                   # as on the .subckt line, supplies included
+    inputs: tuple
+    outputs: tuple
+    functions: dict                # output to its Liberty function text
+    area: float                    # um2
+
+
+@dataclass(frozen=True)
+class Sensitisation:
+    output: str
+    input: str
+    side: tuple                    # (name, level) of the other inputs, in port order
+    sense: str                     # positive_unate or negative_unate
+
+
+@dataclass
+class Deck:
+    name: str
+    cell: str
+    label: str                     # names cell, arc and slew in messages
+    text: str
+    measures: tuple
+    loads: tuple = ()              # pF, empty for an operating point
+    sensitisation: Sensitisation = None
+    slew: float = None
+    state: tuple = None            # input levels of a leakage deck
+
+
+# CELLS
+def load_cells_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"missing cell table {path}")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharError(f"{path}: {error}") from None
+
+
+def subckt_ports(text, name, source):
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^[ \t]*\.subckt[ \t]+{re.escape(name)}[ \t]+([^\n]*)$", joined, re.I | re.M)
+    if not match:
+        raise CharError(f"{source} holds no .subckt {name}")
+    if not re.search(r"^[ \t]*\.ends\b", joined[match.end():], re.I | re.M):
+        raise CharError(f"{source}: .subckt {name} has no .ends")
+    return tuple(port.upper() for port in match.group(1).split())
+
+
+def read_netlist(directory, name):
+    path = Path(directory) / f"{name}.spice"
+    if not path.is_file():
+        raise CharError(f"missing netlist {path}")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise CharError(f"{path} is not a text netlist") from None
+    return text, subckt_ports(text, name, path)
+
+
+def read_area(directory, name):
+    path = Path(directory) / f"{name}.lef"
+    if not path.is_file():
+        raise CharError(f"missing LEF {path}")
+    macro = re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\s*$",
+                      path.read_text(), re.M | re.S)
+    if not macro:
+        raise CharError(f"{path} holds no MACRO {name}")
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.M)
+    if not size:
+        raise CharError(f"{path}: MACRO {name} has no SIZE line")
+    try:
+        width, height = float(size.group(1)), float(size.group(2))
+    except ValueError:
+        raise CharError(f"{path}: SIZE line does not parse: {size.group(0).strip()}") from None
+    if not (width > 0 and height > 0):
+        raise CharError(f"{path}: SIZE {width:g} BY {height:g} is not a positive size")
+    return round(width * height, 4)
+
+
+def parse_function(text, inputs, where):
+    try:
+        function = parse_boolean_function(text)
+    except Exception as error:
+        raise CharError(f"{where}: function {text!r} does not parse: {str(error).splitlines()[0]}") from None
+    unknown = sorted(symbol.name for symbol in function.free_symbols if symbol.name not in inputs)
+    if unknown:
+        raise CharError(f"{where}: function {text!r} uses {', '.join(unknown)}, which are not inputs")
+    return function
+
+
+def evaluate(function, levels):
+    return bool(function.xreplace({symbol: bool(levels[symbol.name]) for symbol in function.free_symbols}))
+
+
+def load_cell(name, table, netlist_dir, lef_dir):
+    if name not in table:
+        raise CharError(f"{name} is not in the cell table")
+    entry = table[name]
+    ports = tuple(port.upper() for port in entry.get("ports", ()))
+    functions = {output.upper(): text for output, text in entry.get("functions", {}).items()}
+    if not functions or any(output not in ports for output in functions):
+        raise CharError(f"{name}: the cell table needs ports and a function for each output")
+    if any(supply not in ports for supply in SUPPLIES):
+        raise CharError(f"{name}: the cell table lists no {' and '.join(SUPPLIES)} port")
+
+    text, found = read_netlist(netlist_dir, name)
+    if found != ports:
+        raise CharError(f"{name}: the netlist has ports {' '.join(found)}, the cell table {' '.join(ports)}")
+
+    outputs = tuple(port for port in ports if port in functions)
+    inputs = tuple(port for port in ports if port not in functions and port not in SUPPLIES)
+    for output in outputs:
+        parse_function(functions[output], inputs, f"{name} {output}")
+    return Cell(name, ports, inputs, outputs, functions, read_area(lef_dir, name)), text
+
+
+# ARCS
+def states(names):
+    """Level tuples in binary counting order, the first name most significant."""
+    return list(itertools.product((0, 1), repeat=len(names)))
+
+
+def condition(pairs):
+    return "&".join(name if level else f"!{name}" for name, level in pairs) or None
+
+
+def sensitisations(cell, output, pin):
+    function = parse_function(cell.functions[output], cell.inputs, f"{cell.name} {output}")
+    side = [name for name in cell.inputs if name != pin]
+    found = []
+    for levels in states(side):
+        assignment = dict(zip(side, levels))
+        low = evaluate(function, {**assignment, pin: 0})
+        high = evaluate(function, {**assignment, pin: 1})
+        if low != high:
+            sense = "positive_unate" if high else "negative_unate"
+            found.append(Sensitisation(output, pin, tuple(zip(side, levels)), sense))
+    return found
+
+
+def arc_label(cell_name, sensitisation):
+    when = condition(sensitisation.side)
+    return f"{cell_name} {sensitisation.input}->{sensitisation.output}" + (f" when {when}" if when else "")
+
+
+def slowest_state(points):
+    """Merge one grid point of several side states: the larger cell_rise gives the rise group and
+    the larger cell_fall the fall group, the first state on a tie."""
+    rise = max(points, key=lambda point: point["cell_rise"])
+    fall = max(points, key=lambda point: point["cell_fall"])
+    return {**{key: rise[key] for key in RISE_GROUP}, **{key: fall[key] for key in FALL_GROUP}}
+
+
+# DECKS
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def model_library():
+    path = pdk_root() / PDK / "libs.tech/ngspice/models/cornerMOSlv.lib"
+    if not path.is_file():
+        raise CharError(f"missing model library {path}")
+    return path
+
+
+def spiceinit():
+    path = pdk_root() / PDK / "libs.tech/ngspice/.spiceinit"
+    if not path.is_file():
+        raise CharError(f"missing {path}")
+    return path
+
+
+def number(value):
+    return f"{value:.10g}"
+
+
+def node(port):
+    return {"VDD": "vdd", "VSS": "0"}.get(port, port.lower())
+
+
+def deck_head(cell, corner, title):
+    return [f"* {title}", f".include {cell.name}.spice", f".lib {model_library()} {corner.section}",
+            f".temp {number(corner.temp)}", "", f"VVDD vdd 0 {number(corner.vdd)}"]
+
+
+def instance(cell):
+    return f"XDUT {' '.join(node(port) for port in cell.ports)} {cell.name}"
+
+
+def load_value(load):
+    return number(load * 1e-12)
+
+
+def ramp(slew):
+    """Full-swing ramp in ns of a straight input with this 20% to 80% slew."""
+    return slew / (SLEW_HIGH - SLEW_LOW)
+
+
+def transition_deck(cell, corner, sensitisation, slew, loads):
+    vdd = number(corner.vdd)
+    pin, output = node(sensitisation.input), node(sensitisation.output)
+    rising_output = {"rise": sensitisation.sense == "positive_unate",
+                     "fall": sensitisation.sense == "negative_unate"}
+    starts = {"rise": "t0", "fall": "t1"}
+    ends = {"rise": "t1", "fall": "t2"}
+    label = f"{arc_label(cell.name, sensitisation)}, slew {slew:g} ns"
+
+    lines = deck_head(cell, corner, label)
+    lines += [f"VIN_{sensitisation.input} {pin} 0 pwl(0 0 {{t0}} 0 {{t0 + ramp}} {vdd} {{t1}} {vdd} "
+              f"{{t1 + ramp}} 0)"]
+    lines += [f"VIN_{name} {node(name)} 0 {vdd if level else 0}" for name, level in sensitisation.side]
+    lines += [instance(cell), f"VLOAD {output} {output}_load 0", f"CLOAD {output}_load 0 {{cload}}", ""]
+
+    # Each edge is followed by a fixed number of ramps and a settling time that grows with the
+    # load, so the output reaches its rail before the charge window closes. The step limit follows
+    # the output edge, since ngspice's error control lets a fast output edge inside a slow input
+    # ramp pass in one or two steps.
+    lines += [
+        f".param cload={load_value(loads[0])}",
+        f".param ramp={number(ramp(slew) * 1e-9)}",
+        f".param settle={{{SETTLE_RAMPS}*ramp + {number(SETTLE_PER_PF * 1e3)}*cload + "
+        f"{number(SETTLE_FLOOR * 1e-9)}}}",
+        f".param tmax={{({number(OUTPUT_EDGE * 1e-9)} + {number(OUTPUT_EDGE_PER_PF * 1e3)}*cload)/"
+        f"{STEPS_PER_EDGE}}}",
+        f".param t0={number(LEAD * 1e-9)}",
+        ".param t1={t0 + ramp + settle}",
+        ".param t2={t1 + ramp + settle}",
+    ]
+
+    # The stop time is kept off the grid of whole steps after the last input corner. ngspice-45
+    # aborts with "Timestep too small" when a full step lands a rounding error short of the stop
+    # time, which these round decimal times otherwise give for some loads.
+    lines += [f".param tstop={{t2 + ramp + {STOP_OFFSET}*tmax}}", ".tran {tmax} {tstop} 0 {tmax}", ""]
+
+    measures = []
+
+    def measure(name, body):
+        lines.append(f".meas tran {name} {body}")
+        measures.append(name)
+
+    levels = {name: number(fraction * corner.vdd) for name, fraction in
+              (("delay", DELAY_LEVEL), ("low", SLEW_LOW), ("high", SLEW_HIGH))}
+    for edge in EDGES:
+        start, end = starts[edge], ends[edge]
+        direction = "rise" if rising_output[edge] else "fall"
+        first, second = ("low", "high") if rising_output[edge] else ("high", "low")
+        measure(f"delay_{edge}", f"trig v({pin}) val={levels['delay']} td={{{start}}} {edge}=1 "
+                                 f"targ v({output}) val={levels['delay']} td={{{start}}} {direction}=1")
+        measure(f"transition_{edge}", f"trig v({output}) val={levels[first]} td={{{start}}} {direction}=1 "
+                                      f"targ v({output}) val={levels[second]} td={{{start}}} {direction}=1")
+        measure(f"supply_{edge}", f"integ i(VVDD) from={{{start}}} to={{{end}}}")
+        measure(f"load_{edge}", f"integ i(VLOAD) from={{{start}}} to={{{end}}}")
+        measure(f"source_{edge}", f"integ i(VIN_{sensitisation.input}) from={{{start}}} to={{{end}}}")
+        measure(f"final_{edge}", f"find v({output}) at={{{end}}}")
+
+    # LOAD SWEEP
+    # quit stops batch mode from running the .tran line once more after the loop.
+    lines += ["", ".control", "set num_threads=1",
+              f"foreach load {' '.join(load_value(load) for load in loads)}",
+              "  alterparam cload = $load", "  reset", f"  echo {LOAD_MARK} $load", "  run", "  destroy all",
+              "end", "quit", ".endc", ".end"]
+    side = "".join(f"{name}{level}" for name, level in sensitisation.side) or "none"
+    slew_name = number(slew).replace(".", "p")
+    name = f"{cell.name}_{sensitisation.output}_{sensitisation.input}_{side}_s{slew_name}"
+    return Deck(name, cell.name, label, "\n".join(lines) + "\n", tuple(measures), tuple(loads),
+                sensitisation, slew)
+
+
+def leakage_deck(cell, corner, levels):
+    pairs = tuple(zip(cell.inputs, levels))
+    label = f"{cell.name} leakage when {condition(pairs)}"
+    lines = deck_head(cell, corner, label)
+    lines += [f"VIN_{name} {node(name)} 0 {number(corner.vdd) if level else 0}" for name, level in pairs]
+    # The inputs held high feed gate leakage that is about as large as the cell's own, so every
+    # source counts.
+    power = " + ".join([f"i(VVDD) * {number(corner.vdd)}"] +
+                       [f"i(VIN_{name}) * {number(corner.vdd)}" for name, level in pairs if level])
+    lines += [instance(cell), "", ".control", "set num_threads=1", "set numdgt=10", "op",
+              f"let leakage = -({power})", "print leakage", ".endc", ".end"]
+    bits = "".join(str(level) for level in levels)
+    return Deck(f"{cell.name}_leakage_{bits}", cell.name, label, "\n".join(lines) + "\n", ("leakage",),
+                state=tuple(levels))
+
+
+def simulated(axis, point):
+    return tuple(sorted(set(axis) | {point}))
+
+
+def cell_decks(cell, corner, slews, loads):
+    decks = []
+    for output in cell.outputs:
+        for pin in cell.inputs:
+            for sensitisation in sensitisations(cell, output, pin):
+                decks += [transition_deck(cell, corner, sensitisation, slew, loads) for slew in slews]
+    decks += [leakage_deck(cell, corner, levels) for levels in states(cell.inputs)]
+    return decks
+
+
+# NGSPICE
+def find_ngspice(which=shutil.which):
+    path = which("ngspice")
+    if not path:
+        raise CharError("ngspice not found on PATH")
+    return path
+
+
+def prepare_workers(corner_dir, jobs, netlists):
+    folders = []
+    for index in range(jobs):
+        folder = Path(corner_dir) / f"w{index}"
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        shutil.copy(spiceinit(), folder / ".spiceinit")
+        for name, text in netlists.items():
+            (folder / f"{name}.spice").write_text(text)
+        folders.append(folder)
+    return folders
+
+
+def run_deck(ngspice, deck, folder):
+    """Run one deck; returns its output, exit code and the CPU seconds of the ngspice process."""
+    (folder / f"{deck.name}.sp").write_text(deck.text)
+    environment = dict(os.environ, PDK=PDK, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1")
+    log = folder / f"{deck.name}.log"
+    with open(log, "w") as stream:
+        process = subprocess.Popen([ngspice, "-b", f"{deck.name}.sp"], cwd=folder, env=environment,
+                                   stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+
+        # Reap the child here rather than through Popen so that its own rusage is at hand.
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return log.read_text(errors="replace"), process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def run_decks(ngspice, decks, folders):
+    local = threading.local()
+    numbers = iter(range(len(folders)))
+    lock = threading.Lock()
+
+    def claim_folder():
+        with lock:
+            local.folder = folders[next(numbers)]
+
+    def work(deck):
+        return run_deck(ngspice, deck, local.folder)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(folders), initializer=claim_folder) as pool:
+        return dict(zip((deck.name for deck in decks), pool.map(work, decks)))
+
+
+# READING
+def ngspice_problems(text, returncode):
+    """Errors of the run. A failed .meas is left to read_measures, which names the measure."""
+    problems = [] if returncode == 0 else [f"ngspice exited with {returncode}"]
+    for line in re.split(r"\r\n|\r|\n", text):
+        stripped = line.strip()
+        if re.match(r"error: measure\s", stripped, re.I):
+            continue
+        if re.match(r"error", stripped, re.I) or "timestep too small" in stripped.lower():
+            problems.append(stripped)
+    return problems
+
+
+def read_measures(text, names):
+    """Values of the named measures, None for a failed one, and the windows of the integrals."""
+    values, windows = {}, {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)(?:\s+from=\s*(\S+)\s+to=\s*(\S+))?",
+                           text, re.I | re.M)
+        # Take a statement marked failed as a failed measure, since ngspice-45 prints no value line
+        # for it.
+        failed = rf"^\s*\.meas\w*\s+tran\s+{re.escape(name)}\s.*\bfailed!"
+        if not found and re.search(failed, text, re.I | re.M):
+            values[name] = None
+            continue
+        if len(found) != 1:
+            raise CharError(f".meas {name} printed {len(found)} times, expected once")
+        value, start, end = found[0]
+        if value.lower() == "failed":
+            values[name] = None
+            continue
+        try:
+            values[name] = float(value)
+            if start:
+                windows[name] = float(end) - float(start)
+        except ValueError:
+            raise CharError(f".meas {name} printed {value!r}, not a number") from None
+    return values, windows
+
+
+def split_loads(text, loads):
+    """The output of each pass of the load sweep, in the order of the loads."""
+    parts = re.split(rf"^{re.escape(LOAD_MARK)} (\S+)\s*$", text, flags=re.M)
+    marks, pieces = parts[1::2], parts[2::2]
+    expected = [load_value(load) for load in loads]
+    if [mark.lower() for mark in marks] != [value.lower() for value in expected]:
+        raise CharError(f"the load sweep printed loads {' '.join(marks) or 'none'}, "
+                        f"expected {' '.join(expected)}")
+    return pieces
+
+
+# JUDGING
+def positive(quantity, value, unit):
+    if not (math.isfinite(value) and value > 0):
+        raise CharError(f"{quantity} is {value:.4g} {unit}, not a finite positive number")
+    return value
+
+
+def finite(quantity, value, unit):
+    if not math.isfinite(value):
+        raise CharError(f"{quantity} is {value:.4g} {unit}, not a finite number")
+    return value
+
+
+def judge_point(values, windows, sensitisation, vdd, leakage):
+    """Table entries of one grid point from its measures. leakage holds the leakage power in pW of
+    the input state after each input edge."""
+    output, pin = sensitisation.output, sensitisation.input
+    rising_output = {"rise": sensitisation.sense == "positive_unate",
+                     "fall": sensitisation.sense == "negative_unate"}
+    point = {}
+    for edge in EDGES:
+        rises = rising_output[edge]
+        after = f"after the {EDGE_WORDS[edge]} edge of {pin}"
+        if values[f"transition_{edge}"] is None or values[f"delay_{edge}"] is None:
+            raise CharError(f"{output} does not switch {after} (no crossing of {SLEW_LOW:.0%}, "
+                            f"{DELAY_LEVEL:.0%} and {SLEW_HIGH:.0%} of VDD)")
+        for name in (f"supply_{edge}", f"load_{edge}", f"source_{edge}", f"final_{edge}"):
+            if values[name] is None:
+                raise CharError(f".meas {name} failed")
+
+        rail = vdd if rises else 0.0
+        final = values[f"final_{edge}"]
+        if abs(final - rail) > SETTLE_TOLERANCE * vdd:
+            raise CharError(f"{output} is at {final:.6g} V when the window {after} closes, more than "
+                            f"{SETTLE_TOLERANCE:.1%} of VDD from its rail")
+
+        window = windows.get(f"supply_{edge}")
+        if window is None:
+            raise CharError(f".meas supply_{edge} printed no window")
+        supply = -values[f"supply_{edge}"]
+        delivered = values[f"load_{edge}"] if rises else 0.0
+        energy = (vdd * (supply - delivered) - leakage[edge] * 1e-12 * window) * 1e12
+
+        kind = "rise" if rises else "fall"
+        point[f"cell_{kind}"] = positive(f"cell_{kind}", values[f"delay_{edge}"] * 1e9, "ns")
+        point[f"{kind}_transition"] = positive(f"{kind}_transition", values[f"transition_{edge}"] * 1e9, "ns")
+        point[f"{kind}_power"] = finite(f"{kind}_power", energy, "pJ")
+
+    # An edge may hand charge back to VDD through the gate and wiring capacitance of the input, so
+    # only the energy of the whole input cycle must be positive.
+    positive("rise_power plus fall_power", point["rise_power"] + point["fall_power"], "pJ")
+    point["rise_capacitance"] = positive(f"rise_capacitance of {pin}", -values["source_rise"] / vdd * 1e12, "pF")
+    point["fall_capacitance"] = positive(f"fall_capacitance of {pin}", values["source_fall"] / vdd * 1e12, "pF")
+    return point
+
+
+def state_after(cell, sensitisation, edge):
+    levels = {sensitisation.input: int(edge == "rise"), **dict(sensitisation.side)}
+    return tuple(levels[name] for name in cell.inputs)
+
+
+def judge_transition_deck(deck, output, returncode, vdd, leakage):
+    """Grid points of one deck by load, or the first failure as a message."""
+    sensitisation = deck.sensitisation
+    problems = ngspice_problems(output, returncode)
+
+    try:
+        pieces = split_loads(output, deck.loads)
+    except CharError as error:
+        return None, f"{deck.label}: " + "; ".join(problems + [str(error)])
+
+    points = {}
+    for load, piece in zip(deck.loads, pieces):
+        where = f"{deck.label}, load {load:g} pF"
+        piece_problems = ngspice_problems(piece, 0)
+        try:
+            values, windows = read_measures(piece, deck.measures)
+            if piece_problems:
+                raise CharError("; ".join(piece_problems))
+            points[load] = judge_point(values, windows, sensitisation, vdd, leakage)
+        except CharError as error:
+            return None, f"{where}: " + "; ".join([str(error)] + [p for p in problems if p not in str(error)])
+    if problems:
+        return None, f"{deck.label}: " + "; ".join(problems)
+    return points, None
+
+
+def judge_leakage_deck(deck, output, returncode):
+    problems = ngspice_problems(output, returncode)
+    try:
+        if problems:
+            raise CharError("; ".join(problems))
+        values, _ = read_measures(output, deck.measures)
+        if values["leakage"] is None:
+            raise CharError("no leakage printed")
+        return positive("leakage", values["leakage"] * 1e12, "pW"), None
+    except CharError as error:
+        return None, f"{deck.label}: {error}"
+
+
+# RESULTS
+def rounded(value):
+    return float(f"{value:.6g}")
+
+
+def table(points, slews, loads, key):
+    return [[rounded(points[(slew, load)][key]) for load in loads] for slew in slews]
+
+
+def cell_result(cell, decks, judged, leakages, slews, loads):
+    per_state = {}                 # (output, input, side) to {(slew, load): point}
+    for deck in decks:
+        if deck.sensitisation is None:
+            continue
+        key = (deck.sensitisation.output, deck.sensitisation.input, deck.sensitisation.side)
+        per_state.setdefault(key, {}).update({(deck.slew, load): point for load, point in judged[deck.name].items()})
+
+    pins = []
+    for port in cell.ports:
+        if port in cell.outputs:
+            pins.append({"name": port, "direction": "output", "function": cell.functions[port]})
+        elif port in cell.inputs:
+            sides = {}
+            for (output, pin, side), points in per_state.items():
+                if pin == port:
+                    sides.setdefault(side, []).append(points[CAPACITANCE_POINT])
+            if not sides:
+                raise CharError(f"{cell.name}: input {port} drives no output")
+            entry = {"name": port, "direction": "input"}
+            for key in ("rise_capacitance", "fall_capacitance"):
+                means = [sum(point[key] for point in group) / len(group) for group in sides.values()]
+                entry[key] = rounded(sum(means) / len(means))
+            pins.append(entry)
+
+    arcs = []
+    for output in cell.outputs:
+        for pin in cell.inputs:
+            found = sensitisations(cell, output, pin)
+            if not found:
+                continue
+            senses = {sensitisation.sense for sensitisation in found}
+            if len(senses) == 1:
+                merged = {grid: slowest_state([per_state[(output, pin, s.side)][grid] for s in found])
+                          for grid in itertools.product(slews, loads)}
+                groups = [(None, found[0].sense, merged)]
+            else:
+                groups = [(condition(s.side), s.sense, per_state[(output, pin, s.side)]) for s in found]
+            for when, sense, points in groups:
+                arc = {"output": output, "input": pin, "sense": sense, "when": when}
+                arc.update({key: table(points, slews, loads, key) for key in RISE_GROUP + FALL_GROUP})
+                arcs.append(arc)
+
+    leakage = [{"when": condition(tuple(zip(cell.inputs, levels))), "value": rounded(leakages[levels])}
+               for levels in states(cell.inputs)]
+    return {"name": cell.name, "area": cell.area, "pins": pins, "leakage": leakage, "arcs": arcs}
+
+
+def characterise(names, corner_name, jobs, run_dir, slews=SLEWS, loads=LOADS, cells_file=CELLS_FILE,
+                 netlist_dir=NETLIST_DIR, lef_dir=LEF_DIR, report=print):
+    corner = CORNERS.get(corner_name)
+    if corner is None:
+        raise CharError(f"unknown corner {corner_name}; known: {', '.join(CORNERS)}")
+    if not names:
+        raise CharError("no cell named")
+    for axis, values in (("slews", slews), ("loads", loads)):
+        if not values or any(not (value > 0) for value in values) or list(values) != sorted(set(values)):
+            raise CharError(f"{axis} must be positive and rising: {values}")
+    if jobs < 1:
+        raise CharError(f"--jobs must be at least 1, not {jobs}")
+
+    ngspice = find_ngspice()
+    table_entries = load_cells_table(cells_file)
+    cells, netlists = [], {}
+    for name in names:
+        cell, text = load_cell(name, table_entries, netlist_dir, lef_dir)
+        cells.append(cell)
+        netlists[name] = text
+
+    simulated_slews = simulated(slews, CAPACITANCE_POINT[0])
+    simulated_loads = simulated(loads, CAPACITANCE_POINT[1])
+    decks = [deck for cell in cells for deck in cell_decks(cell, corner, simulated_slews, simulated_loads)]
+    folders = prepare_workers(Path(run_dir) / corner.name, jobs, netlists)
+
+    started, children = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    runs = run_decks(ngspice, decks, folders)
+    wall = time.monotonic() - started
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime - children.ru_utime - children.ru_stime
+    for cell in cells:
+        seconds = sum(runs[deck.name][2] for deck in decks if deck.cell == cell.name)
+        report(f"{cell.name}: ngspice CPU time {seconds:.1f} s ({seconds / 60:.2f} CPU-minutes)")
+    report(f"wall time {wall:.1f} s, ngspice CPU time {cpu:.1f} s ({cpu / 60:.2f} CPU-minutes), "
+           f"{len(decks)} decks on {jobs} workers")
+
+    # Leakage first, since the energies take it off over each charge window.
+    failures, leakages, judged = [], {}, {}
+    for deck in decks:
+        if deck.state is not None:
+            value, failure = judge_leakage_deck(deck, *runs[deck.name][:2])
+            leakages[(deck.cell, deck.state)] = value
+            if failure:
+                failures.append(failure)
+    for deck in decks:
+        if deck.sensitisation is None:
+            continue
+        cell = next(cell for cell in cells if cell.name == deck.cell)
+        leakage = {edge: leakages[(cell.name, state_after(cell, deck.sensitisation, edge))] for edge in EDGES}
+        if None in leakage.values():
+            continue
+        points, failure = judge_transition_deck(deck, *runs[deck.name][:2], corner.vdd, leakage)
+        judged[deck.name] = points
+        if failure:
+            failures.append(failure)
+    if failures:
+        raise CharError("\n".join(failures))
+
+    results = {
+        "library": LIBRARY,
+        "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+        "slews": list(slews),
+        "loads": list(loads),
+        "cells": [],
+    }
+    for cell in cells:
+        own = [deck for deck in decks if deck.cell == cell.name]
+        leakage = {deck.state: leakages[(cell.name, deck.state)] for deck in own if deck.state is not None}
+        results["cells"].append(cell_result(cell, own, judged, leakage, slews, loads))
+    return results
+
+
+# MAIN
+def axis(text):
+    try:
+        return tuple(float(value) for value in text.replace(",", " ").split())
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of numbers: {text}") from None
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python -m char.characterise")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--out", type=Path, help="Liberty file")
+    parser.add_argument("--json", type=Path, help="results as JSON")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--run-dir", type=Path, default=RUN_DIR)
+    parser.add_argument("--slews", type=axis, default=SLEWS, help="input slews in ns, comma separated")
+    parser.add_argument("--loads", type=axis, default=LOADS, help="loads in pF, comma separated")
+    parser.add_argument("--cells-file", type=Path, default=CELLS_FILE)
+    parser.add_argument("--netlists", type=Path, default=NETLIST_DIR, help="folder of CELL.spice")
+    parser.add_argument("--lefs", type=Path, default=LEF_DIR, help="folder of CELL.lef")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    options = parser.parse_args(argv)
+    if options.out is None and options.json is None:
+        parser.error("give --out, --json or both")
+    return options
+
+
+def main(argv=None):
+    options = arguments(argv)
+    try:
+        results = characterise(options.cells, options.corner, options.jobs, options.run_dir, options.slews,
+                               options.loads, options.cells_file, options.netlists, options.lefs)
+        if options.json:
+            options.json.parent.mkdir(parents=True, exist_ok=True)
+            options.json.write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
+        if options.out:
+            options.out.parent.mkdir(parents=True, exist_ok=True)
+            try:
+                write_library(results, options.out)
+            except LibertyError as error:
+                raise CharError(f"no Liberty written: {error}") from None
+    except CharError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,7 @@
+VERSION 5.8 ;
+MACRO GARBLED_X1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.440 BY 4.620 ;
+END GARBLED_X1
+END LIBRARY

@@ -1,0 +1,7 @@
+* PORTS_X1, two inverters with the ports in another order
+.subckt PORTS_X1 Y A VDD VSS
+X0 an A VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+X1 an A VDD VDD sg13_lv_pmos w=0.64u l=0.13u
+X2 Y an VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+X3 Y an VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends PORTS_X1

@@ -9,15 +9,61 @@ Layout is generated in Python with gdstk. tech/rules.py reads the rule values ou
 | cell | function | size (um) | area (um2) | nearest kit cell | kit area (um2) |
 | --- | --- | --- | --- | --- | --- |
 | XOR2_X1 | Y = A ^ B | 4.32 x 4.62 | 19.96 | sg13g2_xor2_1 (3.84 x 3.78) | 14.52 |
+| FA_X1 | S = A ^ B ^ CI, CO = majority | 9.12 x 4.62 | 42.13 | none; ABC maps one adder bit onto two sg13g2_xor2_1, sg13g2_and2_1 and sg13g2_a21o_1 | 50.80 |
 | DFFRN_X1 | rising-edge flop, RN low clears Q | 11.04 x 4.62 | 51.01 | sg13g2_dfrbpq_1 (12.96 x 3.78) | 48.99 |
 | SYNC2RN_X1 | two such stages in series, common clear | 18.72 x 4.62 | 86.49 | two sg13g2_dfrbpq_1 | 97.98 |
 | RSTSYNC_X1 | reset synchroniser, Q rises on the second CLK edge after RN rises | 19.20 x 4.62 | 88.70 | two sg13g2_dfrbpq_1 | 97.98 |
 | TAP | ring and well ties only | 0.96 x 4.62 | 4.44 | none | |
 | FILL1 | ring and wells only | 0.48 x 4.62 | 2.22 | sg13g2_fill_1 (0.48 x 3.78) | 1.81 |
 
-Areas are signoff's lvs figures (for example DFFRN_X1.area_um2 = 51.005, SYNC2RN_X1.area_um2 = 86.486, RSTSYNC_X1.area_um2 = 88.704) from `signoff run signoff/dds11t.toml` on 2026-12-20. Sizes are the LEF SIZE lines of lef/NAME.lef. XOR2_X1 is 37% larger than the kit cell. The ring legs and their spacing keep device Activ at least 0.36 um inside each side of the cell, and the 11-track height adds 0.84 um over the kit's 3.78 um. DFFRN_X1 is 4% larger than sg13g2_dfrbpq_1. The two-stage cells are 12% and 9% smaller than two kit flops, and their two stages share one pair of clock inverters and one ring.
+Areas are signoff's lvs figures (for example FA_X1.area_um2 = 42.134, DFFRN_X1.area_um2 = 51.005, SYNC2RN_X1.area_um2 = 86.486, RSTSYNC_X1.area_um2 = 88.704) from `signoff run signoff/dds11t.toml` on 2026-12-20. Sizes are the LEF SIZE lines of lef/NAME.lef. XOR2_X1 is 37% larger than the kit cell. The ring legs and their spacing keep device Activ at least 0.36 um inside each side of the cell, and the 11-track height adds 0.84 um over the kit's 3.78 um. DFFRN_X1 is 4% larger than sg13g2_dfrbpq_1. The two-stage cells are 12% and 9% smaller than two kit flops, and their two stages share one pair of clock inverters and one ring.
 
 XOR2_X1 is a NOR2 feeding an AOI21 whose AND term is A & B (ten transistors, cells/XOR2_X1/XOR2_X1.cdl). The NMOS diffusion runs unbroken under all five gates and the PMOS diffusion breaks once. A and B reach their second gates through poly channels drawn under the NMOS and over the PMOS rows, so the cell uses Metal1 only.
+
+## Full adder
+
+FA_X1 is a mirror adder with output inverters (28 transistors, cells/FA_X1/FA_X1.cdl). The carry stage gives co_n = !(A & B | CI & (A | B)) and the sum stage gives s_n = !(A & B & CI | co_n & (A | B | CI)), each with the same series-parallel network in the NMOS and the PMOS. CO and S are the two inverters on co_n and s_n. Every device is 0.64 um NMOS and 0.96 um PMOS. CI drives one gate pair of the carry stage, so the accumulator's carry chain passes one complex gate and one inverter a bit.
+
+The layout comes from layout/stick.py. The NMOS row runs CO's inverter and the carry stage in one diffusion, breaks once, and runs the sum stage and S's inverter in the other. A runs in the poly channel under the NMOS and B in the one over the PMOS, as in XOR2_X1. The internal nets carry_n1 and sum_n1 ride the lowest Metal1 track and carry_p1 and sum_p1 the highest. For that the cell asks the generator for short supply contacts, which stop below the lowest track and above the highest as signal contacts do. Four branches take Metal2 (co_n, s_n, CO and S), and they block 6 of the 19 vertical Metal2 tracks over the cell.
+
+| figure | FA_X1 | kit adder bit | run |
+| --- | --- | --- | --- |
+| area (um2) | 42.13 | 50.80 | signoff lvs; `make adder` (Yosys stat of ABC's mapping onto the kit's typical Liberty) |
+| CI to CO, CO rising (ps) | 208.5 | 345.2 | `make adder`, OpenSTA at 0.0966 ns input slew and 0.0234 pF on every output |
+| CI to CO, CO falling (ps) | 228.3 | 324.7 | as above |
+
+The kit path runs through sg13g2_xor2_1 and then sg13g2_a21o_1, since ABC maps CO = B & (A ^ CI) | A & CI. Both figures come from `make adder` on 2026-12-20, which times FA_X1 from lib/dds11t_typ_1p20V_25C.lib and the kit's mapping from the kit's typical Liberty with benches/adder_carry.tcl.
+
+## Characterisation
+
+char/characterise.py characterises exactly the netlist that `signoff extract signoff/dds11t.toml CELL` writes (build/extracted/CELL.spice), with the kit's models at typ_1p20V_25C (section mos_tt of cornerMOSlv.lib, 1.2 V, 25 C). char/cells.toml gives each cell's ports and output functions. `make` extracts the cells, characterises them into build/lib/dds11t_typ_1p20V_25C.lib and generates build/verilog/CELL.v. `make views` copies both over the committed lib/ and verilog/, which signoff's rebuilt check compares with the build.
+
+| item | value |
+| --- | --- |
+| input slews, 20% to 80% (ns) | 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 |
+| output loads (pF) | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 |
+| delay | input 50% to output 50% |
+| transition | output 20% to 80%, slew_derate 1 |
+| driver | a straight ramp, full swing in slew / 0.6 |
+| pin capacitance | charge from the input source over VDD, averaged over the side states at 0.0966 ns and 0.0234 pF |
+| leakage | every input state, power from VDD and from the inputs held high |
+
+The index values are the kit's, so our tables and the kit's compare point by point.
+
+- **Decks.** One deck covers one arc in one side state at one input slew. The input rises and falls once, so each transient gives both output edges, and ngspice sweeps the seven loads with alterparam inside one process. Each edge is followed by half an input ramp, 0.5 ns and 40 ns per pF of load. The step limit is a tenth of the expected output edge. The output must lie within 0.1% of VDD of its rail when each charge window closes, or the run fails.
+- **Side states.** A pair of pins whose side states all give the same sense is one timing group with no `when`. At each grid point it takes the slowest side state: the state with the larger cell_rise gives cell_rise, rise_transition and rise_power, and likewise for the fall. FA_X1's CO arcs are written this way. A non-unate pair (XOR2_X1, FA_X1's S) has one timing group per side state, with its `when` and `sdf_cond`.
+- **Internal energy.** An edge's energy is VDD times the charge from VDD less the charge into the load where the output rises, less leakage over the window. On the edge where the output falls as the input rises, VDD takes charge back through the input's gate and wiring capacitance, so that edge alone comes out negative at many points (as some of the kit's own entries do). Each edge's energy must be finite, and rise_power plus fall_power, the energy of a whole input cycle, must be positive.
+- **Failures.** The run stops, naming cell, arc, slew and load, on an ngspice error or non-zero exit, a `.meas` that fails, an output that does not switch or does not settle, and a delay, transition, capacitance, leakage or cycle energy that is not a finite positive number. A missing or garbled netlist or LEF, a port list that differs from char/cells.toml and an unknown corner stop it too.
+- **Runs.** A pool as wide as the machine runs one single-threaded ngspice a deck, each worker in its own folder build/char/CORNER/wN. The script prints the ngspice CPU time of each cell and of the whole run, and .ci/run prints the stage's wall time.
+
+char/liberty.py writes the Liberty through the liberty-parser package. The package writes a float with all its digits, so every number is formatted to five significant digits first and handed over as a string; a rebuild then gives the same file. char/verilog.py reads the Liberty and writes one behavioural module a cell, with an `assign` from each output's function and a specify block whose delays are cell_rise and cell_fall at the middle grid point (0.3294 ns, 0.0648 pF), the largest over the `when` groups of a pin pair.
+
+| cell | arcs simulated | decks | ngspice CPU (min) |
+| --- | --- | --- | --- |
+| XOR2_X1 | 4 | 32 | 0.59 |
+| FA_X1 | 18 | 134 | 6.01 |
+
+The CPU times are from `make characterisation` on 2026-12-20 on 8 workers (51.8 s wall, 6.60 CPU-minutes in all). The plan allows 60 CPU-minutes for the whole library at one corner. The flops have no Liberty yet and stand in signoff/pending.
 
 ## Flip-flops
 
@@ -66,20 +112,22 @@ TAP and FILL1 have no logic. They take the bench benches/tie_leakage.sp, supply 
 
 ## Build and test
 
-    make          # venv, GDS in build/gds, LEF in build/lef, tracks in build/tech
+    make          # venv, GDS, LEF, tracks, then extraction, Liberty in build/lib and Verilog in build/verilog
     make test     # pytest, our ring and pin-access checks, the flop sizing bench, then signoff run signoff/dds11t.toml
 
-`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make views` copies the freshly built LEF and tech/make_tracks.tcl over the committed files after a layout or template change; signoff's rebuilt check compares them. `make rules` regenerates tech/rules.toml from the kit.
+`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks) and then `make characterisation` (extraction, Liberty, Verilog), and .ci/run times the two as separate stages. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit. `make rules` regenerates tech/rules.toml from the kit.
 
 The sign-off tool is `signoff`, which this project needs on the machine. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every item not met yet and every cell, figure and fault of the request not built yet. No release is cut while signoff/pending holds a row.
 
 signoff/dds11t.limits.toml is the specification's part and is locked. It is copied from the shared lock and never edited.
 
-Other tools used: KLayout (the kit's DRC and our ring check rules/ring.drc), OpenROAD (our pin-access check) with the technology LEF of the ORFS ihp-sg13g2 platform in $FLOW_HOME, Magic, Netgen and ngspice through signoff, Python 3.11 with gdstk, numpy and pytest in build/venv. .ci/run installs the Debian packages that are missing and runs `make` and `make test`.
+Other tools used: KLayout (the kit's DRC and our ring check rules/ring.drc), OpenROAD (our pin-access check) with the technology LEF of the ORFS ihp-sg13g2 platform in $FLOW_HOME, Magic, Netgen and ngspice through signoff, ngspice for the characteriser, OpenSTA (sta), Yosys, Icarus Verilog and Verilator in the Liberty and Verilog tests and `make adder`, Python 3.11 with gdstk, numpy, pytest and liberty-parser in build/venv. .ci/run installs the Debian packages that are missing and runs `make` and `make test`.
 
 ## Views
 
 The LEF writer layout/lef.py reads each cell's GDS and CDL. A pin's port holds all the Metal1 joined to its pin shapes, the caps of its poly contacts and the source straps on a rail included, and OBS holds only metal of no pin. Metal that joins two pins stops the writer with both names.
+
+lib/dds11t_typ_1p20V_25C.lib and verilog/CELL.v are generated by char/ (section Characterisation), and each says so in its opening lines.
 
 tech/make_tracks.tcl lays the template's routing grid for OpenROAD on Metal1 to Metal5 (x = 0.24 + k 0.48, y = k 0.42). layout/tracks.py generates it from tech/template.toml; the pin-access check reads it, and so will the block's platform.
 
@@ -92,6 +140,11 @@ A cell counts only when OpenROAD can reach every pin. rules/pin_access.py runs r
 | XOR2_X1 | A | 3 |
 | XOR2_X1 | B | 3 |
 | XOR2_X1 | Y | 8 |
+| FA_X1 | A | 3 |
+| FA_X1 | B | 3 |
+| FA_X1 | CI | 8 |
+| FA_X1 | S | 3 |
+| FA_X1 | CO | 3 |
 | DFFRN_X1 | D | 4 |
 | DFFRN_X1 | CLK | 2 |
 | DFFRN_X1 | RN | 5 |

@@ -36,8 +36,11 @@ layout/stick.py draws a cell from two strings, one for the NMOS row and one for 
 | signal tracks | y = 1.26, 1.68, 2.10, 2.52, 2.94 | the pin rows between the device rows |
 | NMOS signal contacts | low in the island, Metal1 at least M1.b below track 1.26 | track clearance |
 | PMOS signal contacts | high in the island, Metal1 at least M1.b above track 2.94 | track clearance |
+| supply contacts | the whole island height, or within the signal contacts' range where the cell asks for short supply contacts | rail resistance, or the outer tracks free |
 
 Each signal net has one Metal1 trunk on the track that the cell script gives it. A poly contact sits on the trunk at each gate column of the net, and it must keep Gat.d from the rows, so no poly contact lands on track 1.26. A diffusion contact reaches the trunk by a Metal1 branch, or, where that branch would come within M1.b of another net's metal, by Via1 and a vertical Metal2 branch. The generator stops when the Metal2 branch would also meet another net. A pin's trunk is widened, or given a vertical stub to the next pin row, until it has two grid points where a via keeps clear of other Metal2.
+
+Supply contacts on a device wider than about 0.3 um reach past the clearance of the outer tracks, so a net can ride track 1.26 or 2.94 only where no supply contact stands beside it. FA_X1 asks for short supply contacts, which keep the outer tracks free along the whole cell for its internal nets carry_n1, sum_n1, carry_p1 and sum_p1. The other cells keep full-height supply contacts.
 
 ## Pins
 
