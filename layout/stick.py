@@ -161,19 +161,13 @@ class Stick:
         c, t, r = self.cell, self.t, self.r
         if net.startswith("~"):
             return
-        cont_half, cap = r["Cnt.a"] / 2, r["M1.c1"]
+        cont_half = r["Cnt.a"] / 2
         low, high = y0 + r["Cnt.c"], y1 - r["Cnt.c"]
-        n_limit = self.tracks[0] - r["M1.a"] / 2 - r["M1.b"] - cap
-        p_limit = self.tracks[-1] + r["M1.a"] / 2 + r["M1.b"] + cap
         if net in SUPPLIES:
             if (side, net) not in (("N", "VSS"), ("P", "VDD")):
                 raise LayoutError(f"{c.name}: {net} contact in the {side}MOS row at x = {x:.3f} has no rail to reach")
-            if self.short_supplies and side == "N":
-                count = self.fit(low, min(high, n_limit))
-                bottom, top = c.contact_column(x, low, low + self.span(count), count)
-            elif self.short_supplies:
-                count = self.fit(max(low, p_limit), high)
-                bottom, top = c.contact_column(x, high - self.span(count), high, count)
+            if self.short_supplies:
+                bottom, top = self.clear_column(side, x, low, high)
             else:
                 bottom, top = c.contact_column(x, low, high)
             self.shapes.append((layers.METAL1, net, (x - cont_half, bottom, x + cont_half, top)))
@@ -182,17 +176,19 @@ class Stick:
             else:
                 c.metal1(x - cont_half, top - cont_half, x + cont_half, t.rail.vdd_y)
             return
-        # signal contacts keep clear of the nearest track
-        if side == "N":
-            count = self.fit(low, min(high, n_limit))
-            bottom, top = c.contact_column(x, low, low + self.span(count), count)
-            edge = top
-        else:
-            count = self.fit(max(low, p_limit), high)
-            bottom, top = c.contact_column(x, high - self.span(count), high, count)
-            edge = bottom
+        bottom, top = self.clear_column(side, x, low, high)
         self.shapes.append((layers.METAL1, net, (x - cont_half, bottom, x + cont_half, top)))
-        self.net(net).terminals.append(Terminal(side, x, y=edge))
+        self.net(net).terminals.append(Terminal(side, x, y=top if side == "N" else bottom))
+
+    def clear_column(self, side, x, low, high):
+        """Contacts low in an NMOS island or high in a PMOS one, their Metal1 clear of the nearest track."""
+        r = self.r
+        reach = r["M1.a"] / 2 + r["M1.b"] + r["M1.c1"]
+        if side == "N":
+            count = self.fit(low, min(high, self.tracks[0] - reach))
+            return self.cell.contact_column(x, low, low + self.span(count), count)
+        count = self.fit(max(low, self.tracks[-1] + reach), high)
+        return self.cell.contact_column(x, high - self.span(count), high, count)
 
     def fit(self, low, high):
         size, space = self.r["Cnt.a"], self.r["Cnt.b"]
