@@ -53,6 +53,7 @@ The index values are the kit's, so our tables and the kit's compare point by poi
 - **Decks.** One deck covers one arc in one side state at one input slew. The input rises and falls once, so each transient gives both output edges, and ngspice sweeps the seven loads with alterparam inside one process. Each edge is followed by half an input ramp, 0.5 ns and 40 ns per pF of load. The step limit is a tenth of the expected output edge. The output must lie within 0.1% of VDD of its rail when each charge window closes, or the run fails.
 - **Side states.** A pair of pins whose side states all give the same sense is one timing group with no `when`. At each grid point it takes the slowest side state: the state with the larger cell_rise gives cell_rise, rise_transition and rise_power, and likewise for the fall. FA_X1's CO arcs are written this way. A non-unate pair (XOR2_X1, FA_X1's S) has one timing group per side state, with its `when` and `sdf_cond`.
 - **Internal energy.** An edge's energy is VDD times the charge from VDD less the charge into the load where the output rises, less leakage over the window. On the edge where the output falls as the input rises, VDD takes charge back through the input's gate and wiring capacitance, so that edge alone comes out negative at many points (as some of the kit's own entries do). Each edge's energy must be finite, and rise_power plus fall_power, the energy of a whole input cycle, must be positive.
+- **Step settings.** At the largest loads the internal energy is a small difference of two large charges. We compared two full runs on 2026-12-20, one with three input ramps, 100 ns per pF and 20 steps an output edge after each edge and one with the settings above (a scratch comparison whose script is not kept). Delays and transitions moved by at most 2.2%, except one fall transition of a CO arc of FA_X1 that moved 7.0%, which we have not traced. Energies moved by up to 4.4% of the cycle energy at loads up to 0.0648 pF, 7.7% at 0.108 and 0.18 pF and 15.7% at 0.3 pF, so we take the energies at the two largest loads as good to about that much.
 - **Failures.** The run stops, naming cell, arc, slew and load, on an ngspice error or non-zero exit, a `.meas` that fails, an output that does not switch or does not settle, and a delay, transition, capacitance, leakage or cycle energy that is not a finite positive number. A missing or garbled netlist or LEF, a port list that differs from char/cells.toml and an unknown corner stop it too.
 - **Runs.** A pool as wide as the machine runs one single-threaded ngspice a deck, each worker in its own folder build/char/CORNER/wN. The script prints the ngspice CPU time of each cell and of the whole run, and .ci/run prints the stage's wall time.
 
