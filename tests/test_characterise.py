@@ -275,11 +275,8 @@ quit
 
 
 @pytest.fixture(scope="module")
-def xor2(tmp_path_factory):
+def xor2(tmp_path_factory, xor2_netlist):
     run_dir = tmp_path_factory.mktemp("xor2")
-    extract = subprocess.run(["signoff", "extract", "signoff/dds11t.toml", "XOR2_X1"], cwd=ROOT,
-                             capture_output=True, text=True, timeout=300)
-    assert extract.returncode == 0, extract.stdout + extract.stderr
     try:
         results = char.characterise(["XOR2_X1"], CORNER, JOBS, run_dir / "char", (SLEW,), (LOAD,),
                                     report=lambda line: None)
@@ -288,7 +285,7 @@ def xor2(tmp_path_factory):
 
     hand = run_dir / "hand"
     hand.mkdir()
-    shutil.copy(ROOT / "build/extracted/XOR2_X1.spice", hand)
+    shutil.copy(xor2_netlist, hand)
     shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", hand)
     ramp = SLEW / 0.6
     models = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"

@@ -12,12 +12,9 @@ VDD = 1.2
 
 
 @pytest.fixture(scope="module")
-def measures(tmp_path_factory):
+def measures(tmp_path_factory, xor2_netlist):
     run = tmp_path_factory.mktemp("xor2")
-    extract = subprocess.run(["signoff", "extract", "signoff/dds11t.toml", "XOR2_X1"], cwd=ROOT,
-                             capture_output=True, text=True, timeout=300)
-    assert extract.returncode == 0, extract.stdout + extract.stderr
-    shutil.copy(ROOT / "build/extracted/XOR2_X1.spice", run)
+    shutil.copy(xor2_netlist, run)
     shutil.copy(ROOT / "benches/xor2_truth.sp", run)
     shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
