@@ -122,7 +122,7 @@ The sign-off tool is `signoff`, which this project needs on the machine. Only it
 
 signoff/dds11t.limits.toml is the specification's part and is locked. It is copied from the shared lock and never edited.
 
-Other tools used: KLayout (the kit's DRC and our ring check rules/ring.drc), OpenROAD (our pin-access check) with the technology LEF of the ORFS ihp-sg13g2 platform in $FLOW_HOME, Magic, Netgen and ngspice through signoff, ngspice for the characteriser, OpenSTA (sta), Yosys, Icarus Verilog and Verilator in the Liberty and Verilog tests and `make adder`, Python 3.11 with gdstk, numpy, pytest and liberty-parser in build/venv. .ci/run installs the Debian packages that are missing and runs `make` and `make test`.
+Other tools used: KLayout (the kit's DRC and our ring check rules/ring.drc), OpenROAD (our pin-access check) with the technology LEF of the ORFS ihp-sg13g2 platform in $FLOW_HOME, Magic, Netgen and ngspice through signoff, ngspice for the characteriser, OpenSTA (sta), Yosys, Icarus Verilog and Verilator in the Liberty and Verilog tests and `make adder`, Python 3.11 with gdstk, numpy, pytest and liberty-parser in build/venv. .ci/run installs the Debian packages that are missing and runs `make library`, `make characterisation` and `make test`.
 
 ## Views
 
