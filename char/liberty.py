@@ -12,6 +12,14 @@ NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
+ARC_TYPES = ("combinational", "rising_edge", "clear")
+TRIOS = (("rise", ("cell_rise", "rise_transition", "rise_power")),
+         ("fall", ("cell_fall", "fall_transition", "fall_power")))
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising")
+PULSE_WIDTH = "min_pulse_width"
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+LOOKUPS = TIMING_TABLES + POWER_TABLES + CONSTRAINT_TABLES
+FF_KEYS = ("kind", "state", "inverse", "clocked_on", "next_state", "clear")
 
 # Units as in the kit's Liberty, so internal energy comes out in V x pF = pJ
 UNITS = (
@@ -45,6 +53,22 @@ class Arc:
     sense: str
     when: str | None
     terms: list | None          # (pin, level) of each term of when
+    tables: dict
+    timing_type: str
+
+
+@dataclass
+class Constraint:
+    pin: str
+    related: str
+    timing_type: str
+    tables: dict
+
+
+@dataclass
+class PinPower:
+    pin: str
+    when: str | None
     tables: dict
 
 
@@ -82,13 +106,20 @@ def axis(results, key):
     return values
 
 
-def table(arc, key, rows, columns, where):
+def table(arc, key, rows, columns, where, axes="slews by loads"):
     values = require(arc, key, where)
     if not isinstance(values, list) or len(values) != rows or \
             any(not isinstance(points, list) or len(points) != columns for points in values):
-        raise LibertyError(f"{where}: {key} is not a {rows}x{columns} table (slews by loads)")
+        raise LibertyError(f"{where}: {key} is not a {rows}x{columns} table ({axes})")
     return [[finite(value, f"{where}: {key}[{i}][{j}]") for j, value in enumerate(points)]
             for i, points in enumerate(values)]
+
+
+def series(mapping, key, count, where, over):
+    values = require(mapping, key, where)
+    if not isinstance(values, list) or len(values) != count:
+        raise LibertyError(f"{where}: {key} is not a list of {count} values (one per {over})")
+    return [finite(value, f"{where}: {key}[{i}]") for i, value in enumerate(values)]
 
 
 def literals(when, inputs, where):
@@ -177,6 +208,47 @@ def power_template(slews, loads):
     return f"POWER_{len(slews)}x{len(loads)}"
 
 
+def constraint_template(constraint_slews):
+    return f"CONSTRAINT_{len(constraint_slews)}x{len(constraint_slews)}"
+
+
+def pulse_template(constraint_slews):
+    return f"MPW_CONSTRAINT_{len(constraint_slews)}"
+
+
+def passive_template(slews):
+    return f"PASSIVE_POWER_{len(slews)}"
+
+
+def sequential_templates(slews, constraint_slews, used):
+    groups = []
+    if constraint_slews is not None and constraint_template(constraint_slews) in used:
+        groups.append(Group("lu_table_template", [constraint_template(constraint_slews)], attributes=[
+            Attribute("variable_1", "constrained_pin_transition"),
+            Attribute("variable_2", "related_pin_transition"),
+            Attribute("index_1", strings([constraint_slews])),
+            Attribute("index_2", strings([constraint_slews])),
+        ]))
+    if constraint_slews is not None and pulse_template(constraint_slews) in used:
+        groups.append(Group("lu_table_template", [pulse_template(constraint_slews)], attributes=[
+            Attribute("variable_1", "constrained_pin_transition"),
+            Attribute("index_1", strings([constraint_slews])),
+        ]))
+    if passive_template(slews) in used:
+        groups.append(Group("power_lut_template", [passive_template(slews)], attributes=[
+            Attribute("variable_1", "input_transition_time"),
+            Attribute("index_1", strings([slews])),
+        ]))
+    return groups
+
+
+def templates_in(group):
+    found = {group.args[0]} if group.group_name in LOOKUPS else set()
+    for child in group.groups:
+        found |= templates_in(child)
+    return found
+
+
 def lookup(kind, template, slews, loads, rows):
     return Group(kind, [template], attributes=[
         Attribute("index_1", strings([slews])),
@@ -185,7 +257,14 @@ def lookup(kind, template, slews, loads, rows):
     ])
 
 
-def cell_group(cell, slews, loads):
+def lookup_1d(kind, template, slews, points):
+    return Group(kind, [template], attributes=[
+        Attribute("index_1", strings([slews])),
+        Attribute("values", strings([points])),
+    ])
+
+
+def cell_group(cell, slews, loads, constraint_slews):
     cell_name = name(require(cell, "name", "cell"), "cell name")
     where = f"cell {cell_name}"
     area = finite(require(cell, "area", where), f"{where}: area")
@@ -202,20 +281,34 @@ def cell_group(cell, slews, loads):
         direction = require(pin, "direction", f"{where} pin {pin_name}")
         if direction not in ("input", "output"):
             raise LibertyError(f"{where} pin {pin_name}: direction {direction!r} is not input or output")
+        clock = pin.get("clock", False)
+        if not isinstance(clock, bool):
+            raise LibertyError(f"{where} pin {pin_name}: clock {clock!r} is not true or false")
+        if clock and direction != "input":
+            raise LibertyError(f"{where} pin {pin_name}: only an input pin can be a clock")
         directions[pin_name] = direction
     inputs = [pin for pin, direction in directions.items() if direction == "input"]
+
+    # Flip-flops
+    sequential = "sequential" in cell
+    flops, states = [], []
+    if sequential:
+        flops, states = ff_groups(cell["sequential"], inputs, directions, where)
+
+    # Conditions in a sequential cell may name its outputs, which carry its state
+    observable = list(directions) if sequential else inputs
 
     # Leakage
     leakage = require(cell, "leakage", where)
     if not isinstance(leakage, list) or not leakage:
         raise LibertyError(f"{where}: 'leakage' must be a non-empty list")
-    states = []
+    leakage_states = []
     for i, state in enumerate(leakage):
         state_where = f"{where} leakage[{i}]"
         when = require(state, "when", state_where)
         if when is not None:
-            literals(when, inputs, state_where)
-        states.append((when, finite(require(state, "value", state_where), f"{state_where}: value")))
+            literals(when, observable, state_where)
+        leakage_states.append((when, finite(require(state, "value", state_where), f"{state_where}: value")))
 
     # Arcs
     arcs = require(cell, "arcs", where)
@@ -232,6 +325,11 @@ def cell_group(cell, slews, loads):
         if directions.get(related) != "input":
             raise LibertyError(f"{arc_where}: {related!r} is not an input pin of {cell_name}")
         arc_where = f"{where} arc {related} -> {output}"
+        timing_type = arc.get("type", "combinational")
+        if timing_type not in ARC_TYPES:
+            raise LibertyError(f"{arc_where}: type {timing_type!r} is not one of {', '.join(ARC_TYPES)}")
+        if timing_type != "combinational" and not sequential:
+            raise LibertyError(f"{arc_where}: a {timing_type} arc needs a 'sequential' list in its cell")
         sense = require(arc, "sense", arc_where)
         if sense not in SENSES:
             raise LibertyError(f"{arc_where}: sense {sense!r} is not one of {', '.join(SENSES)}")
@@ -243,13 +341,20 @@ def cell_group(cell, slews, loads):
         if (output, related, when) in seen:
             raise LibertyError(f"{arc_where}: arc is listed twice")
         seen.add((output, related, when))
-        tables = {key: table(arc, key, len(slews), len(loads), arc_where) for key in TIMING_TABLES + POWER_TABLES}
-        checked.append(Arc(output, related, sense, when, terms, tables))
+        keys = TIMING_TABLES + POWER_TABLES
+        if timing_type != "combinational":
+            keys = arc_tables(arc, arc_where)
+        tables = {key: table(arc, key, len(slews), len(loads), arc_where) for key in keys}
+        checked.append(Arc(output, related, sense, when, terms, tables, timing_type))
+
+    # Constraints and input pin power
+    constraints = check_constraints(cell.get("constraints", []), directions, constraint_slews, where)
+    pin_power = check_pin_power(cell.get("pin_power", []), directions, observable, slews, where)
 
     group = Group("cell", [cell_name])
     group["area"] = number(area)
-    group["cell_leakage_power"] = number(sum(value for _, value in states) / len(states))
-    for when, value in states:
+    group["cell_leakage_power"] = number(sum(value for _, value in leakage_states) / len(leakage_states))
+    for when, value in leakage_states:
         state = Group("leakage_power", [], attributes=[Attribute("value", number(value))])
         if when is not None:
             state["when"] = EscapedString(when)
@@ -261,15 +366,21 @@ def cell_group(cell, slews, loads):
         pin_group = Group("pin", [pin_name])
         pin_group["direction"] = pin["direction"]
         if pin["direction"] == "input":
+            if pin.get("clock", False):
+                pin_group["clock"] = "true"
             rise = finite(require(pin, "rise_capacitance", pin_where), f"{pin_where}: rise_capacitance")
             fall = finite(require(pin, "fall_capacitance", pin_where), f"{pin_where}: fall_capacitance")
             pin_group["capacitance"] = number((rise + fall) / 2)
             pin_group["rise_capacitance"] = number(rise)
             pin_group["fall_capacitance"] = number(fall)
             pin_group["max_transition"] = number(slews[-1])
+            pin_group.groups.extend(constraint_group(constraint, constraint_slews)
+                                    for constraint in constraints if constraint.pin == pin_name)
+            pin_group.groups.extend(pin_power_group(power, slews)
+                                    for power in pin_power if power.pin == pin_name)
         else:
             function = require(pin, "function", pin_where)
-            check_function(function, inputs, pin_where)
+            check_function(function, inputs + states, pin_where, what="input pins or states")
             pin_group["function"] = EscapedString(function)
             pin_group["max_capacitance"] = number(loads[-1])
             pin_group["min_capacitance"] = number(loads[0])
@@ -277,32 +388,159 @@ def cell_group(cell, slews, loads):
             pin_group.groups.extend(timing_group(arc, slews, loads) for arc in pin_arcs)
             pin_group.groups.extend(power_group(arc, slews, loads) for arc in pin_arcs)
         group.groups.append(pin_group)
+    group.groups.extend(flops)
     return group
 
 
-def check_function(function, inputs, where):
+def ff_groups(entries, inputs, pins, where):
+    """One ff group per entry of 'sequential', and the state names they bring in."""
+    if not isinstance(entries, list) or not entries:
+        raise LibertyError(f"{where}: 'sequential' must be a non-empty list")
+    groups = []
+    states = []
+    for i, entry in enumerate(entries):
+        entry_where = f"{where} sequential[{i}]"
+        kind = require(entry, "kind", entry_where)
+        if kind != "ff":
+            raise LibertyError(f"{entry_where}: kind {kind!r} is not ff")
+        strangers = sorted(set(entry) - set(FF_KEYS))
+        if strangers:
+            raise LibertyError(f"{entry_where}: unknown key {', '.join(map(repr, strangers))}")
+        variables = []
+        for key in ("state", "inverse"):
+            variable = name(require(entry, key, entry_where), f"{entry_where}: {key}")
+            if variable in pins:
+                raise LibertyError(f"{entry_where}: {key} {variable} is also a pin of the cell")
+            if variable in states or variable in variables:
+                raise LibertyError(f"{entry_where}: {key} {variable} is named twice")
+            variables.append(variable)
+        entry_where = f"{where} ff ({','.join(variables)})"
+
+        clocked_on = require(entry, "clocked_on", entry_where)
+        if not check_function(clocked_on, inputs, entry_where, "clocked_on"):
+            raise LibertyError(f"{entry_where}: clocked_on {clocked_on!r} names no input pin")
+        next_state = require(entry, "next_state", entry_where)
+        check_function(next_state, inputs + states, entry_where, "next_state", "input pins or earlier states")
+        clear = require(entry, "clear", entry_where)
+        if clear is not None:
+            check_function(clear, inputs, entry_where, "clear")
+
+        group = Group("ff", variables)
+        if clear is not None:
+            group["clear"] = EscapedString(clear)
+        group["clocked_on"] = EscapedString(clocked_on)
+        group["next_state"] = EscapedString(next_state)
+        groups.append(group)
+        states.extend(variables)
+    return groups, states
+
+
+def check_constraints(entries, directions, constraint_slews, where):
+    if not isinstance(entries, list):
+        raise LibertyError(f"{where}: 'constraints' must be a list")
+    checked = []
+    seen = set()
+    for i, constraint in enumerate(entries):
+        constraint_where = f"{where} constraint[{i}]"
+        pin = require(constraint, "pin", constraint_where)
+        related = require(constraint, "related", constraint_where)
+        timing_type = require(constraint, "type", constraint_where)
+        if directions.get(pin) != "input":
+            raise LibertyError(f"{constraint_where}: {pin!r} is not an input pin")
+        if directions.get(related) != "input":
+            raise LibertyError(f"{constraint_where}: related {related!r} is not an input pin")
+        if timing_type not in CONSTRAINT_TYPES + (PULSE_WIDTH,):
+            raise LibertyError(f"{constraint_where}: type {timing_type!r} is not one of "
+                               f"{', '.join(CONSTRAINT_TYPES + (PULSE_WIDTH,))}")
+        constraint_where = f"{where} {timing_type} of {pin} by {related}"
+        if timing_type == PULSE_WIDTH and related != pin:
+            raise LibertyError(f"{constraint_where}: a min_pulse_width relates a pin to itself")
+        if timing_type != PULSE_WIDTH and related == pin:
+            raise LibertyError(f"{constraint_where}: a {timing_type} check needs another pin as related")
+        if (pin, related, timing_type) in seen:
+            raise LibertyError(f"{constraint_where}: constraint is listed twice")
+        seen.add((pin, related, timing_type))
+        if constraint_slews is None:
+            raise LibertyError(f"results: missing key 'constraint_slews', which {where} needs for its constraints")
+
+        keys = [key for key in CONSTRAINT_TABLES if key in constraint]
+        if not keys:
+            raise LibertyError(f"{constraint_where}: needs rise_constraint, fall_constraint or both")
+        size = len(constraint_slews)
+        if timing_type == PULSE_WIDTH:
+            tables = {key: series(constraint, key, size, constraint_where, "constraint slew") for key in keys}
+        else:
+            tables = {key: table(constraint, key, size, size, constraint_where,
+                                 "constrained pin slews by related pin slews") for key in keys}
+        checked.append(Constraint(pin, related, timing_type, tables))
+    return checked
+
+
+def check_pin_power(entries, directions, observable, slews, where):
+    if not isinstance(entries, list):
+        raise LibertyError(f"{where}: 'pin_power' must be a list")
+    checked = []
+    seen = set()
+    for i, power in enumerate(entries):
+        power_where = f"{where} pin_power[{i}]"
+        pin = require(power, "pin", power_where)
+        if directions.get(pin) != "input":
+            raise LibertyError(f"{power_where}: {pin!r} is not an input pin")
+        when = power.get("when")
+        power_where = f"{where} pin_power {pin}"
+        if when is not None:
+            literals(when, [other for other in observable if other != pin], power_where)
+            power_where = f"{power_where} when {when}"
+        if (pin, when) in seen:
+            raise LibertyError(f"{power_where}: pin power is listed twice")
+        seen.add((pin, when))
+        tables = {key: series(power, key, len(slews), power_where, "input slew") for key in POWER_TABLES}
+        checked.append(PinPower(pin, when, tables))
+    return checked
+
+
+def arc_tables(arc, where):
+    """Tables of an edge or clear arc: the rise trio, the fall trio or both, each in full."""
+    keys = []
+    for edge, trio in TRIOS:
+        missing = [key for key in trio if key not in arc]
+        if len(missing) == len(trio):
+            continue
+        if missing:
+            raise LibertyError(f"{where}: {edge} tables come as {', '.join(trio)}; "
+                               f"{', '.join(missing)} missing")
+        keys.extend(trio)
+    if not keys:
+        raise LibertyError(f"{where}: needs the rise tables ({', '.join(TRIOS[0][1])}), "
+                           f"the fall tables ({', '.join(TRIOS[1][1])}) or both")
+    return [key for key in TIMING_TABLES + POWER_TABLES if key in keys]
+
+
+def check_function(function, names, where, key="function", what="input pins"):
     if not isinstance(function, str) or not function:
-        raise LibertyError(f"{where}: function {function!r} is not an expression")
+        raise LibertyError(f"{where}: {key} {function!r} is not an expression")
     try:
         expression = parse_boolean_function(function)
     except Exception as error:
-        raise LibertyError(f"{where}: function {function!r} does not parse ({type(error).__name__})") from None
-    strangers = sorted(str(symbol) for symbol in expression.free_symbols if str(symbol) not in inputs)
+        raise LibertyError(f"{where}: {key} {function!r} does not parse ({type(error).__name__})") from None
+    strangers = sorted(str(symbol) for symbol in expression.free_symbols if str(symbol) not in names)
     if strangers:
-        raise LibertyError(f"{where}: function {function!r} names {', '.join(strangers)}, not input pins")
+        raise LibertyError(f"{where}: {key} {function!r} names {', '.join(strangers)}, not {what}")
+    return {str(symbol) for symbol in expression.free_symbols}
 
 
 def timing_group(arc, slews, loads):
     group = Group("timing", [], attributes=[
         Attribute("related_pin", EscapedString(arc.related)),
         Attribute("timing_sense", arc.sense),
-        Attribute("timing_type", "combinational"),
+        Attribute("timing_type", arc.timing_type),
     ])
     if arc.when is not None:
         group["when"] = EscapedString(arc.when)
         group["sdf_cond"] = EscapedString(sdf_cond(arc.terms))
     template = timing_template(slews, loads)
-    group.groups.extend(lookup(key, template, slews, loads, arc.tables[key]) for key in TIMING_TABLES)
+    group.groups.extend(lookup(key, template, slews, loads, arc.tables[key])
+                        for key in TIMING_TABLES if key in arc.tables)
     return group
 
 
@@ -311,7 +549,33 @@ def power_group(arc, slews, loads):
     if arc.when is not None:
         group["when"] = EscapedString(arc.when)
     template = power_template(slews, loads)
-    group.groups.extend(lookup(key, template, slews, loads, arc.tables[key]) for key in POWER_TABLES)
+    group.groups.extend(lookup(key, template, slews, loads, arc.tables[key])
+                        for key in POWER_TABLES if key in arc.tables)
+    return group
+
+
+def constraint_group(constraint, constraint_slews):
+    group = Group("timing", [], attributes=[
+        Attribute("related_pin", EscapedString(constraint.related)),
+        Attribute("timing_type", constraint.timing_type),
+    ])
+    for key in CONSTRAINT_TABLES:
+        if key not in constraint.tables:
+            continue
+        if constraint.timing_type == PULSE_WIDTH:
+            group.groups.append(lookup_1d(key, pulse_template(constraint_slews), constraint_slews,
+                                          constraint.tables[key]))
+        else:
+            group.groups.append(lookup(key, constraint_template(constraint_slews), constraint_slews,
+                                       constraint_slews, constraint.tables[key]))
+    return group
+
+
+def pin_power_group(power, slews):
+    group = Group("internal_power", [])
+    if power.when is not None:
+        group["when"] = EscapedString(power.when)
+    group.groups.extend(lookup_1d(key, passive_template(slews), slews, power.tables[key]) for key in POWER_TABLES)
     return group
 
 
@@ -322,18 +586,24 @@ def build_library(results):
         raise LibertyError("results: expected a mapping")
     slews = axis(results, "slews")
     loads = axis(results, "loads")
+    constraint_slews = axis(results, "constraint_slews") if "constraint_slews" in results else None
     library = header(results, slews, loads)
 
     cells = require(results, "cells", "results")
     if not isinstance(cells, list) or not cells:
         raise LibertyError("results: 'cells' must be a non-empty list")
+    groups = []
     names = set()
     for cell in cells:
-        group = cell_group(cell, slews, loads)
+        group = cell_group(cell, slews, loads, constraint_slews)
         if group.args[0] in names:
             raise LibertyError(f"cell {group.args[0]} is listed twice")
         names.add(group.args[0])
-        library.groups.append(group)
+        groups.append(group)
+
+    used = set().union(*(templates_in(group) for group in groups))
+    library.groups.extend(sequential_templates(slews, constraint_slews, used))
+    library.groups.extend(groups)
     return library
 
 

@@ -1,4 +1,5 @@
 import copy
+import hashlib
 import json
 import math
 import re
@@ -13,13 +14,22 @@ from char.liberty import LibertyError, literals, sdf_cond, write_library
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "liberty_made_up_xor2_fa.json"
+SEQUENTIAL_CASE = ROOT / "tests" / "cases" / "liberty_made_up_seq_flops.json"
 LIBRARY = "dds11t_typ_1p20V_25C"
+SEQUENTIAL_CELLS = ["DFFRN_X1", "SYNC2RN_X1", "RSTSYNC_X1"]
+
+# SHA-256 of the made-up XOR2_X1 and FA_X1 library as the writer gave it before it knew flip-flops
+COMBINATIONAL_SHA256 = "6c840ae51199ba29abc2a65ec828ce389c136ffd68b392e555a70c948ddd3c77"
 
 
 # HELPERS
 
 def results():
     return json.loads(CASE.read_text())
+
+
+def sequential_results():
+    return json.loads(SEQUENTIAL_CASE.read_text())
 
 
 def rounded(value):
@@ -50,9 +60,30 @@ def library(written):
     return parse_liberty(written.read_text())
 
 
+@pytest.fixture(scope="module")
+def sequential_written(tmp_path_factory):
+    path = tmp_path_factory.mktemp("liberty") / f"{LIBRARY}.lib"
+    write_library(sequential_results(), path)
+    return path
+
+
+@pytest.fixture(scope="module")
+def sequential_library(sequential_written):
+    return parse_liberty(sequential_written.read_text())
+
+
 def run_tool(command, cwd):
     assert shutil.which(command[0]), f"{command[0]} is not on PATH"
     return subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=300)
+
+
+def points(group):
+    [string] = group["values"]
+    return [float(word) for word in string.value.split(",")]
+
+
+def attribute_names(group):
+    return [attribute.name for attribute in group.attributes]
 
 
 # HEADER
@@ -182,6 +213,196 @@ def test_two_writes_give_the_same_bytes(tmp_path):
     assert (tmp_path / "first.lib").read_bytes() == (tmp_path / "second.lib").read_bytes()
 
 
+# COMBINATIONAL TEXT
+
+def test_combinational_library_keeps_its_bytes(written):
+    assert hashlib.sha256(written.read_bytes()).hexdigest() == COMBINATIONAL_SHA256
+
+
+def test_unused_constraint_slews_change_nothing(written, tmp_path):
+    case = results()
+    case["constraint_slews"] = sequential_results()["constraint_slews"]
+    write_library(case, tmp_path / "same.lib")
+    assert (tmp_path / "same.lib").read_bytes() == written.read_bytes()
+
+
+# SEQUENTIAL CELLS
+
+def test_sequential_templates(sequential_library):
+    case = sequential_results()
+    assert [group.args[0] for group in sequential_library.groups if "template" in group.group_name] == \
+        ["TIMING_DELAY_7x7", "POWER_7x7", "CONSTRAINT_4x4", "MPW_CONSTRAINT_4", "PASSIVE_POWER_7"]
+    constraint = sequential_library.get_group("lu_table_template", "CONSTRAINT_4x4")
+    assert (constraint["variable_1"], constraint["variable_2"]) == \
+        ("constrained_pin_transition", "related_pin_transition")
+    assert index(constraint, "index_1") == index(constraint, "index_2") == case["constraint_slews"]
+    pulse = sequential_library.get_group("lu_table_template", "MPW_CONSTRAINT_4")
+    assert attribute_names(pulse) == ["variable_1", "index_1"]
+    assert index(pulse, "index_1") == case["constraint_slews"]
+    passive = sequential_library.get_group("power_lut_template", "PASSIVE_POWER_7")
+    assert (attribute_names(passive), passive["variable_1"]) == (["variable_1", "index_1"], "input_transition_time")
+    assert index(passive, "index_1") == case["slews"]
+
+
+def test_templates_follow_what_the_cells_use(tmp_path):
+    case = sequential_results()
+    for cell in case["cells"]:
+        del cell["pin_power"]
+        cell["constraints"] = [entry for entry in cell["constraints"] if entry["type"] == "min_pulse_width"]
+    write_library(case, tmp_path / "pulse.lib")
+    library = parse_liberty((tmp_path / "pulse.lib").read_text())
+    assert [group.args[0] for group in library.groups if "template" in group.group_name] == \
+        ["TIMING_DELAY_7x7", "POWER_7x7", "MPW_CONSTRAINT_4"]
+
+
+def test_sequential_cells_keep_their_order(sequential_library):
+    assert [cell.args[0] for cell in sequential_library.get_groups("cell")] == SEQUENTIAL_CELLS
+    for cell in sequential_library.get_groups("cell"):
+        assert [group.group_name for group in cell.groups][-len(cell.get_groups("ff")):] == \
+            ["ff"] * len(cell.get_groups("ff"))
+
+
+def test_ff_groups_follow_the_sequential_entries(sequential_library):
+    for case in sequential_results()["cells"]:
+        groups = sequential_library.get_group("cell", case["name"]).get_groups("ff")
+        assert len(groups) == len(case["sequential"])
+        for entry, group in zip(case["sequential"], groups):
+            assert group.args == [entry["state"], entry["inverse"]]
+            assert attribute_names(group) == ["clear", "clocked_on", "next_state"]
+            assert [group[key].value for key in ("clear", "clocked_on", "next_state")] == \
+                [entry["clear"], entry["clocked_on"], entry["next_state"]]
+    sync = sequential_library.get_group("cell", "SYNC2RN_X1").get_groups("ff")
+    assert [group["next_state"].value for group in sync] == ["D", "IQ1"]
+
+
+def test_ff_without_clear(tmp_path):
+    case = sequential_results()
+    cell_of(case, "DFFRN_X1")["sequential"][0]["clear"] = None
+    write_library(case, tmp_path / "plain.lib")
+    ff = parse_liberty((tmp_path / "plain.lib").read_text()).get_group("cell", "DFFRN_X1").get_group("ff")
+    assert attribute_names(ff) == ["clocked_on", "next_state"]
+
+
+def test_pin_group_order_follows_the_kit(sequential_library):
+    pin = sequential_library.get_group("cell", "DFFRN_X1").get_group("pin", "CLK")
+    assert attribute_names(pin) == ["direction", "clock", "capacitance", "rise_capacitance", "fall_capacitance",
+                                    "max_transition"]
+    assert pin["clock"] == "true"
+    assert [group.group_name for group in pin.groups] == ["timing"] + ["internal_power"] * 4
+    data = sequential_library.get_group("cell", "DFFRN_X1").get_group("pin", "D")
+    assert "clock" not in data
+    assert [group.group_name for group in data.groups] == ["timing"] * 2 + ["internal_power"] * 3
+
+
+def test_output_function_names_a_state(sequential_library):
+    pin = sequential_library.get_group("cell", "SYNC2RN_X1").get_group("pin", "Q")
+    assert pin["function"].value == "IQ"
+
+
+def test_leakage_names_the_output(sequential_library):
+    case = cell_of(sequential_results(), "DFFRN_X1")
+    cell = sequential_library.get_group("cell", "DFFRN_X1")
+    assert [group["when"].value for group in cell.get_groups("leakage_power")] == \
+        [state["when"] for state in case["leakage"]]
+    assert "!CLK&!D&RN&Q" in [state["when"] for state in case["leakage"]]
+
+
+def test_edge_and_clear_arcs(sequential_library):
+    case = cell_of(sequential_results(), "DFFRN_X1")
+    pin = sequential_library.get_group("cell", "DFFRN_X1").get_group("pin", "Q")
+    timings = pin.get_groups("timing")
+    powers = pin.get_groups("internal_power")
+    assert [(group["related_pin"].value, group["timing_type"], group["timing_sense"]) for group in timings] == \
+        [("CLK", "rising_edge", "non_unate"), ("RN", "clear", "positive_unate")]
+    assert [group.group_name for group in timings[0].groups] == \
+        ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+    assert [group.group_name for group in timings[1].groups] == ["cell_fall", "fall_transition"]
+    assert [group.group_name for group in powers[0].groups] == ["rise_power", "fall_power"]
+    assert [group.group_name for group in powers[1].groups] == ["fall_power"]
+    for arc, timing, power in zip(case["arcs"], timings, powers):
+        assert "when" not in timing and "sdf_cond" not in timing and "when" not in power
+        for group in timing.groups + power.groups:
+            assert table(group) == [[rounded(value) for value in row] for row in arc[group.group_name]]
+
+
+def test_reset_synchroniser_clock_arc_only_rises(sequential_library):
+    pin = sequential_library.get_group("cell", "RSTSYNC_X1").get_group("pin", "Q")
+    clock_timing, clock_power = pin.get_groups("timing")[0], pin.get_groups("internal_power")[0]
+    assert clock_timing["related_pin"].value == "CLK"
+    assert [group.group_name for group in clock_timing.groups] == ["cell_rise", "rise_transition"]
+    assert [group.group_name for group in clock_power.groups] == ["rise_power"]
+
+
+def test_edge_arc_keeps_when_and_sdf_cond(tmp_path):
+    case = sequential_results()
+    cell_of(case, "DFFRN_X1")["arcs"][0]["when"] = "D&RN"
+    write_library(case, tmp_path / "when.lib")
+    pin = parse_liberty((tmp_path / "when.lib").read_text()).get_group("cell", "DFFRN_X1").get_group("pin", "Q")
+    timing = pin.get_groups("timing")[0]
+    assert (timing["when"].value, timing["sdf_cond"].value) == ("D&RN", "D == 1'b1 && RN == 1'b1")
+    assert pin.get_groups("internal_power")[0]["when"].value == "D&RN"
+
+
+def test_constraints_sit_on_the_constrained_pin(sequential_library):
+    case = sequential_results()
+    for cell_case in case["cells"]:
+        cell = sequential_library.get_group("cell", cell_case["name"])
+        for pin in cell.get_groups("pin"):
+            entries = [entry for entry in cell_case["constraints"] if entry["pin"] == pin.args[0]]
+            groups = [group for group in pin.get_groups("timing") if "constraint" in group.groups[0].group_name]
+            assert len(groups) == len(entries)
+            for entry, group in zip(entries, groups):
+                assert attribute_names(group) == ["related_pin", "timing_type"]
+                assert (group["related_pin"].value, group["timing_type"]) == (entry["related"], entry["type"])
+                assert [child.group_name for child in group.groups] == \
+                    [key for key in ("rise_constraint", "fall_constraint") if key in entry]
+                for child in group.groups:
+                    assert index(child, "index_1") == case["constraint_slews"]
+                    if entry["type"] == "min_pulse_width":
+                        assert child.args == ["MPW_CONSTRAINT_4"] and "index_2" not in child
+                        assert points(child) == [rounded(value) for value in entry[child.group_name]]
+                    else:
+                        assert child.args == ["CONSTRAINT_4x4"]
+                        assert index(child, "index_2") == case["constraint_slews"]
+                        assert table(child) == [[rounded(value) for value in row] for row in entry[child.group_name]]
+
+
+def test_hold_and_removal_may_be_negative(sequential_library):
+    data = sequential_library.get_group("cell", "DFFRN_X1").get_group("pin", "D")
+    hold = next(group for group in data.get_groups("timing") if group["timing_type"] == "hold_rising")
+    assert min(min(row) for row in table(hold.groups[0])) < 0
+
+
+def test_pin_power_on_input_pins(sequential_library):
+    case = cell_of(sequential_results(), "DFFRN_X1")
+    cell = sequential_library.get_group("cell", "DFFRN_X1")
+    for pin in ("CLK", "D", "RN"):
+        entries = [entry for entry in case["pin_power"] if entry["pin"] == pin]
+        groups = cell.get_group("pin", pin).get_groups("internal_power")
+        assert [group["when"].value for group in groups] == [entry["when"] for entry in entries]
+        for entry, group in zip(entries, groups):
+            assert "related_pin" not in group
+            assert [child.group_name for child in group.groups] == ["rise_power", "fall_power"]
+            for child in group.groups:
+                assert child.args == ["PASSIVE_POWER_7"]
+                assert index(child, "index_1") == sequential_results()["slews"]
+                assert points(child) == [rounded(value) for value in entry[child.group_name]]
+
+
+def test_pin_power_without_when(tmp_path):
+    case = sequential_results()
+    del cell_of(case, "DFFRN_X1")["pin_power"][0]["when"]
+    write_library(case, tmp_path / "bare.lib")
+    pin = parse_liberty((tmp_path / "bare.lib").read_text()).get_group("cell", "DFFRN_X1").get_group("pin", "CLK")
+    assert "when" not in pin.get_groups("internal_power")[0]
+
+
+def test_sequential_numbers_have_five_significant_digits(sequential_written):
+    for word in re.findall(r"(?<![\w.])-?\d+\.?\d*(?:e[-+]?\d+)?", sequential_written.read_text()):
+        digits = re.sub(r"e.*", "", word).replace("-", "").replace(".", "").lstrip("0")
+        assert len(digits) <= 5, word
+
+
 # TOOLS
 
 def test_opensta_reads_without_warning(written, tmp_path):
@@ -204,6 +425,35 @@ def test_yosys_reads_it(written, tmp_path):
     assert result.returncode == 0, output
     assert not re.search(r"warning|error", output, re.I), output
     assert "Imported 2 cell types" in output
+
+
+def test_opensta_reads_sequential_cells_without_warning(sequential_written, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {sequential_written}\n" +
+                      "".join(f"puts \"== {cell}\"\nreport_lib_cell {LIBRARY}/{cell}\n" for cell in SEQUENTIAL_CELLS))
+    result = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(script)], tmp_path)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not re.search(r"warning|error", output, re.I), output
+    reports = dict(re.findall(r"^== (\S+)\n(.*?)(?=^== |\Z)", output, re.M | re.S))
+    assert sorted(reports) == sorted(SEQUENTIAL_CELLS)
+    arcs = r"^ (\w+) -> (\w+)\n  (\w[\w /]*)$"
+    flop = [("CLK", "D", "setup"), ("CLK", "D", "hold"), ("CLK", "CLK", "width"), ("CLK", "RN", "recovery"),
+            ("CLK", "RN", "removal"), ("RN", "RN", "width"), ("CLK", "Q", "Reg Clk to Q"), ("RN", "Q", "Reg Set/Clr")]
+    for cell in ("DFFRN_X1", "SYNC2RN_X1"):
+        assert re.findall(arcs, reports[cell], re.M) == flop, reports[cell]
+    assert re.findall(arcs, reports["RSTSYNC_X1"], re.M) == flop[2:], reports["RSTSYNC_X1"]
+    assert re.search(r"CLK -> Q\n  Reg Clk to Q\n  \^ -> \^\n RN", reports["RSTSYNC_X1"]), reports["RSTSYNC_X1"]
+    for state in ("IQ1", "IQN1", "IQ", "IQN"):
+        assert re.search(rf"^ {state} internal$", reports["SYNC2RN_X1"], re.M), reports["SYNC2RN_X1"]
+
+
+def test_yosys_reads_sequential_cells(sequential_written, tmp_path):
+    result = run_tool(["yosys", "-p", f"read_liberty -lib {sequential_written}"], tmp_path)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not re.search(r"warning|error", output, re.I), output
+    assert "Imported 3 cell types" in output
 
 
 # MALFORMED RESULTS
@@ -261,3 +511,161 @@ def test_malformed_results_fail(fault, tmp_path):
     with pytest.raises(LibertyError):
         write_library(case, output)
     assert not output.exists()
+
+
+# MALFORMED SEQUENTIAL RESULTS
+
+def flop(case):
+    return cell_of(case, "DFFRN_X1")
+
+
+def sync(case):
+    return cell_of(case, "SYNC2RN_X1")
+
+
+def clear_arc(case):
+    return flop(case)["arcs"][1]
+
+
+def constraint(case, pin, kind, cell=flop):
+    return next(entry for entry in cell(case)["constraints"] if (entry["pin"], entry["type"]) == (pin, kind))
+
+
+def combinational(change):
+    """Apply change to the XOR2_X1 and FA_X1 case, not the sequential one."""
+    change.combinational = True
+    return change
+
+
+def grid(size):
+    return [[0.1] * size for _ in range(size)]
+
+
+SEQUENTIAL_MALFORMED = {
+    # ff groups
+    "missing ff kind": lambda case: drop(flop(case)["sequential"][0], "kind"),
+    "missing ff state": lambda case: drop(flop(case)["sequential"][0], "state"),
+    "missing ff clocked_on": lambda case: drop(flop(case)["sequential"][0], "clocked_on"),
+    "missing ff next_state": lambda case: drop(flop(case)["sequential"][0], "next_state"),
+    "missing ff clear": lambda case: drop(flop(case)["sequential"][0], "clear"),
+    "sequential empty": lambda case: flop(case).update(sequential=[]),
+    "sequential not a list": lambda case: flop(case).update(sequential=flop(case)["sequential"][0]),
+    "ff kind latch": lambda case: flop(case)["sequential"][0].update(kind="latch"),
+    "ff unknown key": lambda case: flop(case)["sequential"][0].update(preset="!SN"),
+    "ff state garbled": lambda case: flop(case)["sequential"][0].update(state="IQ 1"),
+    "ff state is a pin": lambda case: flop(case)["sequential"][0].update(state="Q"),
+    "ff inverse is the state": lambda case: flop(case)["sequential"][0].update(inverse="IQ"),
+    "ff state repeated": lambda case: sync(case)["sequential"][1].update(state="IQ1"),
+    "clocked_on garbled": lambda case: flop(case)["sequential"][0].update(clocked_on="CLK&"),
+    "clocked_on constant": lambda case: flop(case)["sequential"][0].update(clocked_on="1"),
+    "clocked_on names the output": lambda case: flop(case)["sequential"][0].update(clocked_on="Q"),
+    "clocked_on names a state": lambda case: sync(case)["sequential"][1].update(clocked_on="IQ1"),
+    "clear garbled": lambda case: flop(case)["sequential"][0].update(clear="!!"),
+    "clear names a stranger": lambda case: flop(case)["sequential"][0].update(clear="!RST"),
+    "next_state garbled": lambda case: flop(case)["sequential"][0].update(next_state="D+"),
+    "next_state names a stranger": lambda case: flop(case)["sequential"][0].update(next_state="DATA"),
+    "next_state names the output": lambda case: flop(case)["sequential"][0].update(next_state="Q"),
+    "next_state names a later state": lambda case: sync(case)["sequential"][0].update(next_state="IQ"),
+    "next_state names its own state": lambda case: flop(case)["sequential"][0].update(next_state="!IQ"),
+    "function names an unknown state": lambda case: flop(case)["pins"][3].update(function="IQ2"),
+    # clock pins
+    "clock not a boolean": lambda case: flop(case)["pins"][1].update(clock="true"),
+    "clock on the output": lambda case: flop(case)["pins"][3].update(clock=True),
+    # edge and clear arcs
+    "arc type unknown": lambda case: flop(case)["arcs"][0].update(type="falling_edge"),
+    "edge arc in a combinational cell": combinational(lambda case: xor_arc(case).update(type="rising_edge")),
+    "clear arc from the output": lambda case: clear_arc(case).update(input="Q"),
+    "clear arc rise trio short of rise_power": lambda case: clear_arc(case).update(
+        cell_rise=clear_arc(case)["cell_fall"], rise_transition=clear_arc(case)["fall_transition"]),
+    "clear arc fall trio short of fall_transition": lambda case: drop(clear_arc(case), "fall_transition"),
+    "clear arc without tables": lambda case: [drop(clear_arc(case), key)
+                                              for key in ("cell_fall", "fall_transition", "fall_power")],
+    "edge arc table short of a row": lambda case: flop(case)["arcs"][0]["cell_rise"].pop(),
+    "edge arc table null": lambda case: flop(case)["arcs"][0].update(rise_power=None),
+    # constraints
+    "missing constraint_slews": lambda case: drop(case, "constraint_slews"),
+    "constraint_slews garbled": lambda case: case.update(constraint_slews="0.0186 0.51636 1.263 2.5074"),
+    "constraint_slews not increasing": lambda case: case["constraint_slews"].__setitem__(2, 0.5),
+    "constraint_slews not positive": lambda case: case["constraint_slews"].__setitem__(0, 0.0),
+    "constraint_slews one point": lambda case: case.update(constraint_slews=[0.0186]),
+    "constraints not a list": lambda case: flop(case).update(constraints=constraint(case, "D", "setup_rising")),
+    "missing constraint type": lambda case: drop(constraint(case, "D", "setup_rising"), "type"),
+    "missing constraint related": lambda case: drop(constraint(case, "D", "hold_rising"), "related"),
+    "constraint without tables": lambda case: [drop(constraint(case, "RN", "recovery_rising"), "rise_constraint")],
+    "constraint type unknown": lambda case: constraint(case, "D", "setup_rising").update(type="setup_falling"),
+    "constraint on the output": lambda case: constraint(case, "D", "setup_rising").update(pin="Q"),
+    "constraint related the output": lambda case: constraint(case, "D", "setup_rising").update(related="Q"),
+    "constraint related a stranger": lambda case: constraint(case, "RN", "removal_rising").update(related="CK"),
+    "setup related to itself": lambda case: constraint(case, "D", "setup_rising").update(related="D"),
+    "min_pulse_width related differs": lambda case: constraint(case, "RN", "min_pulse_width").update(related="CLK"),
+    "constraint listed twice": lambda case: flop(case)["constraints"].append(
+        copy.deepcopy(constraint(case, "D", "hold_rising"))),
+    "constraint table 3x4": lambda case: constraint(case, "D", "setup_rising")["rise_constraint"].pop(),
+    "constraint table 4x5": lambda case: constraint(case, "D", "hold_rising")["fall_constraint"][1].append(0.1),
+    "constraint table 7x7": lambda case: constraint(case, "RN", "removal_rising").update(rise_constraint=grid(7)),
+    "min_pulse_width of 5 values": lambda case: constraint(case, "CLK", "min_pulse_width")["rise_constraint"]
+    .append(1.0),
+    "min_pulse_width as a table": lambda case: constraint(case, "RN", "min_pulse_width").update(
+        fall_constraint=grid(4)),
+    "setup as a list": lambda case: constraint(case, "D", "setup_rising").update(
+        rise_constraint=constraint(case, "CLK", "min_pulse_width")["rise_constraint"]),
+    "nan in a constraint": lambda case: constraint(case, "D", "setup_rising")["fall_constraint"][3]
+    .__setitem__(3, math.nan),
+    "string in a min_pulse_width": lambda case: constraint(case, "CLK", "min_pulse_width")["fall_constraint"]
+    .__setitem__(0, "0.12"),
+    # input pin power
+    "pin_power not a list": lambda case: flop(case).update(pin_power=flop(case)["pin_power"][0]),
+    "missing pin_power pin": lambda case: drop(flop(case)["pin_power"][0], "pin"),
+    "missing pin_power rise_power": lambda case: drop(flop(case)["pin_power"][1], "rise_power"),
+    "pin_power on the output": lambda case: flop(case)["pin_power"][0].update(pin="Q"),
+    "pin_power of 6 values": lambda case: flop(case)["pin_power"][2]["fall_power"].pop(),
+    "pin_power of 8 values": lambda case: flop(case)["pin_power"][2]["rise_power"].append(0.001),
+    "pin_power when names a stranger": lambda case: flop(case)["pin_power"][0].update(when="D&RN&QN"),
+    "pin_power when names its pin": lambda case: flop(case)["pin_power"][0].update(when="CLK&RN"),
+    "pin_power when garbled": lambda case: flop(case)["pin_power"][0].update(when="D|RN"),
+    "pin_power listed twice": lambda case: flop(case)["pin_power"].append(copy.deepcopy(flop(case)["pin_power"][0])),
+    "inf in pin_power": lambda case: flop(case)["pin_power"][0]["rise_power"].__setitem__(6, math.inf),
+    # outputs in conditions
+    "combinational leakage names the output": combinational(
+        lambda case: cell_of(case, "XOR2_X1")["leakage"][0].update(when="!A&!B&!Y")),
+    "combinational pin_power names the output": combinational(
+        lambda case: cell_of(case, "XOR2_X1").update(pin_power=[{"pin": "A", "when": "B&Y", "rise_power": [0.001] * 7,
+                                                                  "fall_power": [0.001] * 7}])),
+    "leakage when names a state": lambda case: flop(case)["leakage"][0].update(when="!CLK&!D&!RN&!IQ"),
+    "edge arc when names the output": lambda case: flop(case)["arcs"][0].update(when="D&Q"),
+}
+
+
+@pytest.mark.parametrize("fault", SEQUENTIAL_MALFORMED)
+def test_malformed_sequential_results_fail(fault, tmp_path):
+    change = SEQUENTIAL_MALFORMED[fault]
+    case = results() if getattr(change, "combinational", False) else sequential_results()
+    change(case)
+    output = tmp_path / "bad.lib"
+    with pytest.raises(LibertyError):
+        write_library(case, output)
+    assert not output.exists()
+
+
+def test_combinational_pin_power_is_written(tmp_path):
+    case = results()
+    cell_of(case, "XOR2_X1")["pin_power"] = [{"pin": "A", "when": "B", "rise_power": [0.001] * 7,
+                                              "fall_power": [0.001] * 7}]
+    write_library(case, tmp_path / "passive.lib")
+    library = parse_liberty((tmp_path / "passive.lib").read_text())
+    assert library.get_group("power_lut_template", "PASSIVE_POWER_7")
+    assert not library.get_groups("lu_table_template", "CONSTRAINT_4x4")
+    pin = library.get_group("cell", "XOR2_X1").get_group("pin", "A")
+    assert pin.get_group("internal_power")["when"].value == "B"
+
+
+def test_errors_name_where(tmp_path):
+    case = sequential_results()
+    constraint(case, "CLK", "min_pulse_width", sync)["fall_constraint"].pop()
+    with pytest.raises(LibertyError, match=r"cell SYNC2RN_X1 min_pulse_width of CLK by CLK: fall_constraint "
+                                           r"is not a list of 4 values"):
+        write_library(case, tmp_path / "bad.lib")
+    case = sequential_results()
+    sync(case)["sequential"][0]["next_state"] = "IQ"
+    with pytest.raises(LibertyError, match=r"cell SYNC2RN_X1 ff \(IQ1,IQN1\): next_state 'IQ' names IQ"):
+        write_library(case, tmp_path / "bad.lib")
