@@ -16,10 +16,10 @@ LEF_CLASS_TAP := CORE WELLTAP
 LEF_CLASS_FILL1 := CORE SPACER
 
 # cells with Liberty and Verilog, and the corner they are characterised at
-CHAR_CELLS := XOR2_X1 FA_X1
+CHAR_CELLS := XOR2_X1 FA_X1 DFFRN_X1 SYNC2RN_X1 RSTSYNC_X1
 CORNER := typ_1p20V_25C
 
-.PHONY: all library characterisation rules gds lef tracks extract lib verilog ring access sizing adder test pytest signoff views clean
+.PHONY: all library characterisation rules gds lef tracks extract lib verilog ring access sizing adder flops test pytest signoff views clean
 
 all: library characterisation
 
@@ -88,6 +88,10 @@ adder:
 	LIBERTY=lib/dds11t_$(CORNER).lib NETLIST=benches/fa_x1_adder.v TOP=fa_x1_adder SLEW_NS=0.0966 LOAD_PF=0.0234 \
 	    sta -no_init -no_splash -exit benches/adder_carry.tcl > build/adder/fa_x1_carry.txt
 	grep -h "co_.*_ns\|Chip area" build/adder/kit_stat.txt build/adder/kit_carry.txt build/adder/fa_x1_carry.txt
+
+# DFFRN_X1 against the kit's flop from the committed Liberty, and the two-stage cells against two kit flops
+flops: $(SETUP)
+	$(PYTHON) benches/flop_figures.py --lib lib/dds11t_$(CORNER).lib --kit $(KIT_LIB)
 
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests

@@ -1,15 +1,10 @@
 import argparse
-import concurrent.futures
 import itertools
 import json
-import math
 import os
 import re
 import resource
-import shutil
-import subprocess
 import sys
-import threading
 import time
 import tomllib
 from dataclasses import dataclass
@@ -17,25 +12,19 @@ from pathlib import Path
 
 from liberty.types import parse_boolean_function
 
+from char import sequential
 from char.liberty import LibertyError, write_library
+from char.spice import (LOAD_MARK, SLEW_HIGH, SLEW_LOW, CharError, Corner, Deck, deck_head, find_ngspice, finite,
+                        instance, load_value, ngspice_problems, node, number, positive, prepare_workers, ramp,
+                        read_measures, rounded, run_deck, run_tasks, split_loads)
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = "dds11t"
-PDK = "ihp-sg13g2"
 SUPPLIES = ("VDD", "VSS")
 CELLS_FILE = ROOT / "char/cells.toml"
 NETLIST_DIR = ROOT / "build/extracted"
 LEF_DIR = ROOT / "lef"
 RUN_DIR = ROOT / "build/char"
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    section: str                   # of cornerMOSlv.lib
-    vdd: float
-    temp: float
 
 
 CORNERS = {corner.name: corner for corner in (
@@ -49,8 +38,6 @@ CAPACITANCE_POINT = (0.0966, 0.0234)                               # slew ns, lo
 
 # THRESHOLDS
 DELAY_LEVEL = 0.5
-SLEW_LOW = 0.2
-SLEW_HIGH = 0.8
 SETTLE_TOLERANCE = 0.001           # of VDD, at the close of each charge window
 
 # TRANSIENT
@@ -67,11 +54,6 @@ EDGES = ("rise", "fall")           # input edges in the order of the transient
 EDGE_WORDS = {"rise": "rising", "fall": "falling"}
 RISE_GROUP = ("cell_rise", "rise_transition", "rise_power")
 FALL_GROUP = ("cell_fall", "fall_transition", "fall_power")
-LOAD_MARK = "dds11t load"
-
-
-class CharError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -90,19 +72,6 @@ class Sensitisation:
     input: str
     side: tuple                    # (name, level) of the other inputs, in port order
     sense: str                     # positive_unate or negative_unate
-
-
-@dataclass
-class Deck:
-    name: str
-    cell: str
-    label: str                     # names cell, arc and slew in messages
-    text: str
-    measures: tuple
-    loads: tuple = ()              # pF, empty for an operating point
-    sensitisation: Sensitisation = None
-    slew: float = None
-    state: tuple = None            # input levels of a leakage deck
 
 
 # CELLS
@@ -177,6 +146,11 @@ def load_cell(name, table, netlist_dir, lef_dir):
         raise CharError(f"{name} is not in the cell table")
     entry = table[name]
     ports = tuple(port.upper() for port in entry.get("ports", ()))
+    if "clock" in entry:
+        text, found = read_netlist(netlist_dir, name)
+        if found != ports:
+            raise CharError(f"{name}: the netlist has ports {' '.join(found)}, the cell table {' '.join(ports)}")
+        return sequential.sequential_cell(name, entry, ports, read_area(lef_dir, name)), text
     functions = {output.upper(): text for output, text in entry.get("functions", {}).items()}
     if not functions or any(output not in ports for output in functions):
         raise CharError(f"{name}: the cell table needs ports and a function for each output")
@@ -232,48 +206,6 @@ def slowest_state(points):
 
 
 # DECKS
-def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-
-def model_library():
-    path = pdk_root() / PDK / "libs.tech/ngspice/models/cornerMOSlv.lib"
-    if not path.is_file():
-        raise CharError(f"missing model library {path}")
-    return path
-
-
-def spiceinit():
-    path = pdk_root() / PDK / "libs.tech/ngspice/.spiceinit"
-    if not path.is_file():
-        raise CharError(f"missing {path}")
-    return path
-
-
-def number(value):
-    return f"{value:.10g}"
-
-
-def node(port):
-    return {"VDD": "vdd", "VSS": "0"}.get(port, port.lower())
-
-
-def deck_head(cell, corner, title):
-    return [f"* {title}", f".include {cell.name}.spice", f".lib {model_library()} {corner.section}",
-            f".temp {number(corner.temp)}", "", f"VVDD vdd 0 {number(corner.vdd)}"]
-
-
-def instance(cell):
-    return f"XDUT {' '.join(node(port) for port in cell.ports)} {cell.name}"
-
-
-def load_value(load):
-    return number(load * 1e-12)
-
-
-def ramp(slew):
-    """Full-swing ramp in ns of a straight input with this 20% to 80% slew."""
-    return slew / (SLEW_HIGH - SLEW_LOW)
 
 
 def transition_deck(cell, corner, sensitisation, slew, loads):
@@ -377,120 +309,12 @@ def cell_decks(cell, corner, slews, loads):
 
 
 # NGSPICE
-def find_ngspice(which=shutil.which):
-    path = which("ngspice")
-    if not path:
-        raise CharError("ngspice not found on PATH")
-    return path
-
-
-def prepare_workers(corner_dir, jobs, netlists):
-    folders = []
-    for index in range(jobs):
-        folder = Path(corner_dir) / f"w{index}"
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        shutil.copy(spiceinit(), folder / ".spiceinit")
-        for name, text in netlists.items():
-            (folder / f"{name}.spice").write_text(text)
-        folders.append(folder)
-    return folders
-
-
-def run_deck(ngspice, deck, folder):
-    """Run one deck; returns its output, exit code and the CPU seconds of the ngspice process."""
-    (folder / f"{deck.name}.sp").write_text(deck.text)
-    environment = dict(os.environ, PDK=PDK, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1")
-    log = folder / f"{deck.name}.log"
-    with open(log, "w") as stream:
-        process = subprocess.Popen([ngspice, "-b", f"{deck.name}.sp"], cwd=folder, env=environment,
-                                   stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
-
-        # Reap the child here rather than through Popen so that its own rusage is at hand.
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    return log.read_text(errors="replace"), process.returncode, usage.ru_utime + usage.ru_stime
-
-
-def run_decks(ngspice, decks, folders):
-    local = threading.local()
-    numbers = iter(range(len(folders)))
-    lock = threading.Lock()
-
-    def claim_folder():
-        with lock:
-            local.folder = folders[next(numbers)]
-
-    def work(deck):
-        return run_deck(ngspice, deck, local.folder)
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(folders), initializer=claim_folder) as pool:
-        return dict(zip((deck.name for deck in decks), pool.map(work, decks)))
 
 
 # READING
-def ngspice_problems(text, returncode):
-    """Errors of the run. A failed .meas is left to read_measures, which names the measure."""
-    problems = [] if returncode == 0 else [f"ngspice exited with {returncode}"]
-    for line in re.split(r"\r\n|\r|\n", text):
-        stripped = line.strip()
-        if re.match(r"error: measure\s", stripped, re.I):
-            continue
-        if re.match(r"error", stripped, re.I) or "timestep too small" in stripped.lower():
-            problems.append(stripped)
-    return problems
-
-
-def read_measures(text, names):
-    """Values of the named measures, None for a failed one, and the windows of the integrals."""
-    values, windows = {}, {}
-    for name in names:
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)(?:\s+from=\s*(\S+)\s+to=\s*(\S+))?",
-                           text, re.I | re.M)
-        # Take a statement marked failed as a failed measure, since ngspice-45 prints no value line
-        # for it.
-        failed = rf"^\s*\.meas\w*\s+tran\s+{re.escape(name)}\s.*\bfailed!"
-        if not found and re.search(failed, text, re.I | re.M):
-            values[name] = None
-            continue
-        if len(found) != 1:
-            raise CharError(f".meas {name} printed {len(found)} times, expected once")
-        value, start, end = found[0]
-        if value.lower() == "failed":
-            values[name] = None
-            continue
-        try:
-            values[name] = float(value)
-            if start:
-                windows[name] = float(end) - float(start)
-        except ValueError:
-            raise CharError(f".meas {name} printed {value!r}, not a number") from None
-    return values, windows
-
-
-def split_loads(text, loads):
-    """The output of each pass of the load sweep, in the order of the loads."""
-    parts = re.split(rf"^{re.escape(LOAD_MARK)} (\S+)\s*$", text, flags=re.M)
-    marks, pieces = parts[1::2], parts[2::2]
-    expected = [load_value(load) for load in loads]
-    if [mark.lower() for mark in marks] != [value.lower() for value in expected]:
-        raise CharError(f"the load sweep printed loads {' '.join(marks) or 'none'}, "
-                        f"expected {' '.join(expected)}")
-    return pieces
 
 
 # JUDGING
-def positive(quantity, value, unit):
-    if not (math.isfinite(value) and value > 0):
-        raise CharError(f"{quantity} is {value:.4g} {unit}, not a finite positive number")
-    return value
-
-
-def finite(quantity, value, unit):
-    if not math.isfinite(value):
-        raise CharError(f"{quantity} is {value:.4g} {unit}, not a finite number")
-    return value
 
 
 def judge_point(values, windows, sensitisation, vdd, leakage):
@@ -581,8 +405,6 @@ def judge_leakage_deck(deck, output, returncode):
 
 
 # RESULTS
-def rounded(value):
-    return float(f"{value:.6g}")
 
 
 def table(points, slews, loads, key):
@@ -638,13 +460,14 @@ def cell_result(cell, decks, judged, leakages, slews, loads):
 
 
 def characterise(names, corner_name, jobs, run_dir, slews=SLEWS, loads=LOADS, cells_file=CELLS_FILE,
-                 netlist_dir=NETLIST_DIR, lef_dir=LEF_DIR, report=print):
+                 netlist_dir=NETLIST_DIR, lef_dir=LEF_DIR, report=print,
+                 constraint_slews=sequential.CONSTRAINT_SLEWS):
     corner = CORNERS.get(corner_name)
     if corner is None:
         raise CharError(f"unknown corner {corner_name}; known: {', '.join(CORNERS)}")
     if not names:
         raise CharError("no cell named")
-    for axis, values in (("slews", slews), ("loads", loads)):
+    for axis, values in (("slews", slews), ("loads", loads), ("constraint slews", constraint_slews)):
         if not values or any(not (value > 0) for value in values) or list(values) != sorted(set(values)):
             raise CharError(f"{axis} must be positive and rising: {values}")
     if jobs < 1:
@@ -660,29 +483,48 @@ def characterise(names, corner_name, jobs, run_dir, slews=SLEWS, loads=LOADS, ce
 
     simulated_slews = simulated(slews, CAPACITANCE_POINT[0])
     simulated_loads = simulated(loads, CAPACITANCE_POINT[1])
-    decks = [deck for cell in cells for deck in cell_decks(cell, corner, simulated_slews, simulated_loads)]
+    flops = [cell for cell in cells if isinstance(cell, sequential.SequentialCell)]
+    gates = [cell for cell in cells if cell not in flops]
+    decks = [deck for cell in gates for deck in cell_decks(cell, corner, simulated_slews, simulated_loads)]
+    decks += [deck for cell in flops for deck in sequential.cell_decks(cell, corner, simulated_slews, simulated_loads)]
+    searches = [(cell, check) for cell in flops for check in sequential.checks(cell)]
     folders = prepare_workers(Path(run_dir) / corner.name, jobs, netlists)
 
+    # The constraint searches are long chains of short runs, so they go to the pool first.
+    def work(task, folder):
+        if isinstance(task, Deck):
+            return run_deck(ngspice, task, folder)
+        try:
+            return sequential.run_check(ngspice, task[0], corner, task[1], folder, constraint_slews)
+        except CharError as error:
+            return error
+
     started, children = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
-    runs = run_decks(ngspice, decks, folders)
+    done = run_tasks(work, searches + decks, folders)
     wall = time.monotonic() - started
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime - children.ru_utime - children.ru_stime
+    tables, runs = done[:len(searches)], dict(zip((deck.name for deck in decks), done[len(searches):]))
     for cell in cells:
         seconds = sum(runs[deck.name][2] for deck in decks if deck.cell == cell.name)
-        report(f"{cell.name}: ngspice CPU time {seconds:.1f} s ({seconds / 60:.2f} CPU-minutes)")
+        searching = sum(table[1] for (owner, _), table in zip(searches, tables)
+                        if owner is cell and not isinstance(table, CharError))
+        seconds += searching
+        report(f"{cell.name}: ngspice CPU time {seconds:.1f} s ({seconds / 60:.2f} CPU-minutes)" +
+               (f", of which constraint searches {searching:.1f} s" if searching else ""))
     report(f"wall time {wall:.1f} s, ngspice CPU time {cpu:.1f} s ({cpu / 60:.2f} CPU-minutes), "
-           f"{len(decks)} decks on {jobs} workers")
+           f"{len(decks)} decks and {len(searches)} constraint searches on {jobs} workers")
 
     # Leakage first, since the energies take it off over each charge window.
-    failures, leakages, judged = [], {}, {}
-    for deck in decks:
+    failures, leakages, judged = [str(table) for table in tables if isinstance(table, CharError)], {}, {}
+    gate_decks = [deck for deck in decks if any(deck.cell == cell.name for cell in gates)]
+    for deck in gate_decks:
         if deck.state is not None:
             value, failure = judge_leakage_deck(deck, *runs[deck.name][:2])
             leakages[(deck.cell, deck.state)] = value
             if failure:
                 failures.append(failure)
-    for deck in decks:
+    for deck in gate_decks:
         if deck.sensitisation is None:
             continue
         cell = next(cell for cell in cells if cell.name == deck.cell)
@@ -693,6 +535,15 @@ def characterise(names, corner_name, jobs, run_dir, slews=SLEWS, loads=LOADS, ce
         judged[deck.name] = points
         if failure:
             failures.append(failure)
+    flop_results = {}
+    for cell in flops:
+        own = [deck for deck in decks if deck.cell == cell.name]
+        found = [(check, table[0]) for (owner, check), table in zip(searches, tables)
+                 if owner is cell and not isinstance(table, CharError)]
+        result, problems = sequential.cell_result(cell, own, runs, found, slews, loads, CAPACITANCE_POINT[0],
+                                                  corner.vdd)
+        flop_results[cell.name] = result
+        failures += problems
     if failures:
         raise CharError("\n".join(failures))
 
@@ -703,7 +554,12 @@ def characterise(names, corner_name, jobs, run_dir, slews=SLEWS, loads=LOADS, ce
         "loads": list(loads),
         "cells": [],
     }
+    if flops:
+        results["constraint_slews"] = list(constraint_slews)
     for cell in cells:
+        if cell in flops:
+            results["cells"].append(flop_results[cell.name])
+            continue
         own = [deck for deck in decks if deck.cell == cell.name]
         leakage = {deck.state: leakages[(cell.name, deck.state)] for deck in own if deck.state is not None}
         results["cells"].append(cell_result(cell, own, judged, leakage, slews, loads))
@@ -727,6 +583,8 @@ def arguments(argv):
     parser.add_argument("--run-dir", type=Path, default=RUN_DIR)
     parser.add_argument("--slews", type=axis, default=SLEWS, help="input slews in ns, comma separated")
     parser.add_argument("--loads", type=axis, default=LOADS, help="loads in pF, comma separated")
+    parser.add_argument("--constraint-slews", type=axis, default=sequential.CONSTRAINT_SLEWS,
+                        help="constraint grid in ns, comma separated")
     parser.add_argument("--cells-file", type=Path, default=CELLS_FILE)
     parser.add_argument("--netlists", type=Path, default=NETLIST_DIR, help="folder of CELL.spice")
     parser.add_argument("--lefs", type=Path, default=LEF_DIR, help="folder of CELL.lef")
@@ -741,7 +599,8 @@ def main(argv=None):
     options = arguments(argv)
     try:
         results = characterise(options.cells, options.corner, options.jobs, options.run_dir, options.slews,
-                               options.loads, options.cells_file, options.netlists, options.lefs)
+                               options.loads, options.cells_file, options.netlists, options.lefs,
+                               constraint_slews=options.constraint_slews)
         if options.json:
             options.json.parent.mkdir(parents=True, exist_ok=True)
             options.json.write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from char import characterise as char
+from char.spice import run_decks
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/char_cells"
@@ -336,7 +337,7 @@ def xor2_decks(xor2, tmp_path_factory):
     runs = {}
     for jobs in (1, 2):
         folders = char.prepare_workers(tmp_path_factory.mktemp(f"workers{jobs}"), jobs, {cell.name: text})
-        runs[jobs] = char.run_decks(ngspice, decks, folders)
+        runs[jobs] = run_decks(ngspice, decks, folders)
     return decks, runs
 
 

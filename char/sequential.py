@@ -1,0 +1,899 @@
+import itertools
+import math
+import os
+import subprocess
+from dataclasses import dataclass
+
+from char.spice import (LOAD_MARK, PDK, CharError, Deck, deck_head, finite, instance, load_value, ngspice_problems,
+                        node, number, pdk_root, positive, ramp, read_measures, rounded, split_loads)
+
+# GRID
+CONSTRAINT_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)    # ns, the kit's constraint index on both axes
+PRIME_SLEW = 0.0186                # ns, edges that only set up a state
+
+# THRESHOLDS
+DELAY_LEVEL = 0.5
+STORED_LEVEL = 0.9                 # of the swing, reached by a stored value that passes
+STATE_TOLERANCE = 0.1              # of VDD, for a node that must hold its level
+SETTLE_TOLERANCE = 0.001           # of VDD, at the close of each charge window
+PASSIVE_FLOOR = 0.0005             # pJ below zero allowed for a whole cycle of an input
+
+# TRANSIENT
+LEAD = 0.1                         # ns before the first edge
+SETTLE_RAMPS = 0.5                 # full input ramps after a measured edge
+SETTLE_PER_PF = 40                 # ns after each edge per pF of load
+SETTLE_FLOOR = 0.5                 # ns after each edge
+OUTPUT_EDGE = 0.05                 # ns, shortest output edge expected
+OUTPUT_EDGE_PER_PF = 5             # ns of output edge per pF of load
+STEPS_PER_EDGE = 10
+STOP_OFFSET = 0.3819660113         # of the largest step, keeps the stop time off the step grid
+
+# LEAKAGE
+LEAKAGE_STOP = 5.0                 # us; floating stack nodes settle through leakage alone
+LEAKAGE_WINDOW = 1.0               # us, averaged at the end and once before it
+LEAKAGE_DRIFT = 0.02               # largest change between the two windows
+
+# CONSTRAINTS
+CONSTRAINT_STEP = 0.01             # ns, step limit of a trial
+CONSTRAINT_SET_UP = 0.4            # ns between set-up edges
+# The output inverter kicks back into the slave node through its gate-drain capacitance, most with
+# the least load, and can undo a short clock pulse; so the trials load the output with the least load
+# of the tables.
+CONSTRAINT_LOAD = 0.001            # pF
+POWER_LOAD = 0.0234                # pF on the output of an input-power deck
+WINDOW_FACTOR = 1.5                # window over the clock-to-stored time with relaxed timing
+RELAXED = 1.0                      # ns of margin for the relaxed run
+RESOLUTION = 0.001                 # ns, width of the final bracket
+FIRST_HALF_WIDTH = 0.256           # ns, bracket of a point with no neighbour
+HALF_WIDTH = 0.016                 # ns, bracket around a neighbour's result
+PLANE_HALF_WIDTH = 0.004           # ns, bracket around a prediction from three neighbours
+EXPANSIONS = 4                     # bracket moves before a search fails
+
+
+@dataclass(frozen=True)
+class SequentialCell:
+    name: str
+    ports: tuple
+    inputs: tuple
+    output: str
+    clock: str
+    clear: str                     # active low
+    data: str                      # None where the first stage's D is tied high
+    stages: int
+    stored: str                    # first stage's output net, or the output
+    area: float
+
+    @property
+    def stored_node(self):
+        return self.output.lower() if self.stored == self.output else f"xdut.{self.stored.lower()}"
+
+
+def sequential_cell(name, entry, ports, area):
+    """A cell from its cell-table entry: a rising-edge flop of one or two stages with an active-low clear."""
+    try:
+        clock, clear, stages = entry["clock"], entry["clear"], entry["stages"]
+        output, stored = entry["output"], entry["stored"]
+    except KeyError as error:
+        raise CharError(f"{name}: the cell table gives no {error.args[0]}") from None
+    data = entry.get("data")
+    inputs = tuple(port for port in ports if port in (data, clock, clear))
+    if stages not in (1, 2):
+        raise CharError(f"{name}: stages must be 1 or 2, not {stages!r}")
+    if output not in ports or clock not in ports or clear not in ports or (data and data not in ports):
+        raise CharError(f"{name}: the cell table names a pin that is not a port: {' '.join(ports)}")
+    extra = set(ports) - set(inputs) - {output, "VDD", "VSS"}
+    if extra:
+        raise CharError(f"{name}: ports {' '.join(sorted(extra))} are neither data, clock, clear nor output")
+    if stages == 1 and stored != output:
+        raise CharError(f"{name}: a one-stage cell stores its value on {output}")
+    return SequentialCell(name, ports, inputs, output, clock, clear, data, stages, stored, area)
+
+
+def ff_groups(cell):
+    first = cell.data or "1"
+    groups = [{"kind": "ff", "state": "IQ", "inverse": "IQN", "next_state": first}]
+    if cell.stages == 2:
+        groups = [{"kind": "ff", "state": "IQ1", "inverse": "IQN1", "next_state": first},
+                  {"kind": "ff", "state": "IQ", "inverse": "IQN", "next_state": "IQ1"}]
+    for group in groups:
+        group.update({"clocked_on": cell.clock, "clear": f"!{cell.clear}"})
+    return groups
+
+
+def condition(pairs):
+    return "&".join(name if level else f"!{name}" for name, level in pairs)
+
+
+# TIMELINE
+class Timeline:
+    """Input edges one after another. Each slot is an edge and the quiet time after it; slot times
+    are SPICE parameters, so the settling time may follow the load of a sweep."""
+
+    def __init__(self, cell, levels):
+        self.cell = cell
+        self.initial = dict(levels)
+        self.levels = dict(levels)
+        self.slots = []            # (pin, level, ramp parameter, gap parameter)
+
+    def edge(self, pin, level, measured=False):
+        if self.levels[pin] == level:
+            raise CharError(f"{self.cell.name}: {pin} is already at {level}")
+        self.levels[pin] = level
+        self.slots.append((pin, level, "ramp" if measured else "prime", "settle" if measured else "pause"))
+        return len(self.slots) - 1
+
+    def clock_cycles(self, count, keep_high=False):
+        for index in range(count):
+            self.edge(self.cell.clock, 1)
+            if index < count - 1 or not keep_high:
+                self.edge(self.cell.clock, 0)
+
+    def parameters(self):
+        lines = [f".param t0={number(LEAD * 1e-9)}"]
+        for index, (_, _, ramp_name, gap) in enumerate(self.slots):
+            lines.append(f".param t{index + 1}={{t{index} + {ramp_name} + {gap}}}")
+        return lines
+
+    def sources(self, vdd):
+        lines = []
+        for pin in self.cell.inputs:
+            level = self.initial[pin]
+            points = [f"0 {number(level * vdd)}"]
+            for index, (edge_pin, new, ramp_name, _) in enumerate(self.slots):
+                if edge_pin == pin:
+                    points += [f"{{t{index}}} {number(level * vdd)}",
+                               f"{{t{index} + {ramp_name}}} {number(new * vdd)}"]
+                    level = new
+            lines.append(f"VIN_{pin} {node(pin)} 0 pwl({' '.join(points)})")
+        return lines
+
+
+def timed_deck(cell, corner, timeline, slew, loads, measures, label, name, info):
+    """A deck of set-up and measured edges with the output load swept inside one ngspice process."""
+    vdd = corner.vdd
+    output = node(cell.output)
+    lines = deck_head(cell, corner, label)
+    lines += timeline.sources(vdd)
+    lines += [instance(cell), f"VLOAD {output} {output}_load 0", f"CLOAD {output}_load 0 {{cload}}", ""]
+    last = len(timeline.slots)
+    lines += [
+        f".param cload={load_value(loads[0])}",
+        f".param ramp={number(ramp(slew) * 1e-9)}",
+        f".param prime={number(ramp(PRIME_SLEW) * 1e-9)}",
+        f".param pause={{{number(SETTLE_PER_PF * 1e3)}*cload + {number(SETTLE_FLOOR * 1e-9)}}}",
+        f".param settle={{{SETTLE_RAMPS}*ramp + pause}}",
+        f".param tmax={{({number(OUTPUT_EDGE * 1e-9)} + {number(OUTPUT_EDGE_PER_PF * 1e3)}*cload)/"
+        f"{STEPS_PER_EDGE}}}",
+        *timeline.parameters(),
+        f".param tstop={{t{last} + {STOP_OFFSET}*tmax}}",
+        ".tran {tmax} {tstop} 0 {tmax}",
+        "",
+    ]
+    names = []
+    for measure, body in measures:
+        lines.append(f".meas tran {measure} {body}")
+        names.append(measure)
+    lines += ["", ".control", "set num_threads=1",
+              f"foreach load {' '.join(load_value(load) for load in loads)}",
+              "  alterparam cload = $load", "  reset", f"  echo {LOAD_MARK} $load", "  run", "  destroy all",
+              "end", "quit", ".endc", ".end"]
+    return Deck(name, cell.name, label, "\n".join(lines) + "\n", tuple(names), tuple(loads), slew=slew, info=info)
+
+
+def slot_measures(cell, vdd, slot, pin, tag):
+    """Charge from VDD, into the load and from the moving input over one slot, and the output level
+    at both ends."""
+    start, end = f"t{slot}", f"t{slot + 1}"
+    output = node(cell.output)
+    return [
+        (f"supply_{tag}", f"integ i(VVDD) from={{{start}}} to={{{end}}}"),
+        (f"load_{tag}", f"integ i(VLOAD) from={{{start}}} to={{{end}}}"),
+        (f"source_{tag}", f"integ i(VIN_{pin}) from={{{start}}} to={{{end}}}"),
+        (f"before_{tag}", f"find v({output}) at={{{start}}}"),
+        (f"final_{tag}", f"find v({output}) at={{{end}}}"),
+    ]
+
+
+# ARC AND POWER DECKS
+def slew_name(slew):
+    return number(slew).replace(".", "p")
+
+
+def clock_arc_deck(cell, corner, slew, loads):
+    """CLK to the output: the output rises on one measured clock edge and falls on another."""
+    timeline = Timeline(cell, {cell.clear: 0, cell.clock: 0, **({cell.data: 1} if cell.data else {})})
+    timeline.edge(cell.clear, 1)
+    events = []
+    for _ in range(cell.stages - 1):
+        timeline.clock_cycles(1)
+    events.append(("rise", timeline.edge(cell.clock, 1, measured=True)))
+    if cell.data:
+        timeline.edge(cell.clock, 0)
+        timeline.edge(cell.data, 0)
+        for _ in range(cell.stages - 1):
+            timeline.clock_cycles(1)
+        events.append(("fall", timeline.edge(cell.clock, 1, measured=True)))
+    measures = []
+    for direction, slot in events:
+        measures += edge_measures(cell, corner.vdd, slot, cell.clock, 1, direction, direction)
+    label = f"{cell.name} {cell.clock}->{cell.output}, slew {slew:g} ns"
+    info = {"kind": "clock_arc", "events": events, "timeline": timeline}
+    return timed_deck(cell, corner, timeline, slew, loads, measures, label,
+                      f"{cell.name}_{cell.output}_{cell.clock}_s{slew_name(slew)}", info)
+
+
+def clear_arc_deck(cell, corner, side, slew, loads):
+    """The clear pin to the output, which falls from 1 with the other inputs at the side state."""
+    side = dict(side)
+    timeline = Timeline(cell, {cell.clear: 0, cell.clock: 0, **({cell.data: 1} if cell.data else {})})
+    timeline.edge(cell.clear, 1)
+    timeline.clock_cycles(cell.stages, keep_high=bool(side[cell.clock]))
+    if cell.data and not side[cell.data]:
+        timeline.edge(cell.data, 0)
+    slot = timeline.edge(cell.clear, 0, measured=True)
+    measures = edge_measures(cell, corner.vdd, slot, cell.clear, 0, "fall", "fall")
+    when = condition(side.items())
+    label = f"{cell.name} {cell.clear}->{cell.output} when {when}, slew {slew:g} ns"
+    info = {"kind": "clear_arc", "events": [("fall", slot)], "timeline": timeline, "side": tuple(side.items())}
+    bits = "".join(f"{pin}{level}" for pin, level in side.items())
+    return timed_deck(cell, corner, timeline, slew, loads, measures, label,
+                      f"{cell.name}_{cell.output}_{cell.clear}_{bits}_s{slew_name(slew)}", info)
+
+
+def pin_power_deck(cell, corner, pin, state, slew):
+    """One input rises and falls at the slew, moving no output, with the cell in a stated state."""
+    state = dict(state)
+    levels = {cell.clear: 0, cell.clock: 0, **({cell.data: 0} if cell.data else {})}
+    stored = state.get(cell.output, 0)
+    if pin == cell.clock:
+        if cell.data:
+            levels[cell.data] = stored
+    elif pin == cell.clear:
+        levels.update({name: level for name, level in state.items() if name in cell.inputs})
+    else:
+        levels[cell.clock] = state[cell.clock]
+    timeline = Timeline(cell, levels)
+    if pin != cell.clear and state.get(cell.clear, 1):
+        timeline.edge(cell.clear, 1)
+    if pin == cell.clock:
+        for _ in range(cell.stages if stored else 0):
+            timeline.clock_cycles(1)
+    rise = timeline.edge(pin, 1, measured=True)
+    fall = timeline.edge(pin, 0, measured=True)
+    measures = []
+    for direction, slot in (("rise", rise), ("fall", fall)):
+        measures += slot_measures(cell, corner.vdd, slot, pin, direction)
+    when = condition((name, level) for name, level in state.items())
+    label = f"{cell.name} {pin} power when {when}, slew {slew:g} ns"
+    info = {"kind": "pin_power", "pin": pin, "when": when, "events": [("rise", rise), ("fall", fall)],
+            "timeline": timeline, "state": tuple(state.items()), "stored": stored}
+    bits = "".join(f"{name}{level}" for name, level in state.items())
+    return timed_deck(cell, corner, timeline, slew, (POWER_LOAD,), measures, label,
+                      f"{cell.name}_power_{pin}_{bits}_s{slew_name(slew)}", info)
+
+
+def edge_measures(cell, vdd, slot, pin, level, tag, output_edge):
+    measures = slot_measures(cell, vdd, slot, pin, tag)
+    middle, low, high = (number(fraction * vdd) for fraction in (DELAY_LEVEL, 0.2, 0.8))
+    first, second = (low, high) if output_edge == "rise" else (high, low)
+    start = f"t{slot}"
+    output = node(cell.output)
+    edge = "rise" if level else "fall"
+    measures += [
+        (f"delay_{tag}", f"trig v({node(pin)}) val={middle} td={{{start}}} {edge}=1 "
+                         f"targ v({output}) val={middle} td={{{start}}} {output_edge}=1"),
+        (f"transition_{tag}", f"trig v({output}) val={first} td={{{start}}} {output_edge}=1 "
+                              f"targ v({output}) val={second} td={{{start}}} {output_edge}=1"),
+    ]
+    return measures
+
+
+def leakage_states(cell):
+    """Input levels and the stored value: with the clear asserted only 0 is stored."""
+    found = []
+    for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
+        state = dict(zip(cell.inputs, levels))
+        for stored in ((0, 1) if state[cell.clear] else (0,)):
+            found.append(tuple(state.items()) + ((cell.output, stored),))
+    return found
+
+
+def leakage_deck(cell, corner, state):
+    """Set the state with a few edges, then let it settle for microseconds before averaging the
+    supply current, since the nodes inside off stacks settle through leakage alone."""
+    state = dict(state)
+    vdd = corner.vdd
+    stored = state[cell.output]
+    timeline = Timeline(cell, {cell.clear: 0, cell.clock: 0, **({cell.data: stored} if cell.data else {})})
+    if state[cell.clear]:
+        timeline.edge(cell.clear, 1)
+    if stored:
+        timeline.clock_cycles(cell.stages)
+    if state[cell.clock]:
+        timeline.edge(cell.clock, 1)
+    if cell.data and state[cell.data] != stored:
+        timeline.edge(cell.data, state[cell.data])
+    when = condition(state.items())
+    label = f"{cell.name} leakage when {when}"
+    lines = deck_head(cell, corner, label)
+    lines += timeline.sources(vdd)
+    stop = LEAKAGE_STOP * 1e-6
+    window = LEAKAGE_WINDOW * 1e-6
+    lines += [instance(cell), "",
+              f".param prime={number(ramp(PRIME_SLEW) * 1e-9)}",
+              f".param pause={number(SETTLE_FLOOR * 1e-9)}",
+              ".param ramp={prime}", ".param settle={pause}",
+              *timeline.parameters(),
+              f".tran 1n {number(stop)}", ""]
+    measures = []
+    for tag, start in (("early", stop - 2 * window), ("late", stop - window)):
+        span = f"from={number(start)} to={number(start + window)}"
+        lines.append(f".meas tran supply_{tag} avg i(VVDD) {span}")
+        measures.append(f"supply_{tag}")
+        for pin in cell.inputs:
+            if state[pin]:
+                lines.append(f".meas tran input_{pin}_{tag} avg i(VIN_{pin}) {span}")
+                measures.append(f"input_{pin}_{tag}")
+    lines.append(f".meas tran stored find v({node(cell.output)}) at={number(stop)}")
+    measures.append("stored")
+    lines += ["", ".control", "set num_threads=1", "run", "quit", ".endc", ".end"]
+    bits = "".join(f"{name}{level}" for name, level in state.items())
+    return Deck(f"{cell.name}_leakage_{bits}", cell.name, label, "\n".join(lines) + "\n", tuple(measures),
+                state=tuple(state.items()), info={"kind": "leakage", "when": when})
+
+
+# JUDGING ARC AND POWER DECKS
+def judge_leakage(deck, text, returncode, cell, vdd):
+    problems = ngspice_problems(text, returncode)
+    if problems:
+        raise CharError(f"{deck.label}: " + "; ".join(problems))
+    values, _ = read_measures(text, deck.measures)
+    if None in values.values():
+        raise CharError(f"{deck.label}: a measure failed")
+    state = dict(deck.state)
+    level = state[cell.output] * vdd
+    if abs(values["stored"] - level) > STATE_TOLERANCE * vdd:
+        raise CharError(f"{deck.label}: {cell.output} is at {values['stored']:.4g} V, not the state set up")
+    powers = {}
+    for tag in ("early", "late"):
+        power = values[f"supply_{tag}"] + sum(values[f"input_{pin}_{tag}"] for pin in cell.inputs if state[pin])
+        powers[tag] = -power * vdd * 1e12
+    late = positive(f"{deck.label}: leakage", powers["late"], "pW")
+    if abs(powers["early"] - late) > LEAKAGE_DRIFT * late:
+        raise CharError(f"{deck.label}: leakage moved from {powers['early']:.4g} to {late:.4g} pW over the "
+                        f"last {LEAKAGE_WINDOW:g} us; the state has not settled")
+    return late
+
+
+def state_after(cell, timeline, slot, stored):
+    """Input levels after a slot, with the stored value, as a key of the leakage table."""
+    levels = dict(timeline.initial)
+    for pin, level, _, _ in timeline.slots[:slot + 1]:
+        levels[pin] = level
+    if not levels[cell.clear]:
+        stored = 0
+    return tuple((pin, levels[pin]) for pin in cell.inputs) + ((cell.output, stored),)
+
+
+def edge_energy(values, windows, tag, vdd, leakage, where, output_rises=False):
+    """Energy from VDD over a slot, less the charge it puts on a rising output's load and less leakage."""
+    window = windows.get(f"supply_{tag}")
+    if window is None:
+        raise CharError(f"{where}: .meas supply_{tag} printed no window")
+    for name in (f"supply_{tag}", f"load_{tag}", f"source_{tag}"):
+        if values.get(name) is None:
+            raise CharError(f"{where}: .meas {name} failed")
+    delivered = values[f"load_{tag}"] if output_rises else 0.0
+    return (vdd * (-values[f"supply_{tag}"] - delivered) - leakage * 1e-12 * window) * 1e12
+
+
+def passive_cycle(rise, fall, where):
+    """An input that moves no node of the cell trades charge with VDD through junction and coupling
+    capacitance alone, which gives a cycle energy of zero; the integrals leave it within a small
+    fraction of a femtojoule either side."""
+    if not (rise + fall >= -PASSIVE_FLOOR):
+        raise CharError(f"{where}: rise_power plus fall_power is {rise + fall:.4g} pJ, below "
+                        f"{-PASSIVE_FLOOR:g} pJ")
+
+
+def judge_timed(deck, text, returncode, cell, vdd, leakages):
+    """Per load, the figures of each measured edge: delay, transition and energy, or the energy and
+    the charge from the input of a power deck."""
+    problems = ngspice_problems(text, returncode)
+    pieces = split_loads(text, deck.loads)
+    info = deck.info
+    timeline = info["timeline"]
+    points = {}
+    for load, piece in zip(deck.loads, pieces):
+        where = f"{deck.label}, load {load:g} pF"
+        piece_problems = ngspice_problems(piece, 0)
+        if piece_problems or problems:
+            raise CharError(f"{where}: " + "; ".join(piece_problems + problems))
+        values, windows = read_measures(piece, deck.measures)
+        point = {}
+        for tag, slot in info["events"]:
+            if info["kind"] == "pin_power":
+                stored = info["stored"]
+                level = stored * vdd
+                for name in (f"before_{tag}", f"final_{tag}"):
+                    if values.get(name) is None or abs(values[name] - level) > STATE_TOLERANCE * vdd:
+                        raise CharError(f"{where}: {cell.output} moved while {info['pin']} "
+                                        f"{'rose' if tag == 'rise' else 'fell'}")
+                leakage = leakages[state_after(cell, timeline, slot, stored)]
+                point[f"{tag}_power"] = finite(f"{where}: {tag}_power",
+                                               edge_energy(values, windows, tag, vdd, leakage, where), "pJ")
+                sign = -1 if tag == "rise" else 1
+                point[f"{tag}_capacitance"] = sign * values[f"source_{tag}"] / vdd * 1e12
+                continue
+            rises = tag == "rise"
+            if values.get(f"delay_{tag}") is None or values.get(f"transition_{tag}") is None:
+                raise CharError(f"{where}: {cell.output} does not {tag} after the edge")
+            final = values.get(f"final_{tag}")
+            rail = vdd if rises else 0.0
+            if final is None or abs(final - rail) > SETTLE_TOLERANCE * vdd:
+                raise CharError(f"{where}: {cell.output} is at {final} V when the window closes, more than "
+                                f"{SETTLE_TOLERANCE:.1%} of VDD from its rail")
+            before = values.get(f"before_{tag}")
+            if before is None or abs(before - (vdd - rail)) > STATE_TOLERANCE * vdd:
+                raise CharError(f"{where}: {cell.output} is at {before} V before the edge, not at the other rail")
+            leakage = leakages[state_after(cell, timeline, slot, int(rises))]
+            point[f"cell_{tag}"] = positive(f"{where}: cell_{tag}", values[f"delay_{tag}"] * 1e9, "ns")
+            point[f"{tag}_transition"] = positive(f"{where}: {tag}_transition",
+                                                  values[f"transition_{tag}"] * 1e9, "ns")
+            point[f"{tag}_power"] = finite(f"{where}: {tag}_power",
+                                           edge_energy(values, windows, tag, vdd, leakage, where, rises), "pJ")
+        if info["kind"] == "pin_power":
+            passive_cycle(point["rise_power"], point["fall_power"], where)
+        points[load] = point
+    return points
+
+
+# CONSTRAINTS
+@dataclass(frozen=True)
+class Check:
+    pin: str                       # the constrained pin
+    related: str
+    type: str
+    edge: str                      # the constrained pin's edge; of a pulse, its first edge
+    capture: str                   # the relaxed run that sets the window: rise, fall or clear
+
+    @property
+    def key(self):
+        return f"{self.edge}_constraint"
+
+    @property
+    def width(self):
+        return self.type == "min_pulse_width"
+
+    @property
+    def after(self):
+        """The constrained edge follows the related one by the offset."""
+        return self.type in ("hold_rising", "removal_rising")
+
+
+def checks(cell):
+    found = []
+    if cell.data:
+        found += [Check(cell.data, cell.clock, kind, edge, capture)
+                  for kind in ("setup_rising", "hold_rising")
+                  for edge, capture in (("rise", "rise" if kind == "setup_rising" else "fall"),
+                                        ("fall", "fall" if kind == "setup_rising" else "rise"))]
+    found += [Check(cell.clear, cell.clock, "recovery_rising", "rise", "rise"),
+              Check(cell.clear, cell.clock, "removal_rising", "rise", "rise"),
+              Check(cell.clock, cell.clock, "min_pulse_width", "rise", "rise"),
+              Check(cell.clock, cell.clock, "min_pulse_width", "fall", "rise"),
+              Check(cell.clear, cell.clear, "min_pulse_width", "fall", "clear")]
+    return found
+
+
+def trial_deck(cell, corner, check):
+    """A run of a constraint whose test edges move with the parameters offset, rc and rr (the
+    constrained and related ramps, ns) and window, so that one ngspice process serves a whole search.
+    Fast edges set the stored value up, the constrained and the related pin then move with the offset
+    between their 50% points, and the stored net is read once the window after the later edge has passed."""
+    vdd = corner.vdd
+    prime = ramp(PRIME_SLEW)
+    initial = {cell.clear: 0, cell.clock: 0}
+    if cell.data:
+        initial[cell.data] = 1
+    points = {pin: [] for pin in cell.inputs}
+    cursor = LEAD
+
+    def set_up(pin, level):
+        nonlocal cursor
+        points[pin] += [(number(cursor), 1 - level), (number(cursor + prime), level)]
+        cursor += prime + CONSTRAINT_SET_UP
+
+    expected = 1
+    if check.type in ("setup_rising", "hold_rising"):
+        new = int(check.edge == "rise")
+        before = 1 - new if check.type == "setup_rising" else new
+        expected = new if check.type == "setup_rising" else 1 - new
+        initial[cell.data] = before
+        set_up(cell.clear, 1)
+        if before:
+            set_up(cell.clock, 1)
+            set_up(cell.clock, 0)
+        if check.type == "hold_rising":
+            set_up(cell.data, 1 - new)
+    elif check.type == "removal_rising":
+        expected = 0
+    elif check.width and check.pin == cell.clock:
+        if check.edge == "fall":
+            initial[cell.clock] = 1
+        set_up(cell.clear, 1)
+    elif check.width:
+        expected = 0
+        set_up(cell.clear, 1)
+        for _ in range(cell.stages):
+            set_up(cell.clock, 1)
+            set_up(cell.clock, 0)
+    initial_stored = 0 if check.type == "removal_rising" else 1 - expected
+
+    # A clear pulse must clear every stage, so it is judged on the output as well.
+    watched = [cell.stored_node]
+    if check.width and check.pin == cell.clear and cell.stored != cell.output:
+        watched.append(node(cell.output))
+
+    # All test times in ns; offset, rc, rr and window come from .param lines.
+    start = number(cursor)
+    level = int(check.edge == "rise")
+    if check.width:
+        # A pulse shorter than its ramps becomes a triangle whose 50% crossings stay at the stated times.
+        parameters = [f".param first={{{start} + rc/2}}", ".param second={first + offset}",
+                      ".param share={min(1, (offset + rc)/(2*rc))}",
+                      f".param reference={{{'second' if check.pin == cell.clock and check.edge == 'fall' else 'first'}}}",
+                      ".param checked={second + window}"]
+        peak = "share" if level else "1 - share"
+        points[check.pin] += [("first - rc/2", 1 - level), ("first - rc/2 + rc*share", peak),
+                              ("second + rc/2 - rc*share + 1e-6", peak), ("second + rc/2", 1 - level)]
+    else:
+        sign = "-" if check.after else "+"
+        other = "+" if check.after else "-"
+        parameters = [f".param related={{{start} + max(rr/2, rc/2 {sign} offset)}}",
+                      f".param constrained={{related {other} offset}}",
+                      ".param reference={related}", ".param checked={max(related, constrained) + window}"]
+        points[check.related] += [("related - rr/2", 0), ("related + rr/2", 1)]
+        points[check.pin] += [("constrained - rc/2", 1 - level), ("constrained + rc/2", level)]
+
+    label = f"{cell.name} {check.type} {check.edge} of {check.pin} against {check.related}"
+    lines = deck_head(cell, corner, label)
+    for pin in cell.inputs:
+        pairs = [f"0 {number(initial[pin] * vdd) if pin in initial else 0}"]
+        for time, value in points[pin]:
+            volts = number(value * vdd) if isinstance(value, int) else f"{{({value})*{number(vdd)}}}"
+            pairs.append(f"{{({time})*1e-9}} {volts}")
+        lines.append(f"VIN_{pin} {node(pin)} 0 pwl({' '.join(pairs)})")
+    output = node(cell.output)
+    target = number(STORED_LEVEL * vdd if expected else (1 - STORED_LEVEL) * vdd)
+    lines += [instance(cell), f"CLOAD {output} 0 {load_value(CONSTRAINT_LOAD)}", "",
+              ".param offset=0.1 rc=0.1 rr=0.1 window=1", *parameters,
+              f".param tstop={{(checked + {2 * CONSTRAINT_STEP})*1e-9}}",
+              f".tran {number(CONSTRAINT_STEP * 1e-9)} {{tstop}} 0 {number(CONSTRAINT_STEP * 1e-9)}",
+              *(f".meas tran before{index} find v({net}) at={number(cursor * 1e-9)}"
+                for index, net in enumerate(watched)),
+              *(f".meas tran stored{index} find v({net}) at={{checked*1e-9}}" for index, net in enumerate(watched)),
+              f".meas tran crossing when v({watched[-1]})={target} td={{reference*1e-9}} "
+              f"{'rise' if expected else 'fall'}=1",
+              ".meas tran reference param='reference'", ".end"]
+    name = f"{cell.name}_{check.type}_{check.pin}_{check.edge}"
+    measures = tuple(f"{kind}{index}" for kind in ("before", "stored") for index in range(len(watched)))
+    return Deck(name, cell.name, label, "\n".join(lines) + "\n", measures + ("crossing", "reference"),
+                info={"expected": expected, "initial": initial_stored, "watched": len(watched)})
+
+
+class Session:
+    """One ngspice in pipe mode holding a deck; each run alters its parameters and runs it again, so the
+    models are read once for a whole search."""
+
+    MARK = "dds11t run"
+
+    def __init__(self, ngspice, deck, folder):
+        (folder / f"{deck.name}.sp").write_text(deck.text)
+        environment = dict(os.environ, PDK=PDK, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1")
+        self.deck = deck
+        self.count = 0
+        self.process = subprocess.Popen([ngspice, "-p", f"{deck.name}.sp"], cwd=folder, env=environment,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        text=True)
+        self.send(["set num_threads=1"])
+
+    def send(self, commands):
+        try:
+            self.process.stdin.write("\n".join(commands) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise CharError(f"{self.deck.label}: ngspice has stopped") from None
+
+    def run(self, parameters):
+        self.count += 1
+        marker = f"{self.MARK} {self.count}"
+        self.send([f"alterparam {name}={number(value)}" for name, value in parameters.items()] +
+                  ["reset", "run", "destroy all", f"echo {marker}"])
+        lines = []
+        for line in self.process.stdout:
+            if line.strip() == marker:
+                return "".join(lines)
+            lines.append(line)
+        raise CharError(f"{self.deck.label}: ngspice stopped before run {self.count} ended")
+
+    def close(self):
+        """Stops ngspice and returns its CPU seconds."""
+        try:
+            self.send(["quit"])
+            self.process.stdin.close()
+        except (CharError, OSError):
+            pass
+        self.process.stdout.read()
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        return usage.ru_utime + usage.ru_stime
+
+
+def judge_trial(deck, text, returncode, vdd):
+    """Whether the stored value reached 90% of its swing towards the expected level and stayed there,
+    and when it crossed, from the related edge."""
+    problems = ngspice_problems(text, returncode)
+    if problems:
+        raise CharError(f"{deck.label}: " + "; ".join(problems))
+    info = deck.info
+    names = [f"{kind}{index}" for kind in ("before", "stored") for index in range(info.get("watched", 1))]
+    values, _ = read_measures(text, names)
+    if None in values.values():
+        raise CharError(f"{deck.label}: the stored net was not measured")
+    passed = True
+    for index in range(info.get("watched", 1)):
+        before, stored = values[f"before{index}"], values[f"stored{index}"]
+        if abs(before - info["initial"] * vdd) > STATE_TOLERANCE * vdd:
+            raise CharError(f"{deck.label}: the stored net is at {before:.4g} V before the test edges, "
+                            f"not at the level set up")
+        if info["expected"]:
+            passed &= stored >= round(STORED_LEVEL * vdd, 9)
+        else:
+            passed &= stored <= round((1 - STORED_LEVEL) * vdd, 9)
+    crossing, _ = read_measures(text, ("crossing", "reference"))
+    if crossing["crossing"] is None:
+        return passed, None
+    if crossing["reference"] is None:
+        raise CharError(f"{deck.label}: the reference time was not printed")
+    return passed, crossing["crossing"] * 1e9 - crossing["reference"]
+
+
+def reach(start, half_width, expansions=EXPANSIONS):
+    """The lowest and highest offset that a search from start can bracket."""
+    width = 2 * half_width
+    span = width * (2 ** (expansions + 1) - 2)
+    return start - half_width - span, start + half_width + span
+
+
+def search(trial, start, half_width, where, resolution=RESOLUTION, expansions=EXPANSIONS):
+    """The least offset that passes, to within the resolution. trial(offset) is True when the cell works;
+    longer offsets must pass and shorter ones fail. The bracket around start moves a counted number of
+    times, each time twice as wide, and the bisection then takes a counted number of steps."""
+    low, high = start - half_width, start + half_width
+    low_passes, high_passes = trial(low), trial(high)
+    moves = 0
+    while low_passes or not high_passes:
+        if low_passes and not high_passes:
+            raise CharError(f"{where}: passes at {low * 1e3:.3f} ps and fails at {high * 1e3:.3f} ps")
+        if moves == expansions:
+            lowest, highest = reach(start, half_width, expansions)
+            raise CharError(f"{where}: no bracket between {lowest * 1e3:.3f} and {highest * 1e3:.3f} ps")
+        width = high - low
+        if low_passes:
+            high, low = low, low - 2 * width
+            low_passes = trial(low)
+        else:
+            low, high = high, high + 2 * width
+            high_passes = trial(high)
+        moves += 1
+    # the small allowance keeps a width of exactly 2**n resolutions at n steps
+    for _ in range(math.ceil(math.log2((high - low) / resolution) - 1e-9)):
+        middle = (low + high) / 2
+        if trial(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def relaxed_check(cell, check):
+    """The check whose relaxed run times the stored net's move for the window of this one."""
+    if check.capture == "clear":
+        return check
+    if cell.data:
+        return Check(cell.data, cell.clock, "setup_rising", check.capture, check.capture)
+    return Check(cell.clear, cell.clock, "recovery_rising", "rise", "rise")
+
+
+def first_guess(values, rows, columns, row, column):
+    """A start and a half width from the neighbours already found, or None for the first point. Inside
+    the grid the plane through three neighbours predicts the point closely; along the first row and
+    column a line through the two points before it."""
+    def known(*points):
+        return all(point in values for point in points)
+
+    if known((row, column - 1), (row - 1, column), (row - 1, column - 1)):
+        guess = values[(row, column - 1)] + values[(row - 1, column)] - values[(row - 1, column - 1)]
+        return guess, PLANE_HALF_WIDTH
+    for axis, index, step in ((columns, column, (0, -1)), (rows, row, (-1, 0))):
+        near = (row + step[0], column + step[1])
+        far = (row + 2 * step[0], column + 2 * step[1])
+        if index >= 2 and known(near, far):
+            slope = (values[near] - values[far]) / (axis[index - 1] - axis[index - 2])
+            return values[near] + slope * (axis[index] - axis[index - 1]), HALF_WIDTH
+        if index >= 1 and known(near):
+            return values[near], HALF_WIDTH
+    return None
+
+
+def run_check(ngspice, cell, corner, check, folder, slews=CONSTRAINT_SLEWS):
+    """One constraint table: a relaxed run at each related slew sets the window, then a search at each
+    grid point started from its neighbours. Returns the table and the ngspice CPU seconds."""
+    sessions = []
+
+    def session(which):
+        sessions.append(Session(ngspice, trial_deck(cell, corner, which), folder))
+        return sessions[-1]
+
+    def simulate(runner, constrained_slew, related_slew, offset, window):
+        parameters = {"offset": offset, "rc": ramp(constrained_slew), "rr": ramp(related_slew), "window": window}
+        return judge_trial(runner.deck, runner.run(parameters), 0, corner.vdd)
+
+    try:
+        windows = {}
+        relaxed = session(relaxed_check(cell, check))
+        for slew in slews:
+            passed, time = simulate(relaxed, slew, slew, ramp(slew) + RELAXED, 2 * RELAXED + ramp(slew))
+            if not passed or time is None:
+                raise CharError(f"{cell.name} {check.type} {check.edge} of {check.pin}: the stored net does "
+                                f"not switch with relaxed timing at slew {slew:g} ns")
+            windows[slew] = WINDOW_FACTOR * positive("relaxed clock-to-stored time", time, "ns")
+
+        runner = session(check)
+        values = {}
+        rows = slews
+        columns = (None,) if check.width else slews
+        for row, constrained_slew in enumerate(rows):
+            for column, related_slew in enumerate(columns):
+                related_slew = related_slew or constrained_slew
+                window = windows[related_slew]
+                guess = first_guess(values, rows, columns, row, column)
+                start, half_width = guess or (FIRST_HALF_WIDTH, FIRST_HALF_WIDTH)
+                where = (f"{cell.name} pin {check.pin} {check.type} {check.edge}, slews {constrained_slew:g} ns "
+                         f"(constrained) and {related_slew:g} ns (related)")
+
+                def trial(offset):
+                    if check.width and offset <= 0:
+                        return False
+                    return simulate(runner, constrained_slew, related_slew, offset, window)[0]
+
+                values[(row, column)] = search(trial, start, half_width, where)
+    finally:
+        cpu = sum(runner.close() for runner in sessions)
+    # A search ends on a sum of binary fractions; 0.01 ps keeps its resolution and drops the float dust.
+    def figure(value):
+        return round(value, 5) + 0.0
+
+    if check.width:
+        table = [figure(values[(row, 0)]) for row in range(len(rows))]
+    else:
+        table = [[figure(values[(row, column)]) for column in range(len(columns))] for row in range(len(rows))]
+    return table, cpu
+
+
+# CELL
+def clear_sides(cell):
+    pins = [cell.clock] + ([cell.data] if cell.data else [])
+    return [tuple(zip(pins, levels)) for levels in itertools.product((0, 1), repeat=len(pins))]
+
+
+def power_states(cell):
+    """(pin, state) of each internal-power group of an input: CLK with D held at either level and Q
+    equal to it, D in each state of CLK and RN, RN with Q low in each state of the others."""
+    if cell.data:
+        found = [(cell.clock, ((cell.data, level), (cell.clear, 1), (cell.output, level))) for level in (1, 0)]
+        found += [(cell.data, ((cell.clock, clock), (cell.clear, clear)))
+                  for clock, clear in itertools.product((0, 1), repeat=2)]
+    else:
+        found = [(cell.clock, ((cell.clear, 1), (cell.output, 1)))]
+    found += [(cell.clear, side + ((cell.output, 0),)) for side in clear_sides(cell)]
+    return found
+
+
+def cell_decks(cell, corner, slews, loads):
+    decks = [clock_arc_deck(cell, corner, slew, loads) for slew in slews]
+    decks += [clear_arc_deck(cell, corner, side, slew, loads) for side in clear_sides(cell) for slew in slews]
+    decks += [pin_power_deck(cell, corner, pin, state, slew) for pin, state in power_states(cell) for slew in slews]
+    decks += [leakage_deck(cell, corner, state) for state in leakage_states(cell)]
+    return decks
+
+
+def slowest_clear(points):
+    """The side state with the larger cell_fall gives the whole clear arc at a grid point, the first
+    state on a tie."""
+    return max(points, key=lambda point: point["cell_fall"])
+
+
+def grid_table(points, slews, loads, key):
+    return [[rounded(points[(slew, load)][key]) for load in loads] for slew in slews]
+
+
+def cell_result(cell, decks, runs, constraint_tables, slews, loads, capacitance_point, vdd):
+    """Judge every deck of the cell and gather its Liberty figures; failures come back as messages."""
+    failures, leakages = [], {}
+    for deck in decks:
+        if deck.info["kind"] == "leakage":
+            try:
+                leakages[deck.state] = judge_leakage(deck, *runs[deck.name][:2], cell, vdd)
+            except CharError as error:
+                failures.append(str(error))
+    if failures:
+        return None, failures
+
+    judged = {}
+    for deck in decks:
+        if deck.info["kind"] != "leakage":
+            try:
+                judged[deck.name] = judge_timed(deck, *runs[deck.name][:2], cell, vdd, leakages)
+            except CharError as error:
+                failures.append(str(error))
+    if failures:
+        return None, failures
+
+    def by_grid(chosen):
+        return {(deck.slew, load): point for deck in chosen for load, point in judged[deck.name].items()}
+
+    arcs = []
+    clock_points = by_grid([deck for deck in decks if deck.info["kind"] == "clock_arc"])
+    arc = {"output": cell.output, "input": cell.clock, "type": "rising_edge", "sense": "non_unate", "when": None}
+    for edge in ("rise", "fall") if cell.data else ("rise",):
+        for key in (f"cell_{edge}", f"{edge}_transition", f"{edge}_power"):
+            arc[key] = grid_table(clock_points, slews, loads, key)
+    arcs.append(arc)
+
+    # The slowest side state gives the clear arc at each grid point.
+    sides = [by_grid([deck for deck in decks if deck.info["kind"] == "clear_arc" and deck.info["side"] == side])
+             for side in clear_sides(cell)]
+    merged = {grid: slowest_clear([points[grid] for points in sides]) for grid in itertools.product(slews, loads)}
+    arc = {"output": cell.output, "input": cell.clear, "type": "clear", "sense": "positive_unate", "when": None}
+    arc.update({key: grid_table(merged, slews, loads, key) for key in ("cell_fall", "fall_transition", "fall_power")})
+    arcs.append(arc)
+
+    pin_power, capacitances = [], {}
+    for pin, state in power_states(cell):
+        chosen = [deck for deck in decks if deck.info["kind"] == "pin_power" and deck.info["pin"] == pin
+                  and deck.info["state"] == state]
+        points = {deck.slew: judged[deck.name][POWER_LOAD] for deck in chosen}
+        entry = {"pin": pin, "when": condition(state)}
+        for edge in ("rise", "fall"):
+            entry[f"{edge}_power"] = [rounded(points[slew][f"{edge}_power"]) for slew in slews]
+        pin_power.append(entry)
+        capacitances.setdefault(pin, []).append(points[capacitance_point])
+
+    pins = []
+    for port in cell.ports:
+        if port == cell.output:
+            pins.append({"name": port, "direction": "output", "function": "IQ"})
+        elif port in cell.inputs:
+            entry = {"name": port, "direction": "input"}
+            if port == cell.clock:
+                entry["clock"] = True
+            for edge in ("rise", "fall"):
+                values = [point[f"{edge}_capacitance"] for point in capacitances[port]]
+                entry[f"{edge}_capacitance"] = rounded(positive(f"{cell.name} {port} {edge}_capacitance",
+                                                                sum(values) / len(values), "pF"))
+            pins.append(entry)
+
+    constraints = []
+    for check, table in constraint_tables:
+        entry = next((item for item in constraints if (item["pin"], item["related"], item["type"]) ==
+                      (check.pin, check.related, check.type)), None)
+        if entry is None:
+            entry = {"pin": check.pin, "related": check.related, "type": check.type}
+            constraints.append(entry)
+        entry[check.key] = table
+
+    leakage = [{"when": condition(state), "value": rounded(value)} for state, value in leakages.items()]
+    return {"name": cell.name, "area": cell.area, "sequential": ff_groups(cell), "pins": pins, "leakage": leakage,
+            "arcs": arcs, "constraints": constraints, "pin_power": pin_power}, []

@@ -1,0 +1,207 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import threading
+import concurrent.futures
+from dataclasses import dataclass
+from pathlib import Path
+
+PDK = "ihp-sg13g2"
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+LOAD_MARK = "dds11t load"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    section: str                   # of cornerMOSlv.lib
+    vdd: float
+    temp: float
+
+
+class CharError(Exception):
+    pass
+
+
+@dataclass
+class Deck:
+    name: str
+    cell: str
+    label: str                     # names cell, arc and slew in messages
+    text: str
+    measures: tuple
+    loads: tuple = ()              # pF, empty for an operating point
+    sensitisation: object = None
+    slew: float = None
+    state: tuple = None            # input levels of a leakage deck
+    info: dict = None              # what a sequential deck measures
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def model_library():
+    path = pdk_root() / PDK / "libs.tech/ngspice/models/cornerMOSlv.lib"
+    if not path.is_file():
+        raise CharError(f"missing model library {path}")
+    return path
+
+
+def spiceinit():
+    path = pdk_root() / PDK / "libs.tech/ngspice/.spiceinit"
+    if not path.is_file():
+        raise CharError(f"missing {path}")
+    return path
+
+
+def number(value):
+    return f"{value:.10g}"
+
+
+def node(port):
+    return {"VDD": "vdd", "VSS": "0"}.get(port, port.lower())
+
+
+def deck_head(cell, corner, title):
+    return [f"* {title}", f".include {cell.name}.spice", f".lib {model_library()} {corner.section}",
+            f".temp {number(corner.temp)}", "", f"VVDD vdd 0 {number(corner.vdd)}"]
+
+
+def instance(cell):
+    return f"XDUT {' '.join(node(port) for port in cell.ports)} {cell.name}"
+
+
+def load_value(load):
+    return number(load * 1e-12)
+
+
+def ramp(slew):
+    """Full-swing ramp in ns of a straight input with this 20% to 80% slew."""
+    return slew / (SLEW_HIGH - SLEW_LOW)
+
+
+def find_ngspice(which=shutil.which):
+    path = which("ngspice")
+    if not path:
+        raise CharError("ngspice not found on PATH")
+    return path
+
+
+def prepare_workers(corner_dir, jobs, netlists):
+    folders = []
+    for index in range(jobs):
+        folder = Path(corner_dir) / f"w{index}"
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        shutil.copy(spiceinit(), folder / ".spiceinit")
+        for name, text in netlists.items():
+            (folder / f"{name}.spice").write_text(text)
+        folders.append(folder)
+    return folders
+
+
+def run_deck(ngspice, deck, folder):
+    """Run one deck; returns its output, exit code and the CPU seconds of the ngspice process."""
+    (folder / f"{deck.name}.sp").write_text(deck.text)
+    environment = dict(os.environ, PDK=PDK, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1")
+    log = folder / f"{deck.name}.log"
+    with open(log, "w") as stream:
+        process = subprocess.Popen([ngspice, "-b", f"{deck.name}.sp"], cwd=folder, env=environment,
+                                   stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+
+        # Reap the child here rather than through Popen so that its own rusage is at hand.
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return log.read_text(errors="replace"), process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def run_tasks(work, tasks, folders):
+    """work(task, folder) for each task on a pool of one thread a folder, results in task order."""
+    local = threading.local()
+    numbers = iter(range(len(folders)))
+    lock = threading.Lock()
+
+    def claim_folder():
+        with lock:
+            local.folder = folders[next(numbers)]
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(folders), initializer=claim_folder) as pool:
+        return list(pool.map(lambda task: work(task, local.folder), tasks))
+
+
+def run_decks(ngspice, decks, folders):
+    runs = run_tasks(lambda deck, folder: run_deck(ngspice, deck, folder), decks, folders)
+    return dict(zip((deck.name for deck in decks), runs))
+
+
+def ngspice_problems(text, returncode):
+    """Errors of the run. A failed .meas is left to read_measures, which names the measure."""
+    problems = [] if returncode == 0 else [f"ngspice exited with {returncode}"]
+    for line in re.split(r"\r\n|\r|\n", text):
+        stripped = line.strip()
+        if re.match(r"error: measure\s", stripped, re.I):
+            continue
+        if re.match(r"error", stripped, re.I) or "timestep too small" in stripped.lower():
+            problems.append(stripped)
+    return problems
+
+
+def read_measures(text, names):
+    """Values of the named measures, None for a failed one, and the windows of the integrals."""
+    values, windows = {}, {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)(?:\s+from=\s*(\S+)\s+to=\s*(\S+))?",
+                           text, re.I | re.M)
+        # Take a statement marked failed as a failed measure, since ngspice-45 prints no value line
+        # for it.
+        failed = rf"^\s*\.meas\w*\s+tran\s+{re.escape(name)}\s.*\bfailed!"
+        if not found and re.search(failed, text, re.I | re.M):
+            values[name] = None
+            continue
+        if len(found) != 1:
+            raise CharError(f".meas {name} printed {len(found)} times, expected once")
+        value, start, end = found[0]
+        if value.lower() == "failed":
+            values[name] = None
+            continue
+        try:
+            values[name] = float(value)
+            if start:
+                windows[name] = float(end) - float(start)
+        except ValueError:
+            raise CharError(f".meas {name} printed {value!r}, not a number") from None
+    return values, windows
+
+
+def split_loads(text, loads):
+    """The output of each pass of the load sweep, in the order of the loads."""
+    parts = re.split(rf"^{re.escape(LOAD_MARK)} (\S+)\s*$", text, flags=re.M)
+    marks, pieces = parts[1::2], parts[2::2]
+    expected = [load_value(load) for load in loads]
+    if [mark.lower() for mark in marks] != [value.lower() for value in expected]:
+        raise CharError(f"the load sweep printed loads {' '.join(marks) or 'none'}, "
+                        f"expected {' '.join(expected)}")
+    return pieces
+
+
+def positive(quantity, value, unit):
+    if not (math.isfinite(value) and value > 0):
+        raise CharError(f"{quantity} is {value:.4g} {unit}, not a finite positive number")
+    return value
+
+
+def finite(quantity, value, unit):
+    if not math.isfinite(value):
+        raise CharError(f"{quantity} is {value:.4g} {unit}, not a finite number")
+    return value
+
+
+def rounded(value):
+    return float(f"{value:.6g}")
+

@@ -1,0 +1,255 @@
+import shutil
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from char import characterise as char
+from char import sequential as seq
+from char.spice import CharError, Deck, read_measures, spiceinit
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/char_sequential"
+BISECTION = tomllib.loads((CASES / "bisection.toml").read_text())
+CELLS = tomllib.loads((ROOT / "char/cells.toml").read_text())
+VDD = 1.2
+
+
+def flop(name="DFFRN_X1"):
+    entry = CELLS[name]
+    return seq.sequential_cell(name, entry, tuple(entry["ports"]), 1.0)
+
+
+# BISECTION
+def counted(pass_time):
+    trials = []
+
+    def trial(offset):
+        trials.append(offset)
+        return offset >= pass_time
+    return trial, trials
+
+
+@pytest.mark.parametrize("case", ["inside_above", "inside_below"])
+def test_search_finds_a_pass_time_within_reach(case):
+    entry = BISECTION[case]
+    trial, trials = counted(entry["pass_time"])
+    found = seq.search(trial, entry["start"], entry["half_width"], case)
+    assert entry["pass_time"] <= found <= entry["pass_time"] + seq.RESOLUTION
+    # two ends, four moves and the halvings of the widest bracket
+    assert len(trials) <= 2 + seq.EXPANSIONS + 10
+
+
+@pytest.mark.parametrize("case", ["past_above", "past_below"])
+def test_search_fails_on_a_pass_time_just_past_its_reach(case):
+    entry = BISECTION[case]
+    trial, _ = counted(entry["pass_time"])
+    with pytest.raises(CharError, match=f"{case}: no bracket"):
+        seq.search(trial, entry["start"], entry["half_width"], case)
+
+
+def test_reach_matches_the_cases():
+    lowest, highest = seq.reach(0.1, 0.016)
+    assert lowest == pytest.approx(-0.876)
+    assert highest == pytest.approx(1.076)
+
+
+def test_search_from_a_neighbour_takes_few_trials():
+    trial, trials = counted(0.1234)
+    found = seq.search(trial, 0.12, seq.HALF_WIDTH, "near")
+    assert 0.1234 <= found <= 0.1234 + seq.RESOLUTION
+    assert len(trials) == 2 + 5
+
+
+def test_search_stops_on_a_cell_that_passes_short_and_fails_long():
+    with pytest.raises(CharError, match="passes at"):
+        seq.search(lambda offset: offset < 0.1, 0.1, 0.016, "inverted")
+
+
+SLEWS = (0.0186, 0.51636, 1.263, 2.5074)
+
+
+def test_first_guess_extends_the_neighbours_plane():
+    values = {(0, 0): 0.1, (0, 1): 0.05, (1, 0): 0.3}
+    guess, half_width = seq.first_guess(values, SLEWS, SLEWS, 1, 1)
+    assert (guess, half_width) == (pytest.approx(0.25), seq.PLANE_HALF_WIDTH)
+
+
+@pytest.mark.parametrize("values, point", [({(0, 0): 0.1, (0, 1): 0.05}, (0, 2)),
+                                           ({(0, 0): 0.1, (1, 0): 0.05}, (2, 0))])
+def test_first_guess_extends_a_line_along_the_first_row_and_column(values, point):
+    guess, half_width = seq.first_guess(values, SLEWS, SLEWS, *point)
+    slope = -0.05 / (SLEWS[1] - SLEWS[0])
+    assert guess == pytest.approx(0.05 + slope * (SLEWS[2] - SLEWS[1]))
+    assert half_width == seq.HALF_WIDTH
+
+
+def test_first_guess_takes_the_one_neighbour_and_none_at_the_start():
+    assert seq.first_guess({(0, 0): 0.1}, SLEWS, SLEWS, 0, 1) == (0.1, seq.HALF_WIDTH)
+    assert seq.first_guess({(0, 0): 0.1}, SLEWS, SLEWS, 1, 0) == (0.1, seq.HALF_WIDTH)
+    assert seq.first_guess({}, SLEWS, SLEWS, 0, 0) is None
+
+
+# SIDE STATES
+def test_slowest_clear_takes_the_larger_cell_fall_in_both_orders():
+    slow = {"cell_fall": 0.30, "fall_transition": 0.1, "fall_power": 0.02}
+    fast = {"cell_fall": 0.20, "fall_transition": 0.2, "fall_power": 0.05}
+    assert seq.slowest_clear([slow, fast]) is slow
+    assert seq.slowest_clear([fast, slow]) is slow
+
+
+# STIMULUS
+def pulse_crossings(tmp_path, check_edge, width, slew):
+    """50% crossings of a pulse that the trial deck of a pulse width draws, read back from ngspice."""
+    cell = flop()
+    check = next(item for item in seq.checks(cell) if item.pin == "CLK" and item.width and item.edge == check_edge)
+    deck = seq.trial_deck(cell, char.CORNERS["typ_1p20V_25C"], check)
+    measures = [f".meas tran cross{index} when v(clk)=0.6 cross={index}" for index in (1, 2)]
+    deck.text = deck.text.replace(".end\n", "\n".join(measures) + "\n.end\n")
+    shutil.copy(ROOT / "build/extracted/DFFRN_X1.spice", tmp_path)
+    shutil.copy(spiceinit(), tmp_path / ".spiceinit")
+    session = seq.Session(char.find_ngspice(), deck, tmp_path)
+    try:
+        text = session.run({"offset": width, "rc": seq.ramp(slew), "rr": seq.ramp(slew), "window": 0.5})
+    finally:
+        session.close()
+    values, _ = read_measures(text, ("cross1", "cross2", "reference"))
+    return values["cross1"] * 1e9, values["cross2"] * 1e9, values["reference"]
+
+
+@pytest.mark.parametrize("width", [0.05, 1.5])
+@pytest.mark.parametrize("check_edge", ["rise", "fall"])
+def test_a_pulse_crosses_half_swing_at_its_stated_times(tmp_path, check_edge, width):
+    first, second, reference = pulse_crossings(tmp_path, check_edge, width, 0.51636)   # ramps of 0.86 ns
+    assert second - first == pytest.approx(width, abs=1e-4)
+    # a low pulse is timed from its closing rising edge
+    assert reference == pytest.approx(second if check_edge == "fall" else first, abs=1e-4)
+
+
+def test_every_check_type_has_its_table():
+    found = {(check.pin, check.type, check.edge) for check in seq.checks(flop())}
+    assert found == {("D", "setup_rising", "rise"), ("D", "setup_rising", "fall"), ("D", "hold_rising", "rise"),
+                     ("D", "hold_rising", "fall"), ("RN", "recovery_rising", "rise"),
+                     ("RN", "removal_rising", "rise"), ("CLK", "min_pulse_width", "rise"),
+                     ("CLK", "min_pulse_width", "fall"), ("RN", "min_pulse_width", "fall")}
+    assert {check.type for check in seq.checks(flop("RSTSYNC_X1"))} == {"recovery_rising", "removal_rising",
+                                                                         "min_pulse_width"}
+
+
+def test_two_stage_cells_watch_the_first_stage():
+    assert flop().stored_node == "q"
+    assert flop("SYNC2RN_X1").stored_node == "xdut.q1"
+    assert [group["next_state"] for group in seq.ff_groups(flop("RSTSYNC_X1"))] == ["1", "IQ1"]
+
+
+# TRIAL JUDGING
+def trial_log(before, stored, crossing="1.0e-09"):
+    return (f"before0             =  {before}\nstored0             =  {stored}\n"
+            f"crossing            =  {crossing}\nreference           =  0.5\n")
+
+
+def setup_deck(expected=1, initial=0):
+    return Deck("trial", "DFFRN_X1", "DFFRN_X1 trial", "", ("before0", "stored0", "crossing", "reference"),
+                info={"expected": expected, "initial": initial, "watched": 1})
+
+
+@pytest.mark.parametrize("stored, passes", [(1.08, True), (1.0799, False)])
+def test_a_trial_passes_at_ninety_percent_of_the_swing(stored, passes):
+    passed, time = seq.judge_trial(setup_deck(), trial_log(0.0, stored), 0, VDD)
+    assert passed is passes
+    assert time == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("stored, passes", [(0.12, True), (0.1201, False)])
+def test_a_falling_trial_passes_at_ten_percent_of_vdd(stored, passes):
+    passed, _ = seq.judge_trial(setup_deck(expected=0, initial=1), trial_log(1.2, stored), 0, VDD)
+    assert passed is passes
+
+
+def test_a_trial_whose_state_was_not_set_up_fails():
+    with pytest.raises(CharError, match="not at the level set up"):
+        seq.judge_trial(setup_deck(), trial_log(0.2, 1.2), 0, VDD)
+
+
+@pytest.mark.parametrize("text", ["", "before0 = 0\n", "before0 = garbage\nstored0 = 1.2\n",
+                                  "Error: no such vector q1\n" + trial_log(0.0, 1.2)])
+def test_a_garbled_or_failed_trial_fails(text):
+    with pytest.raises(CharError):
+        seq.judge_trial(setup_deck(), text, 0, VDD)
+
+
+def test_a_trial_with_a_nonzero_exit_fails():
+    with pytest.raises(CharError, match="exited"):
+        seq.judge_trial(setup_deck(), trial_log(0.0, 1.2), 1, VDD)
+
+
+# LEAKAGE JUDGING
+def leakage_log(early, late, stored=0.0):
+    return (f"supply_early = {-early}\nsupply_late = {-late}\ninput_RN_early = 0\ninput_RN_late = 0\n"
+            f"stored = {stored}\n")
+
+
+def leakage_of(early, late, stored=0.0):
+    cell = flop("RSTSYNC_X1")
+    state = (("CLK", 0), ("RN", 1), ("Q", 0))
+    deck = Deck("leak", cell.name, "RSTSYNC_X1 leakage", "",
+                ("supply_early", "input_RN_early", "supply_late", "input_RN_late", "stored"), state=state,
+                info={"kind": "leakage"})
+    return seq.judge_leakage(deck, leakage_log(early, late, stored), 0, cell, VDD)
+
+
+@pytest.mark.parametrize("early", [491e-12, 511e-12])
+def test_leakage_takes_the_last_window(early):
+    assert leakage_of(early, 501e-12) == pytest.approx(501e-12 * VDD * 1e12)
+
+
+@pytest.mark.parametrize("early", [490.9e-12, 511.1e-12])
+def test_leakage_that_still_drifts_fails(early):
+    with pytest.raises(CharError, match="not settled"):
+        leakage_of(early, 501e-12)
+
+
+def test_leakage_of_a_wrong_state_fails():
+    with pytest.raises(CharError, match="not the state set up"):
+        leakage_of(500e-12, 500e-12, stored=1.2)
+
+
+# CELL TABLE AND NETLIST
+def write_table(tmp_path, **changes):
+    entry = {**CELLS["DFFRN_X1"], **changes}
+    lines = ["[DFFRN_X1]"] + [f"{key} = {value!r}".replace("'", '"') for key, value in entry.items()
+                              if value is not None]
+    (tmp_path / "cells.toml").write_text("\n".join(lines) + "\n")
+    return char.load_cells_table(tmp_path / "cells.toml")
+
+
+def netlist(tmp_path, text):
+    (tmp_path / "DFFRN_X1.spice").write_text(text)
+    (tmp_path / "DFFRN_X1.lef").write_text("MACRO DFFRN_X1\n  SIZE 11.04 BY 4.62 ;\nEND DFFRN_X1\n")
+
+
+def test_a_sequential_cell_loads(tmp_path):
+    netlist(tmp_path, ".subckt DFFRN_X1 D CLK RN Q VDD VSS\n.ends\n")
+    cell, _ = char.load_cell("DFFRN_X1", write_table(tmp_path), tmp_path, tmp_path)
+    assert (cell.inputs, cell.output, cell.area) == (("D", "CLK", "RN"), "Q", 51.0048)
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharError, match="missing netlist"):
+        char.load_cell("DFFRN_X1", write_table(tmp_path), tmp_path, tmp_path)
+
+
+@pytest.mark.parametrize("text", [".subckt DFFRN_X1 D CLK RN Q VDD VSS\n", "* nothing here\n",
+                                  ".subckt DFFRN_X1 D CLK Q RN VDD VSS\n.ends\n"])
+def test_a_garbled_netlist_fails(tmp_path, text):
+    netlist(tmp_path, text)
+    with pytest.raises(CharError):
+        char.load_cell("DFFRN_X1", write_table(tmp_path), tmp_path, tmp_path)
+
+
+@pytest.mark.parametrize("changes, message", [({"stages": 3}, "stages"), ({"clock": "CK"}, "not a port"),
+                                              ({"stored": "q1"}, "stores its value"), ({"clear": None}, "no clear")])
+def test_a_wrong_cell_table_entry_fails(tmp_path, changes, message):
+    netlist(tmp_path, ".subckt DFFRN_X1 D CLK RN Q VDD VSS\n.ends\n")
+    with pytest.raises(CharError, match=message):
+        char.load_cell("DFFRN_X1", write_table(tmp_path, **changes), tmp_path, tmp_path)
