@@ -1,0 +1,509 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+import pytest
+from liberty.parser import parse_liberty
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = "ihp-sg13g2"
+LIBERTY = ROOT / "lib/dds11t_typ_1p20V_25C.lib"
+EXTRACTED = ROOT / "build/extracted"
+CASES = ROOT / "tests/cases/two_stage"
+DECK = CASES / "constraint.sp"
+MADE_UP = CASES / "liberty_made_up_two_stage.lib"
+
+PORTS = {"SYNC2RN_X1": ("D", "CLK", "RN", "Q", "VDD", "VSS"), "RSTSYNC_X1": ("CLK", "RN", "Q", "VDD", "VSS")}
+NODES = {"VDD": "vdd", "VSS": "0"}
+
+# GRID POINT
+CONSTRAINED_SLEW = 0.51636         # ns, index_1 point 1 of the 4x4 tables and the point of the 1-D tables
+RELATED_SLEW = 0.0186              # ns, index_2 point 0, CLK's slew
+INDEX_TOLERANCE = 1e-6             # ns, between an index point and the grid slew
+
+# TRANSIENT
+VDD = 1.2
+SWING = 0.6                        # 20% to 80% of a full-swing ramp
+FAST_SLEW = 0.0186                 # ns, edges that only set up a state
+LEAD = 0.2                         # ns before the first edge
+SET_UP = 1.0                       # ns between set-up edges
+HALF_PERIOD = 2.0                  # ns, CLK low and high before the second rising edge
+READ_AFTER = 1.0                   # ns from the second rising edge, or an RN pulse, to a reading of Q
+RAIL = 0.1                         # of VDD, how near its rail Q must read
+SHORTENING = 0.3                   # of the Liberty value, for the run that must fail
+CPU_SECONDS = 60                   # of one ngspice run, counted by the kernel
+WALL_SECONDS = 300                 # guard against a run that hangs without using CPU
+
+
+class ConstraintError(Exception):
+    """A check that cannot run: missing or garbled input, or an ngspice run that went wrong."""
+
+
+# LIBERTY
+def plain(value):
+    return str(value).strip().strip('"')
+
+
+def numbers(value, where):
+    text = " ".join(plain(part) for part in (value if isinstance(value, list) else [value]))
+    try:
+        found = [float(word) for word in re.split(r"[\s,]+", text.strip()) if word]
+    except ValueError:
+        raise ConstraintError(f"{where}: {text!r} is not a list of numbers") from None
+    if not found or not all(math.isfinite(number) for number in found):
+        raise ConstraintError(f"{where}: {text!r} is not a list of finite numbers")
+    return found
+
+
+def read_liberty(path):
+    if not path.is_file():
+        raise ConstraintError(f"missing Liberty {path}; run make first")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as error:
+        raise ConstraintError(f"{path} does not parse as Liberty: {error}") from None
+
+
+def one(groups, what):
+    if len(groups) != 1:
+        raise ConstraintError(f"{what} is given {len(groups)} times" if groups else f"{what} is missing")
+    return groups[0]
+
+
+def attribute(group, key, where):
+    values = group.get_attributes(key)
+    if len(values) != 1:
+        raise ConstraintError(f"{where} has {len(values)} {key} attributes, not one")
+    return values[0]
+
+
+def index_of(points, slew, where):
+    near = [position for position, point in enumerate(points) if abs(point - slew) <= INDEX_TOLERANCE]
+    if len(near) != 1:
+        raise ConstraintError(f"{where} has no point at {slew} ns: {points}")
+    return near[0]
+
+
+def constraint_value(library, cell_name, pin_name, timing_type, key):
+    """The table entry at the grid point, constrained slew along index_1 and CLK's slew along index_2."""
+    cell = one([group for group in library.get_groups("cell") if plain(group.args[0]) == cell_name],
+               f"cell {cell_name}")
+    where = f"{cell_name} pin {pin_name}"
+    pin = one([group for group in cell.get_groups("pin") if plain(group.args[0]) == pin_name], where)
+    timings = []
+    for timing in pin.get_groups("timing"):
+        if plain(attribute(timing, "timing_type", where)) != timing_type:
+            continue
+        if timing_type != "min_pulse_width" and plain(attribute(timing, "related_pin", where)) != "CLK":
+            continue
+        timings.append(timing)
+    where = f"{where} {timing_type}"
+    timing = one(timings, where)
+    where = f"{where} {key}"
+    table = one(timing.get_groups(key), where)
+
+    dimensions = 1 if timing_type == "min_pulse_width" else 2
+    templates = {plain(group.args[0]): group for group in library.get_groups("lu_table_template")}
+    template = templates.get(plain(table.args[0])) if table.args else None
+    variables = ("constrained_pin_transition", "related_pin_transition")[:dimensions]
+    indexes = []
+    for axis, variable in enumerate(variables, start=1):
+        own = table.get_attributes(f"index_{axis}")
+        if not own and template is None:
+            raise ConstraintError(f"{where} has no index_{axis} and no template")
+        if template is not None and template.get_attributes(f"variable_{axis}"):
+            named = plain(attribute(template, f"variable_{axis}", f"template {plain(table.args[0])}"))
+            if named != variable:
+                raise ConstraintError(f"{where}: variable_{axis} is {named}, not {variable}")
+        source = table if own else template
+        indexes.append(numbers(attribute(source, f"index_{axis}", where), f"{where} index_{axis}"))
+
+    values = attribute(table, "values", where)
+    rows = [numbers(row, f"{where} values") for row in (values if isinstance(values, list) else [values])]
+    shape = (1, len(indexes[0])) if dimensions == 1 else (len(indexes[0]), len(indexes[1]))
+    if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
+        raise ConstraintError(f"{where} values are {[len(row) for row in rows]} long, not {shape}")
+
+    column = index_of(indexes[0], CONSTRAINED_SLEW, f"{where} index_1")
+    if dimensions == 1:
+        return rows[0][column]
+    return rows[column][index_of(indexes[1], RELATED_SLEW, f"{where} index_2")]
+
+
+# STIMULUS
+def ramp(slew):
+    return slew / SWING
+
+
+class Stimulus:
+    """Input edges by their 50% points in ns, set-up edges one after another from a cursor."""
+
+    def __init__(self, levels):
+        self.initial = dict(levels)
+        self.edges = {pin: [] for pin in levels}
+        self.cursor = LEAD
+
+    def edge(self, pin, middle, level, slew):
+        self.edges[pin].append((middle, level, ramp(slew)))
+
+    def set_up(self, pin, level):
+        self.edge(pin, self.cursor + ramp(FAST_SLEW) / 2, level, FAST_SLEW)
+        self.cursor += SET_UP
+
+    def clock_cycle(self):
+        self.set_up("CLK", 1)
+        self.set_up("CLK", 0)
+
+    def against_clock(self, pin, level, offset, after):
+        """CLK rises and pin moves offset before it (or after it); returns the later 50% point."""
+        lead = ramp(CONSTRAINED_SLEW) / 2 + (-offset if after else offset)
+        clock = self.cursor + max(ramp(RELATED_SLEW) / 2, lead)
+        moved = clock + offset if after else clock - offset
+        self.edge("CLK", clock, 1, RELATED_SLEW)
+        self.edge(pin, moved, level, CONSTRAINED_SLEW)
+        return max(clock, moved)
+
+    def pulse(self, pin, level, width):
+        if width <= 0:
+            raise ConstraintError(f"a pulse of {width} ns on {pin} has no width")
+        first = self.cursor + ramp(CONSTRAINED_SLEW) / 2
+        self.edge(pin, first, level, CONSTRAINED_SLEW)
+        self.edge(pin, first + width, 1 - level, CONSTRAINED_SLEW)
+        return first + width
+
+    def waveform(self, pin):
+        """PWL points in ns and V. A pulse narrower than its ramps is cut to a triangle whose
+        50% crossings stay where they are."""
+        level = self.initial[pin]
+        points = [(0.0, level * VDD)]
+        previous = None
+        for middle, new, full in sorted(self.edges[pin]):
+            start, end = middle - full / 2, middle + full / 2
+            if start <= points[-1][0]:
+                if previous is None or previous[2] != full or middle <= previous[0]:
+                    raise ConstraintError(f"edges of {pin} at {middle:.4f} ns and before overlap")
+                points.pop()
+                width = middle - previous[0]
+                peak = VDD * (width + full) / (2 * full)
+                points.append((previous[0] + width / 2, peak if level else VDD - peak))
+            else:
+                points.append((start, level * VDD))
+            points.append((end, new * VDD))
+            level, previous = new, (middle, new, full)
+        return points
+
+
+@dataclass(frozen=True)
+class Case:
+    cell: str
+    pin: str
+    timing_type: str
+    key: str
+
+    @property
+    def edge(self):
+        return self.key.split("_")[0]
+
+    @property
+    def label(self):
+        return f"{self.cell} {self.pin} {self.timing_type} {self.key}"
+
+
+def stimulus(case, offset):
+    """The input edges of one run with the constraint at offset ns, the times at which Q is read
+    and the level that Q must show at each when the cell captures."""
+    levels = {"CLK": 0, "RN": 0}
+    if "D" in PORTS[case.cell]:
+        levels["D"] = 1
+    data = case.timing_type in ("setup_rising", "hold_rising")
+    new = int(case.edge == "rise")
+    if data:
+        levels["D"] = 1 - new if case.timing_type == "setup_rising" else new
+    clock_low = case.pin == "CLK" and case.edge == "fall"
+    if clock_low:
+        levels["CLK"] = 1
+    timeline = Stimulus(levels)
+
+    # SET-UP
+    if case.timing_type not in ("recovery_rising", "removal_rising"):
+        timeline.set_up("RN", 1)
+    if data and levels["D"]:
+        timeline.clock_cycle()
+    if case.timing_type == "hold_rising":
+        timeline.set_up("D", 1 - new)
+    if case.pin == "RN" and case.timing_type == "min_pulse_width":
+        timeline.clock_cycle()
+        timeline.clock_cycle()
+
+    # CONSTRAINT
+    if data:
+        captured = new if case.timing_type == "setup_rising" else 1 - new
+        last = timeline.against_clock("D", new, offset, case.timing_type == "hold_rising")
+    elif case.timing_type in ("recovery_rising", "removal_rising"):
+        captured = int(case.timing_type == "recovery_rising")
+        last = timeline.against_clock("RN", 1, offset, case.timing_type == "removal_rising")
+    elif case.pin == "CLK":
+        captured = 1
+        last = timeline.pulse("CLK", 1 - levels["CLK"], offset)
+    else:
+        captured = 0
+        last = timeline.pulse("RN", 0, offset)
+
+    # SECOND RISING EDGE
+    reads = []
+    if case.timing_type != "min_pulse_width" or clock_low:
+        timeline.edge("CLK", last + HALF_PERIOD, 0, FAST_SLEW)
+        last += HALF_PERIOD
+    elif case.pin == "RN":
+        # Read Q before the edge too, since the pulse must clear the output stage itself; after the
+        # edge Q shows only what the pulse left on q1.
+        reads.append(last + READ_AFTER)
+    second = last + HALF_PERIOD
+    timeline.edge("CLK", second, 1, FAST_SLEW)
+    reads.append(second + READ_AFTER)
+    return timeline, reads, captured
+
+
+# NGSPICE
+def netlist(cell, folder=EXTRACTED):
+    path = folder / f"{cell}.spice"
+    if not path.is_file():
+        raise ConstraintError(f"missing netlist {path}; run make (signoff extract) first")
+    text = path.read_text()
+    found = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.I | re.M)
+    if not found:
+        raise ConstraintError(f"{path} holds no .subckt {cell}")
+    if tuple(found.group(1).split()) != PORTS[cell]:
+        raise ConstraintError(f"{path}: ports {found.group(1).strip()}, expected {' '.join(PORTS[cell])}")
+    return path
+
+
+def deck(case, offset):
+    timeline, reads, captured = stimulus(case, offset)
+    sources = []
+    for pin in timeline.edges:
+        points = " ".join(f"{time:.6f}n {voltage:.6g}" for time, voltage in timeline.waveform(pin))
+        sources.append(f"VIN_{pin} {pin.lower()} 0 pwl({points})")
+    models = PDK_ROOT / PDK / "libs.tech/ngspice/models/cornerMOSlv.lib"
+    if not models.is_file():
+        raise ConstraintError(f"missing model library {models}")
+    text = Template(DECK.read_text()).substitute(
+        title=f"{case.label} at {offset * 1e3:.2f} ps", cell=case.cell, models=models, vdd=VDD,
+        sources="\n".join(sources), nodes=" ".join(NODES.get(port, port.lower()) for port in PORTS[case.cell]),
+        stop=f"{reads[-1] + 0.05:.6f}n",
+        measures="\n".join(f".meas tran q_{number} find v(q) at={read:.6f}n" for number, read in enumerate(reads)))
+    return text, len(reads), captured
+
+
+def judge(output, returncode, where, reads=1):
+    """Q at each reading, or a ConstraintError for an error line, a failed measure or a bad exit."""
+    if returncode != 0:
+        raise ConstraintError(f"{where}: ngspice exited with {returncode}\n{output[-3000:]}")
+    problems = [line.strip() for line in output.splitlines()
+                if re.match(r"\s*error", line, re.I) or "timestep too small" in line.lower()
+                or re.search(r"\bmeas\w*\b.*\bfailed\b", line, re.I)]
+    if problems:
+        raise ConstraintError(f"{where}: " + "; ".join(problems))
+    voltages = []
+    for number in range(reads):
+        found = re.findall(rf"^\s*q_{number}\s*=\s*(\S+)", output, re.I | re.M)
+        if len(found) != 1:
+            raise ConstraintError(f"{where}: q_{number} printed {len(found)} times\n{output[-3000:]}")
+        try:
+            voltages.append(float(found[0]))
+        except ValueError:
+            raise ConstraintError(f"{where}: q_{number} is {found[0]!r}") from None
+    return voltages
+
+
+def simulate(case, offset, folder):
+    folder.mkdir()
+    shutil.copy(netlist(case.cell), folder)
+    spiceinit = PDK_ROOT / PDK / "libs.tech/ngspice/.spiceinit"
+    if not spiceinit.is_file():
+        raise ConstraintError(f"missing {spiceinit}")
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    text, reads, captured = deck(case, offset)
+    (folder / "deck.sp").write_text(text)
+    environment = dict(os.environ, PDK=PDK, PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    where = f"{case.label} at {offset:.5g} ns ({folder})"
+    try:
+        run = subprocess.run(["prlimit", f"--cpu={CPU_SECONDS}", "--", "ngspice", "-b", "deck.sp"],
+                             cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                             capture_output=True, text=True, timeout=WALL_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise ConstraintError(f"{where}: ngspice ran longer than {WALL_SECONDS} s") from None
+    (folder / "deck.log").write_text(run.stdout + run.stderr)
+    return judge(run.stdout + run.stderr, run.returncode, where, reads), captured
+
+
+def volts(voltages):
+    return " then ".join(f"{voltage:.3f} V" for voltage in voltages)
+
+
+def level(voltage):
+    """1 or 0 for Q within RAIL of a rail, None in between."""
+    if voltage >= (1 - RAIL) * VDD:
+        return 1
+    if voltage <= RAIL * VDD:
+        return 0
+    return None
+
+
+# CONSTRAINT CASES
+def constraint_case(cell, pin, timing_type, key, failure=None):
+    marks = [pytest.mark.xfail(strict=True, raises=AssertionError, reason=failure)] if failure else []
+    name = f"{cell}-{pin}-{timing_type}-{key.split('_')[0]}"
+    return pytest.param(Case(cell, pin, timing_type, key), id=name, marks=marks)
+
+
+CONSTRAINTS = [
+    constraint_case("SYNC2RN_X1", "D", "setup_rising", "rise_constraint"),
+    constraint_case("SYNC2RN_X1", "D", "setup_rising", "fall_constraint"),
+    constraint_case("SYNC2RN_X1", "D", "hold_rising", "rise_constraint",
+                    "Q keeps the old value for holds down to -0.013 ns against the Liberty's 0.009 ns, "
+                    "so 0.0063 ns does not fail"),
+    constraint_case("SYNC2RN_X1", "D", "hold_rising", "fall_constraint"),
+    constraint_case("SYNC2RN_X1", "RN", "recovery_rising", "rise_constraint",
+                    "Q captures for recoveries down to -0.0037 ns against the Liberty's 0.002 ns, "
+                    "so 0.0014 ns does not fail"),
+    constraint_case("SYNC2RN_X1", "RN", "removal_rising", "rise_constraint"),
+    constraint_case("SYNC2RN_X1", "CLK", "min_pulse_width", "rise_constraint"),
+    constraint_case("SYNC2RN_X1", "CLK", "min_pulse_width", "fall_constraint"),
+    constraint_case("SYNC2RN_X1", "RN", "min_pulse_width", "fall_constraint"),
+    constraint_case("RSTSYNC_X1", "RN", "recovery_rising", "rise_constraint",
+                    "Q captures for recoveries down to 0.0002 ns against the Liberty's 0.006 ns, "
+                    "so 0.0042 ns does not fail"),
+    constraint_case("RSTSYNC_X1", "RN", "removal_rising", "rise_constraint",
+                    "the Liberty gives 0 ns, which 30% leaves at zero, "
+                    "and Q stays low for removals down to -0.0002 ns"),
+    constraint_case("RSTSYNC_X1", "CLK", "min_pulse_width", "rise_constraint"),
+    constraint_case("RSTSYNC_X1", "CLK", "min_pulse_width", "fall_constraint"),
+    constraint_case("RSTSYNC_X1", "RN", "min_pulse_width", "fall_constraint"),
+]
+
+
+@pytest.fixture(scope="module")
+def library():
+    return read_liberty(LIBERTY)
+
+
+@pytest.mark.parametrize("constraint", CONSTRAINTS)
+def test_q_captures_at_liberty_value_and_not_when_shorter(library, constraint, tmp_path):
+    value = constraint_value(library, constraint.cell, constraint.pin, constraint.timing_type, constraint.key)
+    shorter = value - SHORTENING * abs(value)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = list(pool.map(lambda offset, name: simulate(constraint, offset, tmp_path / name),
+                             (value, shorter), ("value", "shorter")))
+    (at_value, captured), (at_shorter, _) = runs
+    report = (f"{constraint.label}: Q reads {volts(at_value)} at the Liberty value {value:.5g} ns "
+              f"and {volts(at_shorter)} at {shorter:.5g} ns")
+    assert [level(voltage) for voltage in at_value] == [captured] * len(at_value), report
+    assert [level(voltage) for voltage in at_shorter] == [1 - captured] * len(at_shorter), report
+
+
+# LIBERTY READER
+def test_reader_takes_row_1_column_0():
+    library = read_liberty(MADE_UP)
+    assert constraint_value(library, "SYNC2RN_X1", "D", "setup_rising", "rise_constraint") == 1.1
+    assert constraint_value(library, "SYNC2RN_X1", "D", "setup_rising", "fall_constraint") == -1.1
+    assert constraint_value(library, "SYNC2RN_X1", "CLK", "min_pulse_width", "rise_constraint") == 0.22
+
+
+def test_index_within_tolerance_of_the_grid_slew_is_read():
+    library = read_liberty(MADE_UP)
+    assert constraint_value(library, "SYNC2RN_X1", "RN", "recovery_rising", "rise_constraint") == 1.1
+
+
+@pytest.mark.parametrize("cell, pin, timing_type, key, message", [
+    ("SYNC2RN_X1", "D", "hold_rising", "fall_constraint", "hold_rising fall_constraint is missing"),
+    ("RSTSYNC_X1", "RN", "recovery_rising", "rise_constraint", "cell RSTSYNC_X1 is missing"),
+    ("SYNC2RN_X1", "D", "hold_rising", "rise_constraint", "variable_1 is related_pin_transition"),
+    ("SYNC2RN_X1", "CLK", "min_pulse_width", "fall_constraint", r"values are \[3\] long"),
+    ("SYNC2RN_X1", "RN", "removal_rising", "rise_constraint", "index_1 has no point at 0.51636 ns"),
+    ("SYNC2RN_X1", "RN", "min_pulse_width", "fall_constraint", "is not a list of numbers"),
+], ids=["missing-table", "missing-cell", "swapped-axes", "short-table", "index-just-past", "garbled-value"])
+def test_bad_table_fails(cell, pin, timing_type, key, message):
+    with pytest.raises(ConstraintError, match=message):
+        constraint_value(read_liberty(MADE_UP), cell, pin, timing_type, key)
+
+
+def test_garbled_liberty_fails():
+    with pytest.raises(ConstraintError, match="does not parse as Liberty"):
+        read_liberty(CASES / "liberty_made_up_garbled.lib")
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(ConstraintError, match="missing Liberty"):
+        read_liberty(tmp_path / "dds11t_typ_1p20V_25C.lib")
+
+
+# RUNS
+GOOD_RUN = ("No. of Data Rows : 869\n\n  Measurements for Transient Analysis\n\n"
+            "q_0                 =  1.199999e+00\nq_1                 =  5.392396e-08\n")
+
+
+def test_good_run_gives_q():
+    assert judge(GOOD_RUN, 0, "test", 2) == pytest.approx([1.199999, 5.392396e-08])
+
+
+@pytest.mark.parametrize("output, returncode, message", [
+    (GOOD_RUN, 1, "exited with 1"),
+    (GOOD_RUN + "Error: unknown subckt: xdut d clk rn q vdd 0 sync2rn_x1\n", 0, "unknown subckt"),
+    ("Error: measure  q_0  find(AT) : out of interval\n .meas tran q_0 find v(q) at=9n failed!\n", 0,
+     "out of interval"),
+    (" .meas tran q_0 find v(q) at=9n failed!\n", 0, "failed!"),
+    ("doAnalyses: TRAN:  Timestep too small; time = 5.1e-09\n", 0, "Timestep too small"),
+    ("  Measurements for Transient Analysis\n\n", 0, "q_0 printed 0 times"),
+], ids=["exit", "error-line", "measure-error", "measure-failed", "timestep", "no-measure"])
+def test_bad_run_fails(output, returncode, message):
+    with pytest.raises(ConstraintError, match=message):
+        judge(output, returncode, "test")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(ConstraintError, match="missing netlist"):
+        netlist("SYNC2RN_X1", tmp_path)
+
+
+def test_wrong_port_order_fails(tmp_path):
+    (tmp_path / "RSTSYNC_X1.spice").write_text(".subckt RSTSYNC_X1 RN CLK Q VDD VSS\n.ends RSTSYNC_X1\n")
+    with pytest.raises(ConstraintError, match="ports RN CLK Q VDD VSS"):
+        netlist("RSTSYNC_X1", tmp_path)
+
+
+def test_q_level_band():
+    assert level(RAIL * VDD) == 0
+    assert level(RAIL * VDD + 1e-4) is None
+    assert level((1 - RAIL) * VDD) == 1
+    assert level((1 - RAIL) * VDD - 1e-4) is None
+
+
+# STIMULUS
+def crossings(points, threshold):
+    found = []
+    for (start, low), (end, high) in zip(points, points[1:]):
+        if (low - threshold) * (high - threshold) < 0:
+            found.append(start + (threshold - low) * (end - start) / (high - low))
+    return found
+
+
+@pytest.mark.parametrize("width", [0.2, 2.0], ids=["narrower-than-ramp", "wider-than-ramp"])
+def test_pulse_crosses_half_swing_at_its_stated_times(width):
+    timeline = Stimulus({"RN": 1})
+    end = timeline.pulse("RN", 0, width)
+    assert crossings(timeline.waveform("RN"), VDD / 2) == pytest.approx([end - width, end])
+
+
+def test_ramp_is_the_full_swing_of_its_20_80_slew():
+    timeline = Stimulus({"D": 0})
+    timeline.edge("D", 1.0, 1, CONSTRAINED_SLEW)
+    points = timeline.waveform("D")
+    assert crossings(points, 0.8 * VDD)[0] - crossings(points, 0.2 * VDD)[0] == pytest.approx(CONSTRAINED_SLEW)

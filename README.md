@@ -36,7 +36,7 @@ The kit path runs through sg13g2_xor2_1 and then sg13g2_a21o_1, since ABC maps C
 
 ## Characterisation
 
-char/characterise.py characterises exactly the netlist that `signoff extract signoff/dds11t.toml CELL` writes (build/extracted/CELL.spice), with the kit's models at typ_1p20V_25C (section mos_tt of cornerMOSlv.lib, 1.2 V, 25 C). char/cells.toml gives each cell's ports and output functions. `make` extracts the cells, characterises them into build/lib/dds11t_typ_1p20V_25C.lib and generates build/verilog/CELL.v. `make views` copies both over the committed lib/ and verilog/, which signoff's rebuilt check compares with the build.
+char/characterise.py characterises exactly the netlist that `signoff extract signoff/dds11t.toml CELL` writes (build/extracted/CELL.spice), with the kit's models at typ_1p20V_25C (section mos_tt of cornerMOSlv.lib, 1.2 V, 25 C). char/cells.toml gives each cell's ports and output functions, or for a flop its data, clock and clear pins. `make` extracts the cells, characterises them into build/lib/dds11t_typ_1p20V_25C.lib and generates build/verilog/CELL.v. `make views` copies both over the committed lib/ and verilog/, which signoff's rebuilt check compares with the build.
 
 | item | value |
 | --- | --- |
@@ -57,14 +57,43 @@ The index values are the kit's, so our tables and the kit's compare point by poi
 - **Failures.** The run stops, naming cell, arc, slew and load, on an ngspice error or non-zero exit, a `.meas` that fails, an output that does not switch or does not settle, and a delay, transition, capacitance, leakage or cycle energy that is not a finite positive number. A missing or garbled netlist or LEF, a port list that differs from char/cells.toml and an unknown corner stop it too.
 - **Runs.** A pool as wide as the machine runs one single-threaded ngspice a deck, each worker in its own folder build/char/CORNER/wN. The script prints the ngspice CPU time of each cell and of the whole run, and .ci/run prints the stage's wall time.
 
+### Sequential cells
+
+DFFRN_X1, SYNC2RN_X1 and RSTSYNC_X1 are described in char/cells.toml by their data, clock and clear pins, the number of stages and the stored net, the net that holds the first stage's value (Q for DFFRN_X1, q1 for the two-stage cells). char/sequential.py builds their decks and constraint searches, and the characteriser runs them on the same pool as the gates.
+
+| group | what the Liberty gives | how it is measured |
+| --- | --- | --- |
+| ff | one `ff` group a stage; the second stage of SYNC2RN_X1 and RSTSYNC_X1 loads IQ1, and RSTSYNC_X1's first stage loads "1" | from the cell table |
+| CLK to Q | rising_edge, non_unate, 7 x 7 delay, transition and energy tables; RSTSYNC_X1 has the rising tables only | clock edges at the table's slew after set-up edges; the second edge for the two-stage cells |
+| RN to Q | clear, positive_unate, cell_fall, fall_transition and fall_power | Q falls from 1 in each state of CLK and D; the slowest state gives each grid point |
+| setup, hold | setup_rising and hold_rising of D, rise and fall constraint, 4 x 4 | bisection |
+| recovery, removal | recovery_rising and removal_rising of RN, 4 x 4 | bisection |
+| pulse widths | min_pulse_width of CLK high and low and of RN low, 4 points | bisection |
+| input energy | internal_power of CLK with D held at either level and Q equal to it, of D in each state of CLK and RN, of RN in each state of CLK and D with Q low, 7 points | both edges of the pin, no output moving |
+| leakage | every state of the inputs and Q | supply current after 5 us of settling |
+
+- **Constraint grid.** The 4 x 4 grid is the kit's, 0.0186, 0.51636, 1.263 and 2.5074 ns on both axes. Rows are the constrained pin's slew and columns the related pin's. Offsets run between the 50% points of the two edges.
+- **Pass.** A trial passes when the stored net reaches 90% of its swing towards the value the cell should hold, and is still there, one window after the later of the two edges. A clear pulse must clear Q as well as q1. The window is 1.5 times the time from CLK's 50% point to the stored net's 90% point with relaxed timing, measured at each related slew. Q carries 0.001 pF during the trials. The output inverter kicks back into the slave node through its gate-drain capacitance most strongly at the least load, and that is what undoes a short clock pulse. A trial with 0.0234 pF on Q passed a CLK pulse that signoff's arcs check failed with 0.001 pF.
+- **Search.** Each table is one ngspice process in pipe mode, which alters the offset and the slews and runs again, so the models are read once a table. The first point starts from a bracket of +-256 ps, a point inside the grid from the plane through three found neighbours (+-4 ps), and a point on the first row or column from the line through the two before it (+-16 ps). A bracket that does not hold moves up to four times, each time twice as wide, and then the run fails, naming cell, pin, check and slews. The bisection then takes a counted number of steps to a bracket of 1 ps and keeps its passing end. The step limit is 10 ps; 5 ps gave the same table on one check and 20 ps moved it by 1 ps.
+- **Energy.** An edge's energy is VDD times the charge from VDD over its window, less the load's charge where Q rises, less leakage. An input that moves no node of the cell only trades charge with VDD through junction and coupling capacitance, so its cycle energy is zero but for the integration; the characteriser allows it 0.0005 pJ below zero and no more.
+- **Leakage.** A floating node between two off transistors settles through leakage alone, over microseconds. Each state is set up with fast edges, left for 5 us, and averaged over the last microsecond; the microsecond before must agree within 2%.
+- **Two-stage cells.** signoff does not simulate the constraints of SYNC2RN_X1 and RSTSYNC_X1, which have `vectors` for their logic. tests/test_two_stage_constraints.py runs each of them again through Q after the second clock edge at one grid point (constrained slew 0.51636 ns, CLK 0.0186 ns), with its own decks in tests/cases/two_stage/. It requires Q to be right at the Liberty value and wrong 30% shorter.
+
+### Views and run time
+
 char/liberty.py writes the Liberty through the liberty-parser package. The package writes a float with all its digits, so every number is formatted to five significant digits first and handed over as a string; a rebuild then gives the same file. char/verilog.py reads the Liberty and writes one behavioural module a cell, with an `assign` from each output's function and a specify block whose delays are cell_rise and cell_fall at the middle grid point (0.3294 ns, 0.0648 pF), the largest over the `when` groups of a pin pair.
 
-| cell | arcs simulated | decks | ngspice CPU (min) |
-| --- | --- | --- | --- |
-| XOR2_X1 | 4 | 32 | 0.59 |
-| FA_X1 | 18 | 134 | 6.01 |
+For a cell with `ff` groups the module holds one register a group, loaded in one `always @(posedge CLK or negedge RN)` block with nonblocking assignments, so SYNC2RN_X1 and RSTSYNC_X1 show their two-cycle latency. The specify block has the edge paths `(posedge CLK => (Q +: ...))` and `(negedge RN => (Q +: 1'b0))`, `$setuphold`, `$recrem` and `$width`, each constraint interpolated from its table at 0.3294 ns on both axes. Icarus prints a warning for every timing check and acts on none, so the checks sit inside `ifndef __ICARUS__`. Yosys's `read_verilog -specify` refuses `$width`, so the widths also sit inside `ifndef YOSYS`.
 
-The CPU times are from `make characterisation` on 2026-12-20 on 8 workers (51.8 s wall, 6.60 CPU-minutes in all). The plan allows 60 CPU-minutes for the whole library at one corner. The flops have no Liberty yet and stand in signoff/pending.
+| cell | decks | constraint searches | ngspice CPU (min) | of which searches (min) |
+| --- | --- | --- | --- | --- |
+| XOR2_X1 | 32 | | 0.46 | |
+| FA_X1 | 134 | | 5.07 | |
+| DFFRN_X1 | 117 | 9 | 6.17 | 3.52 |
+| SYNC2RN_X1 | 117 | 9 | 11.77 | 6.30 |
+| RSTSYNC_X1 | 48 | 5 | 5.03 | 2.46 |
+
+The CPU times are from `make characterisation` on 2026-12-20 on 8 workers (216 s wall, 28.50 CPU-minutes in all). The plan's CI table allows 25 CPU-minutes for the library's characterisation at one corner, so this stage is over its row, and the row stands in signoff/pending.
 
 ## Flip-flops
 
@@ -93,6 +122,26 @@ The layouts come from layout/stick.py, which draws a single-row cell from two st
 
 A track counts as blocked when a 0.20 um Metal2 wire on it would come within M2.b of a branch. The Metal2 goes to the LEF's OBS, so the router cannot pass a vertical wire over those columns of a flop. This is the main weakness of these layouts, since the kit's flop uses Metal1 only. Most branches cross the long trunks of RN, s and mn.
 
+### Timing beside the kit's flop
+
+| figure | DFFRN_X1 | sg13g2_dfrbpq_1 |
+| --- | --- | --- |
+| CLK to Q, Q rising (ps) | 331.4 | 259.6 |
+| CLK to Q, Q falling (ps) | 292.7 | 246.8 |
+| setup, D rising (ps) | -10.4 | 126.1 |
+| setup, D falling (ps) | 20.3 | 120.7 |
+| hold, D rising (ps) | 52.9 | -71.6 |
+| hold, D falling (ps) | 4.0 | -42.8 |
+| leakage, mean of the states (pW) | 318.5 | 510.5 |
+| area (um2) | 51.0 | 49.0 |
+
+| cell | area (um2) | leakage (pW) | two sg13g2_dfrbpq_1: area, leakage |
+| --- | --- | --- | --- |
+| SYNC2RN_X1 | 86.49 | 543.5 | 97.98, 1021.0 |
+| RSTSYNC_X1 | 88.70 | 565.2 | 97.98, 1021.0 |
+
+The figures are from `make flops` on 2026-12-20, which reads lib/dds11t_typ_1p20V_25C.lib and the kit's typical Liberty. Delays are the tables' entries at 0.0966 ns and 0.0234 pF. Setup and hold are interpolated in both 4 x 4 tables at 0.0966 ns on both pins, which lies between the first two index points. Our flop's setup is about 130 ps shorter and its hold about 120 ps longer than the kit's, and its CLK to Q is 70 ps longer. The hold of DFFRN_X1 is positive (53 ps for D rising), so a path from one of our flops to the next needs at least that much delay beyond the clock skew. We have not measured which part of the circuit sets that shift. The kit's constraint criterion is not stated in its Liberty, so part of the gap may be in the criterion and not in the circuits.
+
 ## Energy on the sizing bench
 
 benches/flop_energy_schematic.py sized the flops before they were drawn and now runs on both their schematics and their extracted layouts, beside the extracted kit flop sg13g2_dfrbpq_1 on the same testbench (500 MHz clock, 50 ps edges, 5 fF on Q, 16 cycles counted after 4). The energy adds to the supply's the charge that the CLK and D sources deliver on their rising edges, times VDD. Its note benches/flop_energy_schematic.md holds the testbench, every figure and the function checks, and benches/flop_energy_schematic.sp is one of its decks.
@@ -107,7 +156,7 @@ benches/flop_energy_schematic.py sized the flops before they were drawn and now 
 
 The figures are from `make sizing` on 2026-12-20. The kit flop gives 21.88 and 55.31 fJ from its supply alone against the 21.9 and 55 fJ that the project was given for it, and the script fails beyond 5%. The locked specification rows dffrn_energy_vs_kit and sync2rn_energy_vs_kit (at most 1.0) are judged by the full energy bench benches/energy.py, which is not built yet, so they stand in signoff/pending. The same run gives clock-to-Q of 224 ps (Q rising) and 197 ps (Q falling) for the drawn DFFRN_X1 against 152 and 162 ps for the kit flop. Its clock inverters are 0.42 and 0.64 um wide against the kit flop's 0.74 and 1.12 um, and its transmission gates are no wider than 0.64 um. That saves energy and costs speed, but we have not measured how much of the gap in clock-to-Q each part makes.
 
-The same script checks function on every netlist: Q follows D one edge later (two for SYNC2RN_X1), RN low clears Q with CLK held high and held low, and RSTSYNC_X1's Q rises on the second CLK edge after RN rises. `make test` runs it, so these checks stand in for signoff's logic check of the flops until their Verilog exists.
+The same script checks function on every netlist: Q follows D one edge later (two for SYNC2RN_X1), RN low clears Q with CLK held high and held low, and RSTSYNC_X1's Q rises on the second CLK edge after RN rises. `make test` runs it beside signoff's logic check, which judges the flops against their Verilog and Liberty.
 
 TAP and FILL1 have no logic. They take the bench benches/tie_leakage.sp, supply current with the ring tied, at most 1 pA at each corner. Their extracted netlists hold no device (the ties are wires and the well junction is not extracted), so the bench reads 0 pA.
 
@@ -116,7 +165,7 @@ TAP and FILL1 have no logic. They take the bench benches/tie_leakage.sp, supply 
     make          # venv, GDS, LEF, tracks, then extraction, Liberty in build/lib and Verilog in build/verilog
     make test     # pytest, our ring and pin-access checks, the flop sizing bench, then signoff run signoff/dds11t.toml
 
-`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks) and then `make characterisation` (extraction, Liberty, Verilog), and .ci/run times the two as separate stages. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit. `make rules` regenerates tech/rules.toml from the kit.
+`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks) and then `make characterisation` (extraction, Liberty, Verilog), and .ci/run times the two as separate stages. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, and `make flops` DFFRN_X1 with the kit's flop. `make rules` regenerates tech/rules.toml from the kit.
 
 The sign-off tool is `signoff`, which this project needs on the machine. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every item not met yet and every cell, figure and fault of the request not built yet. No release is cut while signoff/pending holds a row.
 
