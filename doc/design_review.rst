@@ -67,8 +67,9 @@ Findings of the design review
        netlist. A pytest case re-simulates each such constraint at one grid
        point through Q after the second edge, and requires the Liberty value
        to hold and a value 30% shorter to fail.
-     - pytest case on the constraints of SYNC2RN_X1 and RSTSYNC_X1 (not
-       built yet).
+     - tests/test_two_stage_constraints.py, at 0.51636 ns (constrained) and
+       0.0186 ns (CLK). Four of its fourteen cases are listed misses: values
+       within 9 ps of zero still work 30% shorter (signoff/pending).
    * - O4 The datasheet's own checks miss a factor of 2 in T_W and swapped
        edges
      - Both fits share the T_W formula, so an error in it passes both. The
@@ -132,9 +133,10 @@ Findings of the design review
        ngspice process. The budget is given in CPU-minutes with a 2-core
        column.
      - Stage times printed by ``.ci/run`` for characterisation. ``make
-       characterisation`` on 2026-12-20 took 6.60 CPU-minutes for XOR2_X1
-       and FA_X1 on 8 workers. The flops and the remaining cells are not
-       characterised yet.
+       characterisation`` on 2026-12-20 took 28.50 CPU-minutes for the five
+       central cells on 8 workers, over the plan's 25 for the whole
+       library (signoff/pending). Each constraint table is one ngspice
+       process in pipe mode, so the models are read once a table.
    * - B5 The clock-energy hand check counted only wiring
      - The extracted netlist holds only wiring capacitors. They give about
        6 fJ of C V2 on the kit flop's clock nodes against 21.9 fJ simulated.
@@ -176,7 +178,7 @@ Findings of the design review
      - medium
      - Same fix as O3. These constraints are listed as not judged by
        signoff.
-     - The pytest case of O3 (not built yet).
+     - The pytest case of O3, tests/test_two_stage_constraints.py.
    * - L5 Hand checks blind to swapped edges and a factor of 2 in T_W
      - The kit's typical Liberty has 11.0 fJ for a rising and 21.1 fJ for a
        falling CLK edge. A window shifted by half a period swaps them and

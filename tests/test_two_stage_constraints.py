@@ -1,102 +1,33 @@
-import math
-import os
-import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
-from pathlib import Path
-from string import Template
 
 import pytest
-from liberty.parser import parse_liberty
 
-ROOT = Path(__file__).resolve().parents[1]
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-PDK = "ihp-sg13g2"
-LIBERTY = ROOT / "lib/dds11t_typ_1p20V_25C.lib"
-EXTRACTED = ROOT / "build/extracted"
+from spice_bench import (LIBERTY, PORTS, ROOT, VDD, BenchError, attribute, axis_index, fill, grid_value, level,
+                         one, pin_group, plain, pwl_source, ramp, read_liberty, run_ngspice, templates)
+
 CASES = ROOT / "tests/cases/two_stage"
 DECK = CASES / "constraint.sp"
 MADE_UP = CASES / "liberty_made_up_two_stage.lib"
 
-PORTS = {"SYNC2RN_X1": ("D", "CLK", "RN", "Q", "VDD", "VSS"), "RSTSYNC_X1": ("CLK", "RN", "Q", "VDD", "VSS")}
-NODES = {"VDD": "vdd", "VSS": "0"}
-
 # GRID POINT
 CONSTRAINED_SLEW = 0.51636         # ns, index_1 point 1 of the 4x4 tables and the point of the 1-D tables
 RELATED_SLEW = 0.0186              # ns, index_2 point 0, CLK's slew
-INDEX_TOLERANCE = 1e-6             # ns, between an index point and the grid slew
 
 # TRANSIENT
-VDD = 1.2
-SWING = 0.6                        # 20% to 80% of a full-swing ramp
 FAST_SLEW = 0.0186                 # ns, edges that only set up a state
 LEAD = 0.2                         # ns before the first edge
 SET_UP = 1.0                       # ns between set-up edges
 HALF_PERIOD = 2.0                  # ns, CLK low and high before the second rising edge
 READ_AFTER = 1.0                   # ns from the second rising edge, or an RN pulse, to a reading of Q
-RAIL = 0.1                         # of VDD, how near its rail Q must read
 SHORTENING = 0.3                   # of the Liberty value, for the run that must fail
-CPU_SECONDS = 60                   # of one ngspice run, counted by the kernel
-WALL_SECONDS = 300                 # guard against a run that hangs without using CPU
-
-
-class ConstraintError(Exception):
-    """A check that cannot run: missing or garbled input, or an ngspice run that went wrong."""
 
 
 # LIBERTY
-def plain(value):
-    return str(value).strip().strip('"')
-
-
-def numbers(value, where):
-    text = " ".join(plain(part) for part in (value if isinstance(value, list) else [value]))
-    try:
-        found = [float(word) for word in re.split(r"[\s,]+", text.strip()) if word]
-    except ValueError:
-        raise ConstraintError(f"{where}: {text!r} is not a list of numbers") from None
-    if not found or not all(math.isfinite(number) for number in found):
-        raise ConstraintError(f"{where}: {text!r} is not a list of finite numbers")
-    return found
-
-
-def read_liberty(path):
-    if not path.is_file():
-        raise ConstraintError(f"missing Liberty {path}; run make first")
-    try:
-        return parse_liberty(path.read_text())
-    except Exception as error:
-        raise ConstraintError(f"{path} does not parse as Liberty: {error}") from None
-
-
-def one(groups, what):
-    if len(groups) != 1:
-        raise ConstraintError(f"{what} is given {len(groups)} times" if groups else f"{what} is missing")
-    return groups[0]
-
-
-def attribute(group, key, where):
-    values = group.get_attributes(key)
-    if len(values) != 1:
-        raise ConstraintError(f"{where} has {len(values)} {key} attributes, not one")
-    return values[0]
-
-
-def index_of(points, slew, where):
-    near = [position for position, point in enumerate(points) if abs(point - slew) <= INDEX_TOLERANCE]
-    if len(near) != 1:
-        raise ConstraintError(f"{where} has no point at {slew} ns: {points}")
-    return near[0]
-
-
 def constraint_value(library, cell_name, pin_name, timing_type, key):
     """The table entry at the grid point, constrained slew along index_1 and CLK's slew along index_2."""
-    cell = one([group for group in library.get_groups("cell") if plain(group.args[0]) == cell_name],
-               f"cell {cell_name}")
+    pin = pin_group(library, cell_name, pin_name)
     where = f"{cell_name} pin {pin_name}"
-    pin = one([group for group in cell.get_groups("pin") if plain(group.args[0]) == pin_name], where)
     timings = []
     for timing in pin.get_groups("timing"):
         if plain(attribute(timing, "timing_type", where)) != timing_type:
@@ -110,38 +41,19 @@ def constraint_value(library, cell_name, pin_name, timing_type, key):
     table = one(timing.get_groups(key), where)
 
     dimensions = 1 if timing_type == "min_pulse_width" else 2
-    templates = {plain(group.args[0]): group for group in library.get_groups("lu_table_template")}
-    template = templates.get(plain(table.args[0])) if table.args else None
+    template = templates(library, "lu_table_template").get(plain(table.args[0])) if table.args else None
     variables = ("constrained_pin_transition", "related_pin_transition")[:dimensions]
     indexes = []
     for axis, variable in enumerate(variables, start=1):
-        own = table.get_attributes(f"index_{axis}")
-        if not own and template is None:
-            raise ConstraintError(f"{where} has no index_{axis} and no template")
         if template is not None and template.get_attributes(f"variable_{axis}"):
             named = plain(attribute(template, f"variable_{axis}", f"template {plain(table.args[0])}"))
             if named != variable:
-                raise ConstraintError(f"{where}: variable_{axis} is {named}, not {variable}")
-        source = table if own else template
-        indexes.append(numbers(attribute(source, f"index_{axis}", where), f"{where} index_{axis}"))
-
-    values = attribute(table, "values", where)
-    rows = [numbers(row, f"{where} values") for row in (values if isinstance(values, list) else [values])]
-    shape = (1, len(indexes[0])) if dimensions == 1 else (len(indexes[0]), len(indexes[1]))
-    if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
-        raise ConstraintError(f"{where} values are {[len(row) for row in rows]} long, not {shape}")
-
-    column = index_of(indexes[0], CONSTRAINED_SLEW, f"{where} index_1")
-    if dimensions == 1:
-        return rows[0][column]
-    return rows[column][index_of(indexes[1], RELATED_SLEW, f"{where} index_2")]
+                raise BenchError(f"{where}: variable_{axis} is {named}, not {variable}")
+        indexes.append(axis_index(table, template, axis, where))
+    return grid_value(table, indexes, ((CONSTRAINED_SLEW, "ns"), (RELATED_SLEW, "ns")), where)
 
 
 # STIMULUS
-def ramp(slew):
-    return slew / SWING
-
-
 class Stimulus:
     """Input edges by their 50% points in ns, set-up edges one after another from a cursor."""
 
@@ -172,7 +84,7 @@ class Stimulus:
 
     def pulse(self, pin, level, width):
         if width <= 0:
-            raise ConstraintError(f"a pulse of {width} ns on {pin} has no width")
+            raise BenchError(f"a pulse of {width} ns on {pin} has no width")
         first = self.cursor + ramp(CONSTRAINED_SLEW) / 2
         self.edge(pin, first, level, CONSTRAINED_SLEW)
         self.edge(pin, first + width, 1 - level, CONSTRAINED_SLEW)
@@ -188,7 +100,7 @@ class Stimulus:
             start, end = middle - full / 2, middle + full / 2
             if start <= points[-1][0]:
                 if previous is None or previous[2] != full or middle <= previous[0]:
-                    raise ConstraintError(f"edges of {pin} at {middle:.4f} ns and before overlap")
+                    raise BenchError(f"edges of {pin} at {middle:.4f} ns and before overlap")
                 points.pop()
                 width = middle - previous[0]
                 peak = VDD * (width + full) / (2 * full)
@@ -272,89 +184,23 @@ def stimulus(case, offset):
 
 
 # NGSPICE
-def netlist(cell, folder=EXTRACTED):
-    path = folder / f"{cell}.spice"
-    if not path.is_file():
-        raise ConstraintError(f"missing netlist {path}; run make (signoff extract) first")
-    text = path.read_text()
-    found = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.I | re.M)
-    if not found:
-        raise ConstraintError(f"{path} holds no .subckt {cell}")
-    if tuple(found.group(1).split()) != PORTS[cell]:
-        raise ConstraintError(f"{path}: ports {found.group(1).strip()}, expected {' '.join(PORTS[cell])}")
-    return path
-
-
 def deck(case, offset):
     timeline, reads, captured = stimulus(case, offset)
-    sources = []
-    for pin in timeline.edges:
-        points = " ".join(f"{time:.6f}n {voltage:.6g}" for time, voltage in timeline.waveform(pin))
-        sources.append(f"VIN_{pin} {pin.lower()} 0 pwl({points})")
-    models = PDK_ROOT / PDK / "libs.tech/ngspice/models/cornerMOSlv.lib"
-    if not models.is_file():
-        raise ConstraintError(f"missing model library {models}")
-    text = Template(DECK.read_text()).substitute(
-        title=f"{case.label} at {offset * 1e3:.2f} ps", cell=case.cell, models=models, vdd=VDD,
-        sources="\n".join(sources), nodes=" ".join(NODES.get(port, port.lower()) for port in PORTS[case.cell]),
-        stop=f"{reads[-1] + 0.05:.6f}n",
-        measures="\n".join(f".meas tran q_{number} find v(q) at={read:.6f}n" for number, read in enumerate(reads)))
-    return text, len(reads), captured
-
-
-def judge(output, returncode, where, reads=1):
-    """Q at each reading, or a ConstraintError for an error line, a failed measure or a bad exit."""
-    if returncode != 0:
-        raise ConstraintError(f"{where}: ngspice exited with {returncode}\n{output[-3000:]}")
-    problems = [line.strip() for line in output.splitlines()
-                if re.match(r"\s*error", line, re.I) or "timestep too small" in line.lower()
-                or re.search(r"\bmeas\w*\b.*\bfailed\b", line, re.I)]
-    if problems:
-        raise ConstraintError(f"{where}: " + "; ".join(problems))
-    voltages = []
-    for number in range(reads):
-        found = re.findall(rf"^\s*q_{number}\s*=\s*(\S+)", output, re.I | re.M)
-        if len(found) != 1:
-            raise ConstraintError(f"{where}: q_{number} printed {len(found)} times\n{output[-3000:]}")
-        try:
-            voltages.append(float(found[0]))
-        except ValueError:
-            raise ConstraintError(f"{where}: q_{number} is {found[0]!r}") from None
-    return voltages
+    sources = [pwl_source(pin, timeline.waveform(pin)) for pin in timeline.edges]
+    measures = [f".meas tran q_{number} find v(q) at={read:.6f}n" for number, read in enumerate(reads)]
+    text = fill(DECK, case.cell, f"{case.label} at {offset * 1e3:.2f} ps", sources, measures,
+                stop=f"{reads[-1] + 0.05:.6f}n")
+    return text, [f"q_{number}" for number in range(len(reads))], captured
 
 
 def simulate(case, offset, folder):
-    folder.mkdir()
-    shutil.copy(netlist(case.cell), folder)
-    spiceinit = PDK_ROOT / PDK / "libs.tech/ngspice/.spiceinit"
-    if not spiceinit.is_file():
-        raise ConstraintError(f"missing {spiceinit}")
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    text, reads, captured = deck(case, offset)
-    (folder / "deck.sp").write_text(text)
-    environment = dict(os.environ, PDK=PDK, PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
-    where = f"{case.label} at {offset:.5g} ns ({folder})"
-    try:
-        run = subprocess.run(["prlimit", f"--cpu={CPU_SECONDS}", "--", "ngspice", "-b", "deck.sp"],
-                             cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                             capture_output=True, text=True, timeout=WALL_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise ConstraintError(f"{where}: ngspice ran longer than {WALL_SECONDS} s") from None
-    (folder / "deck.log").write_text(run.stdout + run.stderr)
-    return judge(run.stdout + run.stderr, run.returncode, where, reads), captured
+    text, names, captured = deck(case, offset)
+    values = run_ngspice(case.cell, text, folder, f"{case.label} at {offset:.5g} ns ({folder})", names)
+    return [values[name] for name in names], captured
 
 
 def volts(voltages):
     return " then ".join(f"{voltage:.3f} V" for voltage in voltages)
-
-
-def level(voltage):
-    """1 or 0 for Q within RAIL of a rail, None in between."""
-    if voltage >= (1 - RAIL) * VDD:
-        return 1
-    if voltage <= RAIL * VDD:
-        return 0
-    return None
 
 
 # CONSTRAINT CASES
@@ -431,59 +277,8 @@ def test_index_within_tolerance_of_the_grid_slew_is_read():
     ("SYNC2RN_X1", "RN", "min_pulse_width", "fall_constraint", "is not a list of numbers"),
 ], ids=["missing-table", "missing-cell", "swapped-axes", "short-table", "index-just-past", "garbled-value"])
 def test_bad_table_fails(cell, pin, timing_type, key, message):
-    with pytest.raises(ConstraintError, match=message):
+    with pytest.raises(BenchError, match=message):
         constraint_value(read_liberty(MADE_UP), cell, pin, timing_type, key)
-
-
-def test_garbled_liberty_fails():
-    with pytest.raises(ConstraintError, match="does not parse as Liberty"):
-        read_liberty(CASES / "liberty_made_up_garbled.lib")
-
-
-def test_missing_liberty_fails(tmp_path):
-    with pytest.raises(ConstraintError, match="missing Liberty"):
-        read_liberty(tmp_path / "dds11t_typ_1p20V_25C.lib")
-
-
-# RUNS
-GOOD_RUN = ("No. of Data Rows : 869\n\n  Measurements for Transient Analysis\n\n"
-            "q_0                 =  1.199999e+00\nq_1                 =  5.392396e-08\n")
-
-
-def test_good_run_gives_q():
-    assert judge(GOOD_RUN, 0, "test", 2) == pytest.approx([1.199999, 5.392396e-08])
-
-
-@pytest.mark.parametrize("output, returncode, message", [
-    (GOOD_RUN, 1, "exited with 1"),
-    (GOOD_RUN + "Error: unknown subckt: xdut d clk rn q vdd 0 sync2rn_x1\n", 0, "unknown subckt"),
-    ("Error: measure  q_0  find(AT) : out of interval\n .meas tran q_0 find v(q) at=9n failed!\n", 0,
-     "out of interval"),
-    (" .meas tran q_0 find v(q) at=9n failed!\n", 0, "failed!"),
-    ("doAnalyses: TRAN:  Timestep too small; time = 5.1e-09\n", 0, "Timestep too small"),
-    ("  Measurements for Transient Analysis\n\n", 0, "q_0 printed 0 times"),
-], ids=["exit", "error-line", "measure-error", "measure-failed", "timestep", "no-measure"])
-def test_bad_run_fails(output, returncode, message):
-    with pytest.raises(ConstraintError, match=message):
-        judge(output, returncode, "test")
-
-
-def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(ConstraintError, match="missing netlist"):
-        netlist("SYNC2RN_X1", tmp_path)
-
-
-def test_wrong_port_order_fails(tmp_path):
-    (tmp_path / "RSTSYNC_X1.spice").write_text(".subckt RSTSYNC_X1 RN CLK Q VDD VSS\n.ends RSTSYNC_X1\n")
-    with pytest.raises(ConstraintError, match="ports RN CLK Q VDD VSS"):
-        netlist("RSTSYNC_X1", tmp_path)
-
-
-def test_q_level_band():
-    assert level(RAIL * VDD) == 0
-    assert level(RAIL * VDD + 1e-4) is None
-    assert level((1 - RAIL) * VDD) == 1
-    assert level((1 - RAIL) * VDD - 1e-4) is None
 
 
 # STIMULUS
