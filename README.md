@@ -78,6 +78,7 @@ DFFRN_X1, SYNC2RN_X1 and RSTSYNC_X1 are described in char/cells.toml by their da
 - **Energy.** An edge's energy is VDD times the charge from VDD over its window, less the load's charge where Q rises, less leakage. An input that moves no node of the cell only trades charge with VDD through junction and coupling capacitance, so its cycle energy is zero but for the integration; the characteriser allows it 0.0005 pJ below zero and no more.
 - **Leakage.** A floating node between two off transistors settles through leakage alone, over microseconds. Each state is set up with fast edges, left for 5 us, and averaged over the last microsecond; the microsecond before must agree within 2%.
 - **Two-stage cells.** signoff does not simulate the constraints of SYNC2RN_X1 and RSTSYNC_X1, which have `vectors` for their logic. tests/test_two_stage_constraints.py runs each of them again through Q after the second clock edge at one grid point (constrained slew 0.51636 ns, CLK 0.0186 ns), with its own decks in tests/cases/two_stage/. It requires Q to be right at the Liberty value and wrong 30% shorter.
+- **Energies signoff does not simulate.** signoff finds no input sequence that shows the input energies of the two-stage cells or RSTSYNC_X1's CLK to Q energy. tests/test_flop_energy_second_sim.py simulates nine of them again with its own decks in tests/cases/flop_energy/, at 0.0966 ns and 0.0234 pF, and holds each edge within 10% of the Liberty. On 2026-12-20 they agreed within 0.5%, except the two negative RN release energies, which came out 2.7% and 5.7% smaller in magnitude.
 
 ### Views and run time
 
