@@ -487,15 +487,20 @@ def characterise(names, corner_name, jobs, run_dir, slews=SLEWS, loads=LOADS, ce
     gates = [cell for cell in cells if cell not in flops]
     decks = [deck for cell in gates for deck in cell_decks(cell, corner, simulated_slews, simulated_loads)]
     decks += [deck for cell in flops for deck in sequential.cell_decks(cell, corner, simulated_slews, simulated_loads)]
-    searches = [(cell, check) for cell in flops for check in sequential.checks(cell)]
+    searches = [("check", cell, check) for cell in flops for check in sequential.checks(cell)]
+    searches += [("leakage", cell, state) for cell in flops for state in sequential.leakage_states(cell)]
+    nets = {cell.name: sequential.internal_nets(netlists[cell.name], cell) for cell in flops}
     folders = prepare_workers(Path(run_dir) / corner.name, jobs, netlists)
 
     # The constraint searches are long chains of short runs, so they go to the pool first.
     def work(task, folder):
         if isinstance(task, Deck):
             return run_deck(ngspice, task, folder)
+        kind, cell, item = task
         try:
-            return sequential.run_check(ngspice, task[0], corner, task[1], folder, constraint_slews)
+            if kind == "check":
+                return sequential.run_check(ngspice, cell, corner, item, folder, constraint_slews)
+            return sequential.run_leakage(ngspice, cell, corner, item, folder, nets[cell.name])
         except CharError as error:
             return error
 
@@ -504,19 +509,20 @@ def characterise(names, corner_name, jobs, run_dir, slews=SLEWS, loads=LOADS, ce
     wall = time.monotonic() - started
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime - children.ru_utime - children.ru_stime
-    tables, runs = done[:len(searches)], dict(zip((deck.name for deck in decks), done[len(searches):]))
+    found, runs = done[:len(searches)], dict(zip((deck.name for deck in decks), done[len(searches):]))
     for cell in cells:
         seconds = sum(runs[deck.name][2] for deck in decks if deck.cell == cell.name)
-        searching = sum(table[1] for (owner, _), table in zip(searches, tables)
-                        if owner is cell and not isinstance(table, CharError))
-        seconds += searching
+        searching = sum(result[1] for (kind, owner, _), result in zip(searches, found)
+                        if kind == "check" and owner is cell and not isinstance(result, CharError))
+        seconds += searching + sum(result[1] for (kind, owner, _), result in zip(searches, found)
+                                   if kind == "leakage" and owner is cell and not isinstance(result, CharError))
         report(f"{cell.name}: ngspice CPU time {seconds:.1f} s ({seconds / 60:.2f} CPU-minutes)" +
                (f", of which constraint searches {searching:.1f} s" if searching else ""))
     report(f"wall time {wall:.1f} s, ngspice CPU time {cpu:.1f} s ({cpu / 60:.2f} CPU-minutes), "
-           f"{len(decks)} decks and {len(searches)} constraint searches on {jobs} workers")
+           f"{len(decks)} decks and {len(searches)} searches and leakage states on {jobs} workers")
 
     # Leakage first, since the energies take it off over each charge window.
-    failures, leakages, judged = [str(table) for table in tables if isinstance(table, CharError)], {}, {}
+    failures, leakages, judged = [str(result) for result in found if isinstance(result, CharError)], {}, {}
     gate_decks = [deck for deck in decks if any(deck.cell == cell.name for cell in gates)]
     for deck in gate_decks:
         if deck.state is not None:
@@ -538,10 +544,14 @@ def characterise(names, corner_name, jobs, run_dir, slews=SLEWS, loads=LOADS, ce
     flop_results = {}
     for cell in flops:
         own = [deck for deck in decks if deck.cell == cell.name]
-        found = [(check, table[0]) for (owner, check), table in zip(searches, tables)
-                 if owner is cell and not isinstance(table, CharError)]
-        result, problems = sequential.cell_result(cell, own, runs, found, slews, loads, CAPACITANCE_POINT[0],
-                                                  corner.vdd)
+        mine = [(kind, item, result[0]) for (kind, owner, item), result in zip(searches, found)
+                if owner is cell and not isinstance(result, CharError)]
+        if len(mine) != sum(owner is cell for _, owner, _ in searches):
+            continue
+        tables = [(item, value) for kind, item, value in mine if kind == "check"]
+        states = {item: value for kind, item, value in mine if kind == "leakage"}
+        result, problems = sequential.cell_result(cell, own, runs, tables, states, slews, loads,
+                                                  CAPACITANCE_POINT[0], corner.vdd)
         flop_results[cell.name] = result
         failures += problems
     if failures:

@@ -5,7 +5,7 @@ import subprocess
 from dataclasses import dataclass
 
 from char.spice import (LOAD_MARK, PDK, CharError, Deck, deck_head, finite, instance, load_value, ngspice_problems,
-                        node, number, pdk_root, positive, ramp, read_measures, rounded, split_loads)
+                        node, number, pdk_root, positive, ramp, read_measures, rounded, run_deck, split_loads)
 
 # GRID
 CONSTRAINT_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)    # ns, the kit's constraint index on both axes
@@ -28,14 +28,9 @@ OUTPUT_EDGE_PER_PF = 5             # ns of output edge per pF of load
 STEPS_PER_EDGE = 10
 STOP_OFFSET = 0.3819660113         # of the largest step, keeps the stop time off the step grid
 
-# LEAKAGE
-LEAKAGE_STOP = 5.0                 # us; floating stack nodes settle through leakage alone
-LEAKAGE_WINDOW = 1.0               # us, averaged at the end and once before it
-LEAKAGE_DRIFT = 0.02               # largest change between the two windows
-
 # CONSTRAINTS
 CONSTRAINT_STEP = 0.01             # ns, step limit of a trial
-CONSTRAINT_SET_UP = 0.4            # ns between set-up edges
+CONSTRAINT_SET_UP = 0.25           # ns between set-up edges
 # The output inverter kicks back into the slave node through its gate-drain capacitance, most with
 # the least load, and can undo a short clock pulse; so the trials load the output with the least load
 # of the tables.
@@ -44,10 +39,10 @@ POWER_LOAD = 0.0234                # pF on the output of an input-power deck
 WINDOW_FACTOR = 1.5                # window over the clock-to-stored time with relaxed timing
 RELAXED = 1.0                      # ns of margin for the relaxed run
 RESOLUTION = 0.001                 # ns, width of the final bracket
-FIRST_HALF_WIDTH = 0.256           # ns, bracket of a point with no neighbour
-HALF_WIDTH = 0.016                 # ns, bracket around a neighbour's result
-PLANE_HALF_WIDTH = 0.004           # ns, bracket around a prediction from three neighbours
-EXPANSIONS = 4                     # bracket moves before a search fails
+FIRST_STEP = 0.256                 # ns, first step of a point with no neighbour
+LINE_STEP = 0.016                  # ns, first step from a neighbour or a line through two
+PLANE_STEP = 0.004                 # ns, first step from the plane through three neighbours
+EXPANSIONS = 5                     # steps away from the start beyond the first
 
 
 @dataclass(frozen=True)
@@ -298,9 +293,29 @@ def leakage_states(cell):
     return found
 
 
-def leakage_deck(cell, corner, state):
-    """Set the state with a few edges, then let it settle for microseconds before averaging the
-    supply current, since the nodes inside off stacks settle through leakage alone."""
+def internal_nets(text, cell):
+    """Nets of the extracted netlist that are no port, as ngspice names them from the deck."""
+    nets, inside = set(), False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell.name
+        elif head == ".ends":
+            inside = False
+        elif inside and head[0] == "x":
+            nets.update(words[1:5])
+        elif inside and head[0] in "cr":
+            nets.update(words[1:3])
+    return sorted(f"xdut.{net.lower()}" for net in nets if net.upper() not in cell.ports)
+
+
+def leakage_decks(cell, corner, state, nets):
+    """Two runs for one state: a transient that sets the state up with a few edges and prints every
+    net at its end, and an operating point that starts from those levels. A transient would need
+    microseconds to let the nodes inside off stacks settle through leakage alone."""
     state = dict(state)
     vdd = corner.vdd
     stored = state[cell.output]
@@ -314,55 +329,79 @@ def leakage_deck(cell, corner, state):
     if cell.data and state[cell.data] != stored:
         timeline.edge(cell.data, state[cell.data])
     when = condition(state.items())
-    label = f"{cell.name} leakage when {when}"
-    lines = deck_head(cell, corner, label)
-    lines += timeline.sources(vdd)
-    stop = LEAKAGE_STOP * 1e-6
-    window = LEAKAGE_WINDOW * 1e-6
+    bits = "".join(f"{name}{level}" for name, level in state.items())
+    watched = nets + [node(cell.output)]
+
+    label = f"{cell.name} leakage set-up when {when}"
+    last = f"t{len(timeline.slots)}"
+    lines = deck_head(cell, corner, label) + timeline.sources(vdd)
     lines += [instance(cell), "",
               f".param prime={number(ramp(PRIME_SLEW) * 1e-9)}",
               f".param pause={number(SETTLE_FLOOR * 1e-9)}",
               ".param ramp={prime}", ".param settle={pause}",
               *timeline.parameters(),
-              f".tran 1n {number(stop)}", ""]
-    measures = []
-    for tag, start in (("early", stop - 2 * window), ("late", stop - window)):
-        span = f"from={number(start)} to={number(start + window)}"
-        lines.append(f".meas tran supply_{tag} avg i(VVDD) {span}")
-        measures.append(f"supply_{tag}")
-        for pin in cell.inputs:
-            if state[pin]:
-                lines.append(f".meas tran input_{pin}_{tag} avg i(VIN_{pin}) {span}")
-                measures.append(f"input_{pin}_{tag}")
-    lines.append(f".meas tran stored find v({node(cell.output)}) at={number(stop)}")
-    measures.append("stored")
+              f".tran {number(CONSTRAINT_STEP * 1e-9)} {{{last} + {number(SETTLE_FLOOR * 1e-9)}}} 0 "
+              f"{number(CONSTRAINT_STEP * 1e-9)}", ""]
+    names = [f"net{index}" for index in range(len(watched))]
+    lines += [f".meas tran {name} find v({net}) at={{{last}}}" for name, net in zip(names, watched)]
     lines += ["", ".control", "set num_threads=1", "run", "quit", ".endc", ".end"]
-    bits = "".join(f"{name}{level}" for name, level in state.items())
-    return Deck(f"{cell.name}_leakage_{bits}", cell.name, label, "\n".join(lines) + "\n", tuple(measures),
-                state=tuple(state.items()), info={"kind": "leakage", "when": when})
+    set_up = Deck(f"{cell.name}_leakage_{bits}_set_up", cell.name, label, "\n".join(lines) + "\n", tuple(names),
+                  state=tuple(state.items()), info={"kind": "leakage", "nets": watched})
+
+    def operating_point(levels):
+        label = f"{cell.name} leakage when {when}"
+        lines = deck_head(cell, corner, label)
+        lines += [f"VIN_{pin} {node(pin)} 0 {number(state[pin] * vdd)}" for pin in cell.inputs]
+        lines += [instance(cell), ""]
+        lines += [f".nodeset v({net})={number(level)}" for net, level in zip(watched, levels)]
+        power = " + ".join([f"i(VVDD) * {number(vdd)}"] +
+                           [f"i(VIN_{pin}) * {number(vdd)}" for pin in cell.inputs if state[pin]])
+        lines += ["", ".control", "set num_threads=1", "set numdgt=10", "op", f"let leakage = -({power})",
+                  f"let stored = v({node(cell.output)})", "print leakage", "print stored", ".endc", ".end"]
+        return Deck(f"{cell.name}_leakage_{bits}", cell.name, label, "\n".join(lines) + "\n",
+                    ("leakage", "stored"), state=tuple(state.items()), info={"kind": "leakage"})
+
+    return set_up, operating_point
+
+
+def run_leakage(ngspice, cell, corner, state, folder, nets):
+    """Leakage power of one state in pW and the ngspice CPU seconds of its two runs."""
+    vdd = corner.vdd
+    level = dict(state)[cell.output] * vdd
+    set_up, operating_point = leakage_decks(cell, corner, state, nets)
+    text, returncode, cpu = run_deck(ngspice, set_up, folder)
+    levels = judge_set_up(set_up, text, returncode, level, vdd)
+    deck = operating_point(levels)
+    text, returncode, seconds = run_deck(ngspice, deck, folder)
+    return judge_leakage(deck, text, returncode, level, vdd), cpu + seconds
 
 
 # JUDGING ARC AND POWER DECKS
-def judge_leakage(deck, text, returncode, cell, vdd):
+def judge_set_up(deck, text, returncode, level, vdd):
+    """The level of every net at the end of a leakage set-up run; the output must hold the state."""
     problems = ngspice_problems(text, returncode)
     if problems:
         raise CharError(f"{deck.label}: " + "; ".join(problems))
     values, _ = read_measures(text, deck.measures)
     if None in values.values():
-        raise CharError(f"{deck.label}: a measure failed")
-    state = dict(deck.state)
-    level = state[cell.output] * vdd
+        raise CharError(f"{deck.label}: a net was not measured")
+    levels = [values[name] for name in deck.measures]
+    if abs(levels[-1] - level) > STATE_TOLERANCE * vdd:
+        raise CharError(f"{deck.label}: the output is at {levels[-1]:.4g} V, not the state set up")
+    return levels
+
+
+def judge_leakage(deck, text, returncode, level, vdd):
+    problems = ngspice_problems(text, returncode)
+    if problems:
+        raise CharError(f"{deck.label}: " + "; ".join(problems))
+    values, _ = read_measures(text, deck.measures)
+    if None in values.values():
+        raise CharError(f"{deck.label}: leakage or the output was not printed")
     if abs(values["stored"] - level) > STATE_TOLERANCE * vdd:
-        raise CharError(f"{deck.label}: {cell.output} is at {values['stored']:.4g} V, not the state set up")
-    powers = {}
-    for tag in ("early", "late"):
-        power = values[f"supply_{tag}"] + sum(values[f"input_{pin}_{tag}"] for pin in cell.inputs if state[pin])
-        powers[tag] = -power * vdd * 1e12
-    late = positive(f"{deck.label}: leakage", powers["late"], "pW")
-    if abs(powers["early"] - late) > LEAKAGE_DRIFT * late:
-        raise CharError(f"{deck.label}: leakage moved from {powers['early']:.4g} to {late:.4g} pW over the "
-                        f"last {LEAKAGE_WINDOW:g} us; the state has not settled")
-    return late
+        raise CharError(f"{deck.label}: the operating point has the output at {values['stored']:.4g} V, "
+                        f"not the state set up")
+    return positive(f"{deck.label}: leakage", values["leakage"] * 1e12, "pW")
 
 
 def state_after(cell, timeline, slot, stored):
@@ -659,34 +698,30 @@ def judge_trial(deck, text, returncode, vdd):
     return passed, crossing["crossing"] * 1e9 - crossing["reference"]
 
 
-def reach(start, half_width, expansions=EXPANSIONS):
+def reach(start, step, expansions=EXPANSIONS):
     """The lowest and highest offset that a search from start can bracket."""
-    width = 2 * half_width
-    span = width * (2 ** (expansions + 1) - 2)
-    return start - half_width - span, start + half_width + span
+    span = step * (2 ** (expansions + 1) - 1)
+    return start - span, start + span
 
 
-def search(trial, start, half_width, where, resolution=RESOLUTION, expansions=EXPANSIONS):
+def search(trial, start, step, where, resolution=RESOLUTION, expansions=EXPANSIONS):
     """The least offset that passes, to within the resolution. trial(offset) is True when the cell works;
-    longer offsets must pass and shorter ones fail. The bracket around start moves a counted number of
-    times, each time twice as wide, and the bisection then takes a counted number of steps."""
-    low, high = start - half_width, start + half_width
-    low_passes, high_passes = trial(low), trial(high)
-    moves = 0
-    while low_passes or not high_passes:
-        if low_passes and not high_passes:
-            raise CharError(f"{where}: passes at {low * 1e3:.3f} ps and fails at {high * 1e3:.3f} ps")
-        if moves == expansions:
-            lowest, highest = reach(start, half_width, expansions)
-            raise CharError(f"{where}: no bracket between {lowest * 1e3:.3f} and {highest * 1e3:.3f} ps")
-        width = high - low
-        if low_passes:
-            high, low = low, low - 2 * width
-            low_passes = trial(low)
-        else:
-            low, high = high, high + 2 * width
-            high_passes = trial(high)
-        moves += 1
+    longer offsets must pass and shorter ones fail. From start the search steps away in the direction
+    that the first trial shows, each step twice as long as the one before and a counted number of them,
+    until the outcome changes; the bisection then takes a counted number of steps."""
+    passes = trial(start)
+    direction = -1 if passes else 1
+    inner = start
+    for move in range(expansions + 1):
+        outer = start + direction * step * (2 ** (move + 1) - 1)
+        if trial(outer) != passes:
+            low, high = sorted((inner, outer))
+            break
+        inner = outer
+    else:
+        lowest, highest = reach(start, step, expansions)
+        raise CharError(f"{where}: no bracket between {lowest * 1e3:.3f} and {highest * 1e3:.3f} ps")
+
     # the small allowance keeps a width of exactly 2**n resolutions at n steps
     for _ in range(math.ceil(math.log2((high - low) / resolution) - 1e-9)):
         middle = (low + high) / 2
@@ -707,7 +742,7 @@ def relaxed_check(cell, check):
 
 
 def first_guess(values, rows, columns, row, column):
-    """A start and a half width from the neighbours already found, or None for the first point. Inside
+    """A start and a first step from the neighbours already found, or None for the first point. Inside
     the grid the plane through three neighbours predicts the point closely; along the first row and
     column a line through the two points before it."""
     def known(*points):
@@ -715,15 +750,15 @@ def first_guess(values, rows, columns, row, column):
 
     if known((row, column - 1), (row - 1, column), (row - 1, column - 1)):
         guess = values[(row, column - 1)] + values[(row - 1, column)] - values[(row - 1, column - 1)]
-        return guess, PLANE_HALF_WIDTH
+        return guess, PLANE_STEP
     for axis, index, step in ((columns, column, (0, -1)), (rows, row, (-1, 0))):
         near = (row + step[0], column + step[1])
         far = (row + 2 * step[0], column + 2 * step[1])
         if index >= 2 and known(near, far):
             slope = (values[near] - values[far]) / (axis[index - 1] - axis[index - 2])
-            return values[near] + slope * (axis[index] - axis[index - 1]), HALF_WIDTH
+            return values[near] + slope * (axis[index] - axis[index - 1]), LINE_STEP
         if index >= 1 and known(near):
-            return values[near], HALF_WIDTH
+            return values[near], LINE_STEP
     return None
 
 
@@ -759,7 +794,7 @@ def run_check(ngspice, cell, corner, check, folder, slews=CONSTRAINT_SLEWS):
                 related_slew = related_slew or constrained_slew
                 window = windows[related_slew]
                 guess = first_guess(values, rows, columns, row, column)
-                start, half_width = guess or (FIRST_HALF_WIDTH, FIRST_HALF_WIDTH)
+                start, step = guess or (FIRST_STEP, FIRST_STEP)
                 where = (f"{cell.name} pin {check.pin} {check.type} {check.edge}, slews {constrained_slew:g} ns "
                          f"(constrained) and {related_slew:g} ns (related)")
 
@@ -768,7 +803,7 @@ def run_check(ngspice, cell, corner, check, folder, slews=CONSTRAINT_SLEWS):
                         return False
                     return simulate(runner, constrained_slew, related_slew, offset, window)[0]
 
-                values[(row, column)] = search(trial, start, half_width, where)
+                values[(row, column)] = search(trial, start, step, where)
     finally:
         cpu = sum(runner.close() for runner in sessions)
     # A search ends on a sum of binary fractions; 0.01 ps keeps its resolution and drops the float dust.
@@ -790,11 +825,12 @@ def clear_sides(cell):
 
 def power_states(cell):
     """(pin, state) of each internal-power group of an input: CLK with D held at either level and Q
-    equal to it, D in each state of CLK and RN, RN with Q low in each state of the others."""
+    equal to it, D with CLK high (the master closed, RN moves nothing D drives) and with CLK low in
+    each state of RN, RN with Q low in each state of the others."""
     if cell.data:
         found = [(cell.clock, ((cell.data, level), (cell.clear, 1), (cell.output, level))) for level in (1, 0)]
-        found += [(cell.data, ((cell.clock, clock), (cell.clear, clear)))
-                  for clock, clear in itertools.product((0, 1), repeat=2)]
+        found += [(cell.data, ((cell.clock, 1),))]
+        found += [(cell.data, ((cell.clock, 0), (cell.clear, clear))) for clear in (1, 0)]
     else:
         found = [(cell.clock, ((cell.clear, 1), (cell.output, 1)))]
     found += [(cell.clear, side + ((cell.output, 0),)) for side in clear_sides(cell)]
@@ -805,7 +841,6 @@ def cell_decks(cell, corner, slews, loads):
     decks = [clock_arc_deck(cell, corner, slew, loads) for slew in slews]
     decks += [clear_arc_deck(cell, corner, side, slew, loads) for side in clear_sides(cell) for slew in slews]
     decks += [pin_power_deck(cell, corner, pin, state, slew) for pin, state in power_states(cell) for slew in slews]
-    decks += [leakage_deck(cell, corner, state) for state in leakage_states(cell)]
     return decks
 
 
@@ -819,25 +854,15 @@ def grid_table(points, slews, loads, key):
     return [[rounded(points[(slew, load)][key]) for load in loads] for slew in slews]
 
 
-def cell_result(cell, decks, runs, constraint_tables, slews, loads, capacitance_point, vdd):
-    """Judge every deck of the cell and gather its Liberty figures; failures come back as messages."""
-    failures, leakages = [], {}
+def cell_result(cell, decks, runs, constraint_tables, leakages, slews, loads, capacitance_point, vdd):
+    """Judge every deck of the cell and gather its Liberty figures; failures come back as messages.
+    leakages holds the leakage power of every state in pW."""
+    failures, judged = [], {}
     for deck in decks:
-        if deck.info["kind"] == "leakage":
-            try:
-                leakages[deck.state] = judge_leakage(deck, *runs[deck.name][:2], cell, vdd)
-            except CharError as error:
-                failures.append(str(error))
-    if failures:
-        return None, failures
-
-    judged = {}
-    for deck in decks:
-        if deck.info["kind"] != "leakage":
-            try:
-                judged[deck.name] = judge_timed(deck, *runs[deck.name][:2], cell, vdd, leakages)
-            except CharError as error:
-                failures.append(str(error))
+        try:
+            judged[deck.name] = judge_timed(deck, *runs[deck.name][:2], cell, vdd, leakages)
+        except CharError as error:
+            failures.append(str(error))
     if failures:
         return None, failures
 

@@ -133,9 +133,8 @@ Findings of the design review
        ngspice process. The budget is given in CPU-minutes with a 2-core
        column.
      - Stage times printed by ``.ci/run`` for characterisation. ``make
-       characterisation`` on 2026-12-20 took 28.50 CPU-minutes for the five
-       central cells on 8 workers, over the plan's 25 for the whole
-       library (signoff/pending). Each constraint table is one ngspice
+       characterisation`` on 2026-12-20 took 21.98 CPU-minutes for the five
+       central cells on 8 workers. Each constraint table is one ngspice
        process in pipe mode, so the models are read once a table.
    * - B5 The clock-energy hand check counted only wiring
      - The extracted netlist holds only wiring capacitors. They give about

@@ -34,10 +34,10 @@ def counted(pass_time):
 def test_search_finds_a_pass_time_within_reach(case):
     entry = BISECTION[case]
     trial, trials = counted(entry["pass_time"])
-    found = seq.search(trial, entry["start"], entry["half_width"], case)
+    found = seq.search(trial, entry["start"], entry["step"], case)
     assert entry["pass_time"] <= found <= entry["pass_time"] + seq.RESOLUTION
-    # two ends, four moves and the halvings of the widest bracket
-    assert len(trials) <= 2 + seq.EXPANSIONS + 10
+    # the start, six steps away and the halvings of the widest bracket, 0.512 ns
+    assert len(trials) <= 1 + (seq.EXPANSIONS + 1) + 9
 
 
 @pytest.mark.parametrize("case", ["past_above", "past_below"])
@@ -45,24 +45,25 @@ def test_search_fails_on_a_pass_time_just_past_its_reach(case):
     entry = BISECTION[case]
     trial, _ = counted(entry["pass_time"])
     with pytest.raises(CharError, match=f"{case}: no bracket"):
-        seq.search(trial, entry["start"], entry["half_width"], case)
+        seq.search(trial, entry["start"], entry["step"], case)
 
 
 def test_reach_matches_the_cases():
     lowest, highest = seq.reach(0.1, 0.016)
-    assert lowest == pytest.approx(-0.876)
-    assert highest == pytest.approx(1.076)
+    assert lowest == pytest.approx(-0.908)
+    assert highest == pytest.approx(1.108)
 
 
 def test_search_from_a_neighbour_takes_few_trials():
     trial, trials = counted(0.1234)
-    found = seq.search(trial, 0.12, seq.HALF_WIDTH, "near")
+    found = seq.search(trial, 0.12, seq.LINE_STEP, "near")
     assert 0.1234 <= found <= 0.1234 + seq.RESOLUTION
-    assert len(trials) == 2 + 5
+    # 0.12 fails and 0.136 passes, then four halvings of 16 ps
+    assert len(trials) == 2 + 4
 
 
 def test_search_stops_on_a_cell_that_passes_short_and_fails_long():
-    with pytest.raises(CharError, match="passes at"):
+    with pytest.raises(CharError, match="no bracket"):
         seq.search(lambda offset: offset < 0.1, 0.1, 0.016, "inverted")
 
 
@@ -71,22 +72,22 @@ SLEWS = (0.0186, 0.51636, 1.263, 2.5074)
 
 def test_first_guess_extends_the_neighbours_plane():
     values = {(0, 0): 0.1, (0, 1): 0.05, (1, 0): 0.3}
-    guess, half_width = seq.first_guess(values, SLEWS, SLEWS, 1, 1)
-    assert (guess, half_width) == (pytest.approx(0.25), seq.PLANE_HALF_WIDTH)
+    guess, step = seq.first_guess(values, SLEWS, SLEWS, 1, 1)
+    assert (guess, step) == (pytest.approx(0.25), seq.PLANE_STEP)
 
 
 @pytest.mark.parametrize("values, point", [({(0, 0): 0.1, (0, 1): 0.05}, (0, 2)),
                                            ({(0, 0): 0.1, (1, 0): 0.05}, (2, 0))])
 def test_first_guess_extends_a_line_along_the_first_row_and_column(values, point):
-    guess, half_width = seq.first_guess(values, SLEWS, SLEWS, *point)
+    guess, step = seq.first_guess(values, SLEWS, SLEWS, *point)
     slope = -0.05 / (SLEWS[1] - SLEWS[0])
     assert guess == pytest.approx(0.05 + slope * (SLEWS[2] - SLEWS[1]))
-    assert half_width == seq.HALF_WIDTH
+    assert step == seq.LINE_STEP
 
 
 def test_first_guess_takes_the_one_neighbour_and_none_at_the_start():
-    assert seq.first_guess({(0, 0): 0.1}, SLEWS, SLEWS, 0, 1) == (0.1, seq.HALF_WIDTH)
-    assert seq.first_guess({(0, 0): 0.1}, SLEWS, SLEWS, 1, 0) == (0.1, seq.HALF_WIDTH)
+    assert seq.first_guess({(0, 0): 0.1}, SLEWS, SLEWS, 0, 1) == (0.1, seq.LINE_STEP)
+    assert seq.first_guess({(0, 0): 0.1}, SLEWS, SLEWS, 1, 0) == (0.1, seq.LINE_STEP)
     assert seq.first_guess({}, SLEWS, SLEWS, 0, 0) is None
 
 
@@ -183,35 +184,45 @@ def test_a_trial_with_a_nonzero_exit_fails():
         seq.judge_trial(setup_deck(), trial_log(0.0, 1.2), 1, VDD)
 
 
-# LEAKAGE JUDGING
-def leakage_log(early, late, stored=0.0):
-    return (f"supply_early = {-early}\nsupply_late = {-late}\ninput_RN_early = 0\ninput_RN_late = 0\n"
-            f"stored = {stored}\n")
-
-
-def leakage_of(early, late, stored=0.0):
-    cell = flop("RSTSYNC_X1")
-    state = (("CLK", 0), ("RN", 1), ("Q", 0))
-    deck = Deck("leak", cell.name, "RSTSYNC_X1 leakage", "",
-                ("supply_early", "input_RN_early", "supply_late", "input_RN_late", "stored"), state=state,
+# LEAKAGE
+def leakage_deck(measures):
+    return Deck("leak", "RSTSYNC_X1", "RSTSYNC_X1 leakage", "", measures, state=(("CLK", 0), ("RN", 1), ("Q", 0)),
                 info={"kind": "leakage"})
-    return seq.judge_leakage(deck, leakage_log(early, late, stored), 0, cell, VDD)
 
 
-@pytest.mark.parametrize("early", [491e-12, 511e-12])
-def test_leakage_takes_the_last_window(early):
-    assert leakage_of(early, 501e-12) == pytest.approx(501e-12 * VDD * 1e12)
+def test_leakage_is_read_in_pw():
+    deck = leakage_deck(("leakage", "stored"))
+    assert seq.judge_leakage(deck, "leakage = 5.01e-10\nstored = 1e-6\n", 0, 0.0, VDD) == pytest.approx(501)
 
 
-@pytest.mark.parametrize("early", [490.9e-12, 511.1e-12])
-def test_leakage_that_still_drifts_fails(early):
-    with pytest.raises(CharError, match="not settled"):
-        leakage_of(early, 501e-12)
-
-
-def test_leakage_of_a_wrong_state_fails():
+@pytest.mark.parametrize("stored", [0.1201, 1.2])
+def test_leakage_of_a_wrong_state_fails(stored):
+    deck = leakage_deck(("leakage", "stored"))
     with pytest.raises(CharError, match="not the state set up"):
-        leakage_of(500e-12, 500e-12, stored=1.2)
+        seq.judge_leakage(deck, f"leakage = 5e-10\nstored = {stored}\n", 0, 0.0, VDD)
+
+
+@pytest.mark.parametrize("text", ["", "leakage = 5e-10\n", "leakage = -5e-10\nstored = 0\n",
+                                  "Error: singular matrix\nleakage = 5e-10\nstored = 0\n"])
+def test_a_garbled_or_failed_leakage_run_fails(text):
+    with pytest.raises(CharError):
+        seq.judge_leakage(leakage_deck(("leakage", "stored")), text, 0, 0.0, VDD)
+
+
+def test_a_set_up_run_gives_every_net_and_checks_the_output():
+    deck = leakage_deck(("net0", "net1"))
+    assert seq.judge_set_up(deck, "net0 = 0.3\nnet1 = 1.19\n", 0, VDD, VDD) == [0.3, 1.19]
+    with pytest.raises(CharError, match="not the state set up"):
+        seq.judge_set_up(deck, "net0 = 0.3\nnet1 = 1.0\n", 0, VDD, VDD)
+    with pytest.raises(CharError, match="printed 0 times"):
+        seq.judge_set_up(deck, "net0 = 0.3\n", 0, VDD, VDD)
+
+
+def test_internal_nets_leave_out_the_ports():
+    text = (".subckt RSTSYNC_X1 CLK RN Q VDD VSS\nX0 Q s2 VDD VDD sg13_lv_pmos w=1u l=0.13u\n"
+            "X1 m1 CLK master1_stack VSS sg13_lv_nmos w=1u l=0.13u\nCw0 m1 VSS 1e-16\n.ends\n"
+            ".subckt OTHER A B\nX9 inner A B B sg13_lv_nmos\n.ends\n")
+    assert seq.internal_nets(text, flop("RSTSYNC_X1")) == ["xdut.m1", "xdut.master1_stack", "xdut.s2"]
 
 
 # CELL TABLE AND NETLIST

@@ -22,12 +22,12 @@ module DFFRN_X1 (D, CLK, RN, Q);
     (negedge RN => (Q +: 1'b0)) = (0.382, 0.382);
 `ifndef __ICARUS__
     $setuphold(posedge CLK, posedge D, 0.006, 0.082);
-    $setuphold(posedge CLK, negedge D, 0.049, 0.003);
+    $setuphold(posedge CLK, negedge D, 0.048, 0.003);
     $recrem(posedge RN, posedge CLK, -0.054, 0.058);
 `ifndef YOSYS
     $width(posedge CLK, 0.235);
     $width(negedge CLK, 0.218);
-    $width(negedge RN, 0.226);
+    $width(negedge RN, 0.225);
 `endif
 `endif
   endspecify

@@ -28,7 +28,7 @@ module RSTSYNC_X1 (CLK, RN, Q);
 `ifndef YOSYS
     $width(posedge CLK, 0.285);
     $width(negedge CLK, 0.285);
-    $width(negedge RN, 0.215);
+    $width(negedge RN, 0.214);
 `endif
 `endif
   endspecify

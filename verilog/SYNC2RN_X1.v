@@ -31,7 +31,7 @@ module SYNC2RN_X1 (D, CLK, RN, Q);
 `ifndef YOSYS
     $width(posedge CLK, 0.291);
     $width(negedge CLK, 0.289);
-    $width(negedge RN, 0.215);
+    $width(negedge RN, 0.214);
 `endif
 `endif
   endspecify

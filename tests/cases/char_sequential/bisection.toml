@@ -1,22 +1,22 @@
-# Searches on a made-up cell that passes at and above pass_time (ns). The bracket starts at start
-# with half_width and may move four times, so it reaches 0.016 + 0.032 * 30 = 0.976 ns either side.
+# Searches on a made-up cell that passes at and above pass_time (ns). From start the search steps
+# 1, 3, 7, 15, 31 and 63 times step away, so it reaches 0.016 * 63 = 1.008 ns either side.
 
 [inside_above]
 start = 0.100
-half_width = 0.016
-pass_time = 1.075
+step = 0.016
+pass_time = 1.107
 
 [inside_below]
 start = 0.100
-half_width = 0.016
-pass_time = -0.875
+step = 0.016
+pass_time = -0.907
 
 [past_above]
 start = 0.100
-half_width = 0.016
-pass_time = 1.0765
+step = 0.016
+pass_time = 1.1085
 
 [past_below]
 start = 0.100
-half_width = 0.016
-pass_time = -0.8765
+step = 0.016
+pass_time = -0.9085

@@ -69,14 +69,14 @@ DFFRN_X1, SYNC2RN_X1 and RSTSYNC_X1 are described in char/cells.toml by their da
 | setup, hold | setup_rising and hold_rising of D, rise and fall constraint, 4 x 4 | bisection |
 | recovery, removal | recovery_rising and removal_rising of RN, 4 x 4 | bisection |
 | pulse widths | min_pulse_width of CLK high and low and of RN low, 4 points | bisection |
-| input energy | internal_power of CLK with D held at either level and Q equal to it, of D in each state of CLK and RN, of RN in each state of CLK and D with Q low, 7 points | both edges of the pin, no output moving |
-| leakage | every state of the inputs and Q | supply current after 5 us of settling |
+| input energy | internal_power of CLK with D held at either level and Q equal to it, of D with CLK high and with CLK low in each state of RN, of RN in each state of CLK and D with Q low, 7 points | both edges of the pin, no output moving |
+| leakage | every state of the inputs and Q | operating point started from the levels a set-up transient leaves |
 
 - **Constraint grid.** The 4 x 4 grid is the kit's, 0.0186, 0.51636, 1.263 and 2.5074 ns on both axes. Rows are the constrained pin's slew and columns the related pin's. Offsets run between the 50% points of the two edges.
 - **Pass.** A trial passes when the stored net reaches 90% of its swing towards the value the cell should hold, and is still there, one window after the later of the two edges. A clear pulse must clear Q as well as q1. The window is 1.5 times the time from CLK's 50% point to the stored net's 90% point with relaxed timing, measured at each related slew. Q carries 0.001 pF during the trials. The output inverter kicks back into the slave node through its gate-drain capacitance most strongly at the least load, and that is what undoes a short clock pulse. A trial with 0.0234 pF on Q passed a CLK pulse that signoff's arcs check failed with 0.001 pF.
-- **Search.** Each table is one ngspice process in pipe mode, which alters the offset and the slews and runs again, so the models are read once a table. The first point starts from a bracket of +-256 ps, a point inside the grid from the plane through three found neighbours (+-4 ps), and a point on the first row or column from the line through the two before it (+-16 ps). A bracket that does not hold moves up to four times, each time twice as wide, and then the run fails, naming cell, pin, check and slews. The bisection then takes a counted number of steps to a bracket of 1 ps and keeps its passing end. The step limit is 10 ps; 5 ps gave the same table on one check and 20 ps moved it by 1 ps.
+- **Search.** Each table is one ngspice process in pipe mode, which alters the offset and the slews and runs again, so the models are read once a table. A point inside the grid starts from the plane through three found neighbours with a first step of 4 ps, a point on the first row or column from the line through the two before it with 16 ps, and the first point from 256 ps with 256 ps. From the start the search steps away in the direction the first trial shows, each step twice the last plus the first, up to six steps (63 first steps away), until the outcome changes; past that the run fails, naming cell, pin, check and slews. The bisection then takes a counted number of steps to a bracket of 1 ps and keeps its passing end. The step limit is 10 ps. In scratch runs on 2026-12-20, whose scripts are not kept, 5 ps gave the same values for DFFRN_X1's setup of D rising at two slews, and 15 ps moved SYNC2RN_X1's holds at the slowest slews by up to 8 ps.
 - **Energy.** An edge's energy is VDD times the charge from VDD over its window, less the load's charge where Q rises, less leakage. An input that moves no node of the cell only trades charge with VDD through junction and coupling capacitance, so its cycle energy is zero but for the integration; the characteriser allows it 0.0005 pJ below zero and no more.
-- **Leakage.** A floating node between two off transistors settles through leakage alone, over microseconds. Each state is set up with fast edges, left for 5 us, and averaged over the last microsecond; the microsecond before must agree within 2%.
+- **Leakage.** A floating node between two off transistors settles through leakage alone, over microseconds, so a transient would have to run that long. Each state is set up with fast edges in a short transient that prints every net of the cell at its end, and an operating point then starts from those levels with `.nodeset`. It keeps the latches in the state set up, which the run checks on Q, and lets the floating nodes find their DC level.
 - **Two-stage cells.** signoff does not simulate the constraints of SYNC2RN_X1 and RSTSYNC_X1, which have `vectors` for their logic. tests/test_two_stage_constraints.py runs each of them again through Q after the second clock edge at one grid point (constrained slew 0.51636 ns, CLK 0.0186 ns), with its own decks in tests/cases/two_stage/. It requires Q to be right at the Liberty value and wrong 30% shorter.
 - **Energies signoff does not simulate.** signoff finds no input sequence that shows the input energies of the two-stage cells or RSTSYNC_X1's CLK to Q energy. tests/test_flop_energy_second_sim.py simulates nine of them again with its own decks in tests/cases/flop_energy/, at 0.0966 ns and 0.0234 pF, and holds each edge within 10% of the Liberty. On 2026-12-20 they agreed within 0.5%, except the two negative RN release energies, which came out 2.7% and 5.7% smaller in magnitude.
 
@@ -86,15 +86,15 @@ char/liberty.py writes the Liberty through the liberty-parser package. The packa
 
 For a cell with `ff` groups the module holds one register a group, loaded in one `always @(posedge CLK or negedge RN)` block with nonblocking assignments, so SYNC2RN_X1 and RSTSYNC_X1 show their two-cycle latency. The specify block has the edge paths `(posedge CLK => (Q +: ...))` and `(negedge RN => (Q +: 1'b0))`, `$setuphold`, `$recrem` and `$width`, each constraint interpolated from its table at 0.3294 ns on both axes. Icarus prints a warning for every timing check and acts on none, so the checks sit inside `ifndef __ICARUS__`. Yosys's `read_verilog -specify` refuses `$width`, so the widths also sit inside `ifndef YOSYS`.
 
-| cell | decks | constraint searches | ngspice CPU (min) | of which searches (min) |
-| --- | --- | --- | --- | --- |
-| XOR2_X1 | 32 | | 0.46 | |
-| FA_X1 | 134 | | 5.07 | |
-| DFFRN_X1 | 117 | 9 | 6.17 | 3.52 |
-| SYNC2RN_X1 | 117 | 9 | 11.77 | 6.30 |
-| RSTSYNC_X1 | 48 | 5 | 5.03 | 2.46 |
+| cell | decks | constraint searches | leakage states | ngspice CPU (min) | of which searches (min) |
+| --- | --- | --- | --- | --- | --- |
+| XOR2_X1 | 32 | | | 0.35 | |
+| FA_X1 | 134 | | | 3.74 | |
+| DFFRN_X1 | 98 | 9 | 12 | 4.61 | 3.02 |
+| SYNC2RN_X1 | 98 | 9 | 12 | 9.41 | 5.71 |
+| RSTSYNC_X1 | 42 | 5 | 6 | 3.87 | 2.24 |
 
-The CPU times are from `make characterisation` on 2026-12-20 on 8 workers (216 s wall, 28.50 CPU-minutes in all). The plan's CI table allows 25 CPU-minutes for the library's characterisation at one corner, so this stage is over its row, and the row stands in signoff/pending.
+The CPU times are from `make characterisation` on 2026-12-20 on 8 workers (166 s wall, 21.98 CPU-minutes in all). The plan's CI table allows 25 CPU-minutes for the library's characterisation at one corner. CPU times on this machine moved by up to a third between runs while other jobs shared it; FA_X1 took 5.07 CPU-minutes in an earlier run of the same decks.
 
 ## Flip-flops
 
@@ -130,7 +130,7 @@ A track counts as blocked when a 0.20 um Metal2 wire on it would come within M2.
 | CLK to Q, Q rising (ps) | 331.4 | 259.6 |
 | CLK to Q, Q falling (ps) | 292.7 | 246.8 |
 | setup, D rising (ps) | -10.4 | 126.1 |
-| setup, D falling (ps) | 20.3 | 120.7 |
+| setup, D falling (ps) | 19.6 | 120.7 |
 | hold, D rising (ps) | 52.9 | -71.6 |
 | hold, D falling (ps) | 4.0 | -42.8 |
 | leakage, mean of the states (pW) | 318.5 | 510.5 |
@@ -138,8 +138,8 @@ A track counts as blocked when a 0.20 um Metal2 wire on it would come within M2.
 
 | cell | area (um2) | leakage (pW) | two sg13g2_dfrbpq_1: area, leakage |
 | --- | --- | --- | --- |
-| SYNC2RN_X1 | 86.49 | 543.5 | 97.98, 1021.0 |
-| RSTSYNC_X1 | 88.70 | 565.2 | 97.98, 1021.0 |
+| SYNC2RN_X1 | 86.49 | 543.3 | 97.98, 1021.0 |
+| RSTSYNC_X1 | 88.70 | 564.1 | 97.98, 1021.0 |
 
 The figures are from `make flops` on 2026-12-20, which reads lib/dds11t_typ_1p20V_25C.lib and the kit's typical Liberty. Delays are the tables' entries at 0.0966 ns and 0.0234 pF. Setup and hold are interpolated in both 4 x 4 tables at 0.0966 ns on both pins, which lies between the first two index points. Our flop's setup is about 130 ps shorter and its hold about 120 ps longer than the kit's, and its CLK to Q is 70 ps longer. The hold of DFFRN_X1 is positive (53 ps for D rising), so a path from one of our flops to the next needs at least that much delay beyond the clock skew. We have not measured which part of the circuit sets that shift. The kit's constraint criterion is not stated in its Liberty, so part of the gap may be in the criterion and not in the circuits.
 
