@@ -14,9 +14,11 @@ from liberty.types import parse_boolean_function
 
 from char import sequential
 from char.liberty import LibertyError, write_library
-from char.spice import (LOAD_MARK, SLEW_HIGH, SLEW_LOW, CharError, Corner, Deck, deck_head, find_ngspice, finite,
-                        instance, load_value, ngspice_problems, node, number, positive, prepare_workers, ramp,
-                        read_measures, rounded, run_deck, run_tasks, split_loads)
+from char.spice import (DELAY_LEVEL, LEAD, LOAD_MARK, OUTPUT_EDGE, OUTPUT_EDGE_PER_PF, SETTLE_FLOOR, SETTLE_PER_PF,
+                        SETTLE_RAMPS, SETTLE_TOLERANCE, SLEW_HIGH, SLEW_LOW, STEPS_PER_EDGE, STOP_OFFSET, CharError,
+                        Corner, Deck, deck_head, find_ngspice, finite, instance, load_value, ngspice_problems, node,
+                        number, positive, prepare_workers, ramp, read_measures, rounded, run_deck, run_tasks,
+                        split_loads)
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = "dds11t"
@@ -35,20 +37,6 @@ CORNERS = {corner.name: corner for corner in (
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)     # ns, 20% to 80%
 LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)           # pF
 CAPACITANCE_POINT = (0.0966, 0.0234)                               # slew ns, load pF
-
-# THRESHOLDS
-DELAY_LEVEL = 0.5
-SETTLE_TOLERANCE = 0.001           # of VDD, at the close of each charge window
-
-# TRANSIENT
-LEAD = 0.1                         # ns of quiet input before the rising edge
-SETTLE_RAMPS = 0.5                 # full input ramps after each edge
-SETTLE_PER_PF = 40                 # ns after each edge per pF of load
-SETTLE_FLOOR = 0.5                 # ns after each edge
-OUTPUT_EDGE = 0.05                 # ns, shortest output edge expected
-OUTPUT_EDGE_PER_PF = 5             # ns of output edge per pF of load
-STEPS_PER_EDGE = 10
-STOP_OFFSET = 0.3819660113         # of the largest step, an irrational-like fraction
 
 EDGES = ("rise", "fall")           # input edges in the order of the transient
 EDGE_WORDS = {"rise": "rising", "fall": "falling"}

@@ -4,29 +4,19 @@ import os
 import subprocess
 from dataclasses import dataclass
 
-from char.spice import (LOAD_MARK, PDK, CharError, Deck, deck_head, finite, instance, load_value, ngspice_problems,
-                        node, number, pdk_root, positive, ramp, read_measures, rounded, run_deck, split_loads)
+from char.spice import (DELAY_LEVEL, LEAD, LOAD_MARK, OUTPUT_EDGE, OUTPUT_EDGE_PER_PF, PDK, SETTLE_FLOOR,
+                        SETTLE_PER_PF, SETTLE_RAMPS, SETTLE_TOLERANCE, SLEW_HIGH, SLEW_LOW, STEPS_PER_EDGE, STOP_OFFSET,
+                        CharError, Deck, deck_head, finite, instance, load_value, ngspice_problems, node, number,
+                        pdk_root, positive, ramp, read_measures, rounded, run_deck, split_loads)
 
 # GRID
 CONSTRAINT_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)    # ns, the kit's constraint index on both axes
 PRIME_SLEW = 0.0186                # ns, edges that only set up a state
 
 # THRESHOLDS
-DELAY_LEVEL = 0.5
 STORED_LEVEL = 0.9                 # of the swing, reached by a stored value that passes
 STATE_TOLERANCE = 0.1              # of VDD, for a node that must hold its level
-SETTLE_TOLERANCE = 0.001           # of VDD, at the close of each charge window
 PASSIVE_FLOOR = 0.0005             # pJ below zero allowed for a whole cycle of an input
-
-# TRANSIENT
-LEAD = 0.1                         # ns before the first edge
-SETTLE_RAMPS = 0.5                 # full input ramps after a measured edge
-SETTLE_PER_PF = 40                 # ns after each edge per pF of load
-SETTLE_FLOOR = 0.5                 # ns after each edge
-OUTPUT_EDGE = 0.05                 # ns, shortest output edge expected
-OUTPUT_EDGE_PER_PF = 5             # ns of output edge per pF of load
-STEPS_PER_EDGE = 10
-STOP_OFFSET = 0.3819660113         # of the largest step, keeps the stop time off the step grid
 
 # CONSTRAINTS
 CONSTRAINT_STEP = 0.01             # ns, step limit of a trial
@@ -198,19 +188,16 @@ def clock_arc_deck(cell, corner, slew, loads):
     """CLK to the output: the output rises on one measured clock edge and falls on another."""
     timeline = Timeline(cell, {cell.clear: 0, cell.clock: 0, **({cell.data: 1} if cell.data else {})})
     timeline.edge(cell.clear, 1)
-    events = []
-    for _ in range(cell.stages - 1):
-        timeline.clock_cycles(1)
-    events.append(("rise", timeline.edge(cell.clock, 1, measured=True)))
+    timeline.clock_cycles(cell.stages - 1)
+    events = [("rise", timeline.edge(cell.clock, 1, measured=True))]
     if cell.data:
         timeline.edge(cell.clock, 0)
         timeline.edge(cell.data, 0)
-        for _ in range(cell.stages - 1):
-            timeline.clock_cycles(1)
+        timeline.clock_cycles(cell.stages - 1)
         events.append(("fall", timeline.edge(cell.clock, 1, measured=True)))
     measures = []
     for direction, slot in events:
-        measures += edge_measures(cell, corner.vdd, slot, cell.clock, 1, direction, direction)
+        measures += edge_measures(cell, corner.vdd, slot, cell.clock, 1, direction)
     label = f"{cell.name} {cell.clock}->{cell.output}, slew {slew:g} ns"
     info = {"kind": "clock_arc", "events": events, "timeline": timeline}
     return timed_deck(cell, corner, timeline, slew, loads, measures, label,
@@ -226,7 +213,7 @@ def clear_arc_deck(cell, corner, side, slew, loads):
     if cell.data and not side[cell.data]:
         timeline.edge(cell.data, 0)
     slot = timeline.edge(cell.clear, 0, measured=True)
-    measures = edge_measures(cell, corner.vdd, slot, cell.clear, 0, "fall", "fall")
+    measures = edge_measures(cell, corner.vdd, slot, cell.clear, 0, "fall")
     when = condition(side.items())
     label = f"{cell.name} {cell.clear}->{cell.output} when {when}, slew {slew:g} ns"
     info = {"kind": "clear_arc", "events": [("fall", slot)], "timeline": timeline, "side": tuple(side.items())}
@@ -251,8 +238,7 @@ def pin_power_deck(cell, corner, pin, state, slew):
     if pin != cell.clear and state.get(cell.clear, 1):
         timeline.edge(cell.clear, 1)
     if pin == cell.clock:
-        for _ in range(cell.stages if stored else 0):
-            timeline.clock_cycles(1)
+        timeline.clock_cycles(cell.stages if stored else 0)
     rise = timeline.edge(pin, 1, measured=True)
     fall = timeline.edge(pin, 0, measured=True)
     measures = []
@@ -267,9 +253,11 @@ def pin_power_deck(cell, corner, pin, state, slew):
                       f"{cell.name}_power_{pin}_{bits}_s{slew_name(slew)}", info)
 
 
-def edge_measures(cell, vdd, slot, pin, level, tag, output_edge):
+def edge_measures(cell, vdd, slot, pin, level, output_edge):
+    """The slot's measures with the delay and transition of an output edge, tagged by its direction."""
+    tag = output_edge
     measures = slot_measures(cell, vdd, slot, pin, tag)
-    middle, low, high = (number(fraction * vdd) for fraction in (DELAY_LEVEL, 0.2, 0.8))
+    middle, low, high = (number(fraction * vdd) for fraction in (DELAY_LEVEL, SLEW_LOW, SLEW_HIGH))
     first, second = (low, high) if output_edge == "rise" else (high, low)
     start = f"t{slot}"
     output = node(cell.output)

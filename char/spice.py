@@ -9,9 +9,23 @@ from dataclasses import dataclass
 from pathlib import Path
 
 PDK = "ihp-sg13g2"
+LOAD_MARK = "dds11t load"
+
+# THRESHOLDS
+DELAY_LEVEL = 0.5
 SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
-LOAD_MARK = "dds11t load"
+SETTLE_TOLERANCE = 0.001           # of VDD, at the close of each charge window
+
+# TRANSIENT
+LEAD = 0.1                         # ns of quiet input before the first edge
+SETTLE_RAMPS = 0.5                 # full input ramps after each measured edge
+SETTLE_PER_PF = 40                 # ns after each edge per pF of load
+SETTLE_FLOOR = 0.5                 # ns after each edge
+OUTPUT_EDGE = 0.05                 # ns, shortest output edge expected
+OUTPUT_EDGE_PER_PF = 5             # ns of output edge per pF of load
+STEPS_PER_EDGE = 10
+STOP_OFFSET = 0.3819660113         # of the largest step, an irrational-like fraction
 
 
 @dataclass(frozen=True)
