@@ -365,14 +365,21 @@ def run_leakage(ngspice, cell, corner, state, folder, nets):
 
 
 # JUDGING ARC AND POWER DECKS
-def judge_set_up(deck, text, returncode, level, vdd):
-    """The level of every net at the end of a leakage set-up run; the output must hold the state."""
+def measured(deck, text, returncode):
+    """Every measure of a deck, which must have run cleanly and given a number for each."""
     problems = ngspice_problems(text, returncode)
     if problems:
         raise CharError(f"{deck.label}: " + "; ".join(problems))
     values, _ = read_measures(text, deck.measures)
-    if None in values.values():
-        raise CharError(f"{deck.label}: a net was not measured")
+    failed = [name for name, value in values.items() if value is None]
+    if failed:
+        raise CharError(f"{deck.label}: {', '.join(failed)} not measured")
+    return values
+
+
+def judge_set_up(deck, text, returncode, level, vdd):
+    """The level of every net at the end of a leakage set-up run; the output must hold the state."""
+    values = measured(deck, text, returncode)
     levels = [values[name] for name in deck.measures]
     if abs(levels[-1] - level) > STATE_TOLERANCE * vdd:
         raise CharError(f"{deck.label}: the output is at {levels[-1]:.4g} V, not the state set up")
@@ -380,12 +387,7 @@ def judge_set_up(deck, text, returncode, level, vdd):
 
 
 def judge_leakage(deck, text, returncode, level, vdd):
-    problems = ngspice_problems(text, returncode)
-    if problems:
-        raise CharError(f"{deck.label}: " + "; ".join(problems))
-    values, _ = read_measures(text, deck.measures)
-    if None in values.values():
-        raise CharError(f"{deck.label}: leakage or the output was not printed")
+    values = measured(deck, text, returncode)
     if abs(values["stored"] - level) > STATE_TOLERANCE * vdd:
         raise CharError(f"{deck.label}: the operating point has the output at {values['stored']:.4g} V, "
                         f"not the state set up")
