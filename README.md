@@ -73,11 +73,11 @@ DFFRN_X1, SYNC2RN_X1 and RSTSYNC_X1 are described in char/cells.toml by their da
 | leakage | every state of the inputs and Q | operating point started from the levels a set-up transient leaves |
 
 - **Constraint grid.** The 4 x 4 grid is the kit's, 0.0186, 0.51636, 1.263 and 2.5074 ns on both axes. Rows are the constrained pin's slew and columns the related pin's. Offsets run between the 50% points of the two edges.
-- **Pass.** A trial passes when the stored net reaches 90% of its swing towards the value the cell should hold, and is still there, one window after the later of the two edges. A clear pulse must clear Q as well as q1. The window is 1.5 times the time from CLK's 50% point to the stored net's 90% point with relaxed timing, measured at each related slew. Q carries 0.001 pF during the trials. The output inverter kicks back into the slave node through its gate-drain capacitance most strongly at the least load, and that is what undoes a short clock pulse. A trial with 0.0234 pF on Q passed a CLK pulse that signoff's arcs check failed with 0.001 pF.
+- **Pass.** A trial passes when the stored net reaches 90% of its swing towards the value the cell should hold, and is still there, one window after the later of the two edges. A clear pulse must clear Q as well as q1. The window is 1.5 times the time from CLK's 50% point to the stored net's 90% point with relaxed timing, measured at each related slew. Q carries 0.001 pF, the tables' least load, during the trials. In scratch runs a CLK pulse of 120.8 ps at 0.0186 ns left DFFRN_X1's Q low again after it had risen halfway with 0.001 pF on Q, while a 115 ps pulse latched with 0.0234 pF, and signoff's arcs check had failed the 115 ps that a characterisation with 0.0234 pF gave. We take the difference to be the output inverter's kick back into the slave node through its gate-drain capacitance, which we have not measured.
 - **Search.** Each table is one ngspice process in pipe mode, which alters the offset and the slews and runs again, so the models are read once a table. A point inside the grid starts from the plane through three found neighbours with a first step of 4 ps, a point on the first row or column from the line through the two before it with 16 ps, and the first point from 256 ps with 256 ps. From the start the search steps away in the direction the first trial shows, each step twice the last plus the first, up to six steps (63 first steps away), until the outcome changes; past that the run fails, naming cell, pin, check and slews. The bisection then takes a counted number of steps to a bracket of 1 ps and keeps its passing end. The step limit is 10 ps. In scratch runs on 2026-12-20, whose scripts are not kept, 5 ps gave the same values for DFFRN_X1's setup of D rising at two slews, and 15 ps moved SYNC2RN_X1's holds at the slowest slews by up to 8 ps.
 - **Energy.** An edge's energy is VDD times the charge from VDD over its window, less the load's charge where Q rises, less leakage. An input that moves no node of the cell only trades charge with VDD through junction and coupling capacitance, so its cycle energy is zero but for the integration; the characteriser allows it 0.0005 pJ below zero and no more.
 - **Leakage.** A floating node between two off transistors settles through leakage alone, over microseconds, so a transient would have to run that long. Each state is set up with fast edges in a short transient that prints every net of the cell at its end, and an operating point then starts from those levels with `.nodeset`. It keeps the latches in the state set up, which the run checks on Q, and lets the floating nodes find their DC level.
-- **Two-stage cells.** signoff does not simulate the constraints of SYNC2RN_X1 and RSTSYNC_X1, which have `vectors` for their logic. tests/test_two_stage_constraints.py runs each of them again through Q after the second clock edge at one grid point (constrained slew 0.51636 ns, CLK 0.0186 ns), with its own decks in tests/cases/two_stage/. It requires Q to be right at the Liberty value and wrong 30% shorter.
+- **Two-stage cells.** signoff does not simulate the constraints of SYNC2RN_X1 and RSTSYNC_X1, which have `vectors` for their logic. tests/test_two_stage_constraints.py runs each of them again through Q after the second clock edge at one grid point (constrained slew 0.51636 ns, CLK 0.0186 ns), with its own decks in tests/cases/two_stage/. It requires Q to be right at the Liberty value and wrong 30% shorter. Ten of its fourteen cases pass. Four are listed misses (strict xfail) and stand in signoff/pending: SYNC2RN_X1's hold of D rising (9 ps) and recovery (2 ps), and RSTSYNC_X1's recovery (6 ps) and removal (0 ps) still work 30% shorter. Through Q these limits lie a few ps lower than the Liberty gives. In a scratch probe of the hold, q1 stood at 0.41 to 0.74 V 0.3 ns after the edge for holds of 0 to 9 ps and had settled by 0.5 ns, after the window closed and long before the second stage samples it.
 - **Energies signoff does not simulate.** signoff finds no input sequence that shows the input energies of the two-stage cells or RSTSYNC_X1's CLK to Q energy. tests/test_flop_energy_second_sim.py simulates nine of them again with its own decks in tests/cases/flop_energy/, at 0.0966 ns and 0.0234 pF, and holds each edge within 10% of the Liberty. On 2026-12-20 they agreed within 0.5%, except the two negative RN release energies, which came out 2.7% and 5.7% smaller in magnitude.
 
 ### Views and run time
