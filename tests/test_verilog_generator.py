@@ -123,8 +123,8 @@ def edited(cell, old, new, after="", text=None):
 
 def compile_bench(cell, modules, tmp_path, specify):
     compiled = tmp_path / f"{cell}.vvp"
-    build = run_tool(["iverilog", "-g2012", "-gspecify" if specify else "-gno-specify", "-Wall", "-o", str(compiled),
-                      str(BENCHES[cell]), str(modules / f"{cell}.v")], tmp_path)
+    build = run_tool(["iverilog", "-g2012", "-gspecify" if specify else "-gno-specify", "-Wall", "-I", str(CASES),
+                      "-o", str(compiled), str(BENCHES[cell]), str(modules / f"{cell}.v")], tmp_path)
     assert build.returncode == 0, build.stdout + build.stderr
     assert not (build.stdout + build.stderr).strip(), build.stdout + build.stderr
     return run_tool(["vvp", "-n", str(compiled)], tmp_path)

@@ -3,22 +3,9 @@
 module dffrn_tb;
   reg d, clk, rn;
   wire q;
-  integer checks, errors;
-  realtime edge_time, changed;
+  `include "verilog_made_up_seq_checks.vh"
 
   DFFRN_X1 flop (.D(d), .CLK(clk), .RN(rn), .Q(q));
-
-  always @(q) changed = $realtime;
-
-  task expect_q(input value, input [8*48-1:0] what);
-    begin
-      checks = checks + 1;
-      if (q !== value) begin
-        errors = errors + 1;
-        $display("FAIL %0s: Q is %b at %0.3f ns, not %b", what, q, $realtime, value);
-      end
-    end
-  endtask
 
   initial begin
     checks = 0;

@@ -3,22 +3,9 @@
 module rstsync_tb;
   reg clk, rn;
   wire q;
-  integer checks, errors;
-  realtime edge_time, changed;
+  `include "verilog_made_up_seq_checks.vh"
 
   RSTSYNC_X1 synchroniser (.CLK(clk), .RN(rn), .Q(q));
-
-  always @(q) changed = $realtime;
-
-  task expect_q(input value, input [8*48-1:0] what);
-    begin
-      checks = checks + 1;
-      if (q !== value) begin
-        errors = errors + 1;
-        $display("FAIL %0s: Q is %b at %0.3f ns, not %b", what, q, $realtime, value);
-      end
-    end
-  endtask
 
   initial begin
     checks = 0;
