@@ -6,20 +6,27 @@ TECH_LEF ?= $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
 PDK_ROOT ?= /opt/pdk
 KIT_LIB ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-CELLS := XOR2_X1 FA_X1 DFFRN_X1 SYNC2RN_X1 RSTSYNC_X1 TAP FILL1
+CELLS := XOR2_X1 FA_X1 DFFRN_X1 SYNC2RN_X1 RSTSYNC_X1 NAND2_X1 MUX2_X1 INV_X1 INV_X4 BUF_X4 TIEHILO TAP FILL1 FILL2
 LEF_CLASS_XOR2_X1 := CORE
 LEF_CLASS_FA_X1 := CORE
 LEF_CLASS_DFFRN_X1 := CORE
 LEF_CLASS_SYNC2RN_X1 := CORE
 LEF_CLASS_RSTSYNC_X1 := CORE
+LEF_CLASS_NAND2_X1 := CORE
+LEF_CLASS_MUX2_X1 := CORE
+LEF_CLASS_INV_X1 := CORE
+LEF_CLASS_INV_X4 := CORE
+LEF_CLASS_BUF_X4 := CORE
+LEF_CLASS_TIEHILO := CORE
 LEF_CLASS_TAP := CORE WELLTAP
 LEF_CLASS_FILL1 := CORE SPACER
+LEF_CLASS_FILL2 := CORE SPACER
 
 # cells with Liberty and Verilog, and the corner they are characterised at
-CHAR_CELLS := XOR2_X1 FA_X1 DFFRN_X1 SYNC2RN_X1 RSTSYNC_X1
+CHAR_CELLS := XOR2_X1 FA_X1 DFFRN_X1 SYNC2RN_X1 RSTSYNC_X1 NAND2_X1 MUX2_X1 INV_X1 INV_X4 BUF_X4 TIEHILO
 CORNER := typ_1p20V_25C
 
-.PHONY: all library characterisation rules gds lef tracks extract lib verilog ring access sizing adder flops test pytest signoff views clean
+.PHONY: all library characterisation rules gds lef tracks extract lib verilog ring access sizing adder flops gates test pytest signoff views clean
 
 all: library characterisation
 
@@ -92,6 +99,12 @@ adder:
 # DFFRN_X1 against the kit's flop from the committed Liberty, and the two-stage cells against two kit flops
 flops: $(SETUP)
 	$(PYTHON) benches/flop_figures.py --lib lib/dds11t_$(CORNER).lib --kit $(KIT_LIB)
+
+# the gates and the tie against their kit neighbours from the committed Liberty, and the drive of
+# INV_X4 and BUF_X4 against INV_X1
+gates: $(SETUP)
+	$(PYTHON) benches/cell_figures.py --lib lib/dds11t_$(CORNER).lib --kit $(KIT_LIB) \
+	    XOR2_X1 NAND2_X1 MUX2_X1 INV_X1 INV_X4 BUF_X4 TIEHILO
 
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests

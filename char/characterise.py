@@ -52,6 +52,7 @@ class Cell:
     outputs: tuple
     functions: dict                # output to its Liberty function text
     area: float                    # um2
+    drive: float = 1.0             # output strength over an X1 cell's, which shortens the step limit
 
 
 @dataclass(frozen=True)
@@ -119,7 +120,11 @@ def parse_function(text, inputs, where):
         function = parse_boolean_function(text)
     except Exception as error:
         raise CharError(f"{where}: function {text!r} does not parse: {str(error).splitlines()[0]}") from None
-    unknown = sorted(symbol.name for symbol in function.free_symbols if symbol.name not in inputs)
+    named = sorted(symbol.name for symbol in function.free_symbols)
+    if named and not inputs:
+        raise CharError(f"{where}: function {text!r} names {', '.join(named)}, but a cell without inputs "
+                        f"takes a constant 0 or 1")
+    unknown = [symbol for symbol in named if symbol not in inputs]
     if unknown:
         raise CharError(f"{where}: function {text!r} uses {', '.join(unknown)}, which are not inputs")
     return function
@@ -145,15 +150,22 @@ def load_cell(name, table, netlist_dir, lef_dir):
     if any(supply not in ports for supply in SUPPLIES):
         raise CharError(f"{name}: the cell table lists no {' and '.join(SUPPLIES)} port")
 
-    text, found = read_netlist(netlist_dir, name)
-    if found != ports:
-        raise CharError(f"{name}: the netlist has ports {' '.join(found)}, the cell table {' '.join(ports)}")
-
     outputs = tuple(port for port in ports if port in functions)
     inputs = tuple(port for port in ports if port not in functions and port not in SUPPLIES)
     for output in outputs:
-        parse_function(functions[output], inputs, f"{name} {output}")
-    return Cell(name, ports, inputs, outputs, functions, read_area(lef_dir, name)), text
+        function = parse_function(functions[output], inputs, f"{name} {output}")
+        if inputs and len({evaluate(function, dict(zip(inputs, levels))) for levels in states(inputs)}) == 1:
+            raise CharError(f"{name} {output}: function {functions[output]!r} is constant, which only a cell "
+                            f"without inputs may have")
+
+    drive = entry.get("drive", 1.0)
+    if isinstance(drive, bool) or not isinstance(drive, (int, float)) or not drive >= 1:
+        raise CharError(f"{name}: drive {drive!r} is not a number of at least 1")
+
+    text, found = read_netlist(netlist_dir, name)
+    if found != ports:
+        raise CharError(f"{name}: the netlist has ports {' '.join(found)}, the cell table {' '.join(ports)}")
+    return Cell(name, ports, inputs, outputs, functions, read_area(lef_dir, name), float(drive)), text
 
 
 # ARCS
@@ -220,7 +232,7 @@ def transition_deck(cell, corner, sensitisation, slew, loads):
         f".param ramp={number(ramp(slew) * 1e-9)}",
         f".param settle={{{SETTLE_RAMPS}*ramp + {number(SETTLE_PER_PF * 1e3)}*cload + "
         f"{number(SETTLE_FLOOR * 1e-9)}}}",
-        f".param tmax={{({number(OUTPUT_EDGE * 1e-9)} + {number(OUTPUT_EDGE_PER_PF * 1e3)}*cload)/"
+        f".param tmax={{({number(OUTPUT_EDGE * 1e-9)} + {number(OUTPUT_EDGE_PER_PF / cell.drive * 1e3)}*cload)/"
         f"{STEPS_PER_EDGE}}}",
         f".param t0={number(LEAD * 1e-9)}",
         ".param t1={t0 + ramp + settle}",
@@ -268,7 +280,8 @@ def transition_deck(cell, corner, sensitisation, slew, loads):
 
 def leakage_deck(cell, corner, levels):
     pairs = tuple(zip(cell.inputs, levels))
-    label = f"{cell.name} leakage when {condition(pairs)}"
+    when = condition(pairs)
+    label = f"{cell.name} leakage" + (f" when {when}" if when else "")
     lines = deck_head(cell, corner, label)
     lines += [f"VIN_{name} {node(name)} 0 {number(corner.vdd) if level else 0}" for name, level in pairs]
     # The inputs held high feed gate leakage that is about as large as the cell's own, so every
@@ -278,8 +291,8 @@ def leakage_deck(cell, corner, levels):
     lines += [instance(cell), "", ".control", "set num_threads=1", "set numdgt=10", "op",
               f"let leakage = -({power})", "print leakage", ".endc", ".end"]
     bits = "".join(str(level) for level in levels)
-    return Deck(f"{cell.name}_leakage_{bits}", cell.name, label, "\n".join(lines) + "\n", ("leakage",),
-                state=tuple(levels))
+    name = f"{cell.name}_leakage" + (f"_{bits}" if bits else "")
+    return Deck(name, cell.name, label, "\n".join(lines) + "\n", ("leakage",), state=tuple(levels))
 
 
 def simulated(axis, point):

@@ -306,8 +306,12 @@ def cell_group(cell, slews, loads, constraint_slews):
     for i, state in enumerate(leakage):
         state_where = f"{where} leakage[{i}]"
         when = require(state, "when", state_where)
+        if when is not None and not observable:
+            raise LibertyError(f"{state_where}: when {when!r} in a cell without input pins, which has one state")
         if when is not None:
             literals(when, observable, state_where)
+        if when in (seen for seen, _ in leakage_states):
+            raise LibertyError(f"{state_where}: the state {when or 'without when'} is listed twice")
         leakage_states.append((when, finite(require(state, "value", state_where), f"{state_where}: value")))
 
     # Arcs
@@ -354,7 +358,10 @@ def cell_group(cell, slews, loads, constraint_slews):
     group = Group("cell", [cell_name])
     group["area"] = number(area)
     group["cell_leakage_power"] = number(sum(value for _, value in leakage_states) / len(leakage_states))
-    for when, value in leakage_states:
+
+    # A cell without inputs has its one state in cell_leakage_power alone, as the kit's tie cells do.
+    conditioned = [] if [when for when, _ in leakage_states] == [None] else leakage_states
+    for when, value in conditioned:
         state = Group("leakage_power", [], attributes=[Attribute("value", number(value))])
         if when is not None:
             state["when"] = EscapedString(when)
@@ -380,10 +387,16 @@ def cell_group(cell, slews, loads, constraint_slews):
                                     for power in pin_power if power.pin == pin_name)
         else:
             function = require(pin, "function", pin_where)
-            check_function(function, inputs + states, pin_where, what="input pins or states")
+            named = check_function(function, inputs + states, pin_where, what="input pins or states")
+            if not named and inputs:
+                raise LibertyError(f"{pin_where}: function {function!r} is constant, which only a cell "
+                                   f"without input pins may have")
             pin_group["function"] = EscapedString(function)
-            pin_group["max_capacitance"] = number(loads[-1])
-            pin_group["min_capacitance"] = number(loads[0])
+
+            # A constant output has no tables and so no load range, as in the kit's tie cells.
+            if named:
+                pin_group["max_capacitance"] = number(loads[-1])
+                pin_group["min_capacitance"] = number(loads[0])
             pin_arcs = [arc for arc in checked if arc.output == pin_name]
             pin_group.groups.extend(timing_group(arc, slews, loads) for arc in pin_arcs)
             pin_group.groups.extend(power_group(arc, slews, loads) for arc in pin_arcs)

@@ -9,17 +9,19 @@ reason for none, and the test or run that covers it. Later changes to the
 architecture get the same review by one reviewer, and their cases join the
 second table.
 
-We are in the third stage of the plan's order of work. Built now are the rule
-table (``tech/rules.py`` writing ``tech/rules.toml`` from the kit's JSON rule
-table and the extra-rules deck ``sg13g2_maximal.drc``), the template, the gdstk
-generator, the cells XOR2_X1, FA_X1, DFFRN_X1, SYNC2RN_X1, RSTSYNC_X1, TAP and
-FILL1 with CDL and LEF, our ring check (``rules/ring.drc`` with
-``tests/test_ring.py``), our pin-access check, the schematic-level sizing
-bench of the flops, the characteriser ``char/`` with typical Liberty and
-Verilog for XOR2_X1 and FA_X1, and sign-off in CI (``signoff run
+We are in the fourth stage of the plan's order of work. Built now are the
+rule table (``tech/rules.py`` writing ``tech/rules.toml`` from the kit's JSON
+rule table and the extra-rules deck ``sg13g2_maximal.drc``), the template,
+the gdstk generator, every cell of the library (XOR2_X1, FA_X1, DFFRN_X1,
+SYNC2RN_X1, RSTSYNC_X1, NAND2_X1, MUX2_X1, INV_X1, INV_X4, BUF_X4, TIEHILO,
+TAP, FILL1 and FILL2) with CDL and LEF, our ring check (``rules/ring.drc``
+with ``tests/test_ring.py``), our pin-access check, the schematic-level
+sizing bench of the flops, the characteriser ``char/`` with typical Liberty
+and Verilog for every cell with logic, and sign-off in CI (``signoff run
 signoff/dds11t.toml`` with drc, abutment, lvs, pex, lef, original, rebuilt,
 logic, liberty and arcs, and the faults ring_opening, dffrn_d_rn_swapped and
-sync2rn_stage_net_cut). The flops have no Liberty or Verilog yet.
+sync2rn_stage_net_cut). The block, the energy bench, the datasheet and the
+synchroniser study are not built yet.
 Where the part that a row needs is not built, the
 row names its test or run as the plan gives it and marks it *not built yet*.
 The mark goes when that test or run passes in CI.
@@ -47,8 +49,7 @@ Findings of the design review
        gate comes nearer than 0.48 um to a ring leg. The template derives
        these limits from the rule table, which takes the stricter value of
        the JSON table and the extra-rules deck.
-     - signoff drc and abutment on XOR2_X1, FA_X1, DFFRN_X1, SYNC2RN_X1,
-       RSTSYNC_X1, TAP and FILL1.
+     - signoff drc and abutment on every cell of the library.
    * - O2 FA_X1 and TIEHILO never reach the routed block
      - ABC leaves out multi-output cells, so a registered 4-bit add came out
        as NAND2, INV and XOR2, and no constant was left to need a tie.

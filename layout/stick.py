@@ -14,6 +14,8 @@ class Terminal:
     x: float
     column: int = -1
     y: float = 0.0        # contact cover edge that faces the channel
+    contact: float = None     # x of a gate's poly contact, when it sits beside its column
+    caps: str = "horizontal"  # end caps of that contact's Metal1
 
 
 @dataclass
@@ -39,7 +41,7 @@ def parse_row(text, default_width):
 
 class Stick:
     def __init__(self, name, nmos, pmos, n_width, p_width, bottom_clock, top_clock, tracks,
-                 template=None, rules=None, short_supplies=False):
+                 template=None, rules=None, short_supplies=False, side_contacts=False):
         if template is None:
             template, rules = tech.load()
         self.name, self.t, self.r = name, template, rules
@@ -47,6 +49,7 @@ class Stick:
         self.bottom_clock, self.top_clock = bottom_clock, top_clock
         self.tracks = tracks
         self.short_supplies = short_supplies      # supply contacts keep clear of the outer tracks too
+        self.side_contacts = side_contacts        # a poly contact may move beside its column, off a branch
         self.rows = {"N": parse_row(nmos, n_width), "P": parse_row(pmos, p_width)}
         gates = {side: [g for _, gs, _ in islands for g in gs] for side, islands in self.rows.items()}
         if gates["N"] != gates["P"]:
@@ -216,7 +219,7 @@ class Stick:
                 raise LayoutError(f"{self.cell.name}: no net {name} to route")
             y = self.tracks[track]
             branches += [(name, term, y) for term in self.trunk(self.nets[name], y, name in pins,
-                                                                taps.get(name))]
+                                                                taps.get(name), self.corridors(tracks, name))]
         for name, term, y in branches:
             self.branch(name, term, y)
         for name in pins:
@@ -224,7 +227,14 @@ class Stick:
                 self.claim(layers.METAL1, name, part)
                 self.cell.pin(name, *part, label=False)
 
-    def trunk(self, net, y, pin, taps):
+    def corridors(self, tracks, name):
+        """Where the branches of the other nets will run, from each contact to its track."""
+        half = self.r["M1.a"] / 2
+        return [(term.x - half, min(term.y, self.tracks[track]), term.x + half, max(term.y, self.tracks[track]))
+                for other, track in tracks.items() if other != name and other in self.nets
+                for term in self.nets[other].terminals if term.kind != "G"]
+
+    def trunk(self, net, y, pin, taps, corridors=()):
         c, r = self.cell, self.r
         cont_half = r["Cnt.a"] / 2
         pad_cap = cont_half + r["M1.c1"]
@@ -232,19 +242,32 @@ class Stick:
         if net.name in (self.bottom_clock, self.top_clock):
             gates = [term for term in terms if term.kind == "G" and term.column in (taps or [])]
             terms = [term for term in terms if term.kind != "G"] + gates
-        xs = [term.x for term in terms]
-        x0 = min(xs) - (pad_cap if any(t.kind == "G" and t.x == min(xs) for t in terms) else cont_half)
-        x1 = max(xs) + (pad_cap if any(t.kind == "G" and t.x == max(xs) for t in terms) else cont_half)
+        for term in terms:
+            if term.kind == "G" and self.side_contacts:
+                term.contact, term.caps = self.side_contact(net.name, term, y, corridors)
+        xs = [self.contact_of(term) for term in terms]
+        capped = [self.contact_of(t) for t in terms if t.kind == "G" and t.caps == "horizontal"]
+        x0 = min(xs) - (pad_cap if min(xs) in capped else cont_half)
+        x1 = max(xs) + (pad_cap if max(xs) in capped else cont_half)
+        # a short trunk grows to the Metal1 minimum area on both sides, or on one side where
+        # the other would meet a neighbouring branch
         shortfall = r["M1.d"] / r["M1.a"] - (x1 - x0)
+        boxes = [(x0, y - cont_half, x1, y + cont_half)]
         if shortfall > 0:
-            grow = math.ceil(shortfall / 2 / 0.005 - 1e-6) * 0.005
-            x0, x1 = snap(x0 - grow), snap(x1 + grow)
-        box = (x0, y - cont_half, x1, y + cont_half)
+            half = math.ceil(shortfall / 2 / 0.005 - 1e-6) * 0.005
+            whole = math.ceil(shortfall / 0.005 - 1e-6) * 0.005
+            boxes = [(snap(x0 - half), y - cont_half, snap(x1 + half), y + cont_half),
+                     (snap(x0 - whole), y - cont_half, x1, y + cont_half),
+                     (x0, y - cont_half, snap(x1 + whole), y + cont_half)]
+            boxes = [box for box in boxes if box[0] >= 0 and box[2] <= c.width] or boxes[:1]
         for term in terms:
             if term.kind == "G":
                 self.check_poly_contact(net.name, term, y)
-        if self.blocked(layers.METAL1, net.name, box, r["M1.b"]):
+        free = [box for box in boxes if not self.blocked(layers.METAL1, net.name, box, r["M1.b"])]
+        if not free:
             raise LayoutError(f"{c.name}: trunk of {net.name} on track {y:.2f} meets another net")
+        clear = [box for box in free if not any(self.near(box, corridor, r["M1.b"]) for corridor in corridors)]
+        box = (clear or free)[0]
         self.claim(layers.METAL1, net.name, box)
         if pin:
             c.pin(net.name, *box)
@@ -308,6 +331,42 @@ class Stick:
                 return parts
         raise LayoutError(f"{self.cell.name}: pin {name} cannot reach {need} free grid points")
 
+    @staticmethod
+    def contact_of(term):
+        return term.x if term.contact is None else term.contact
+
+    def side_contact(self, name, term, y, corridors):
+        """The x and end caps of a gate's poly contact: on its column, or moved sideways along the
+        track until its Metal1 keeps M1.b from the other nets' branches while its poly pad keeps
+        Gat.b from the neighbouring gate columns. Horizontal caps come first; vertical caps are
+        narrower in x."""
+        r = self.r
+        cap = r["Cnt.a"] / 2 + r["M1.c1"]
+        half = r["Cnt.a"] / 2
+        shapes = {"horizontal": (cap, half), "vertical": (half, cap)}
+        pad = r["Cnt.a"] / 2 + r["Cnt.d"]
+        gate_half = r["Gat.a"] / 2
+        others = [x for x in self.columns if x != term.x]
+        for step in range(0, 61):
+            for x, caps in ((x, caps) for x in sorted({snap(term.x - step * 0.005), snap(term.x + step * 0.005)})
+                            for caps in shapes):
+                wide, tall = shapes[caps]
+                box = (x - wide, y - tall, x + wide, y + tall)
+                if any(self.near(box, corridor, r["M1.b"]) for corridor in corridors):
+                    continue
+                if self.blocked(layers.METAL1, name, box, r["M1.b"]):
+                    continue
+                if self.blocked(layers.GATPOLY, name, (x - pad, y - pad, x + pad, y + pad), r["Gat.b"]):
+                    continue
+                if any(abs(x - other) < pad + gate_half + r["Gat.b"] - 1e-6 for other in others):
+                    continue
+                if x - pad < self.t.devices.gate_x_min - gate_half or x + pad > self.cell.width - \
+                        self.t.devices.gate_x_min + gate_half:
+                    continue
+                return x, caps
+        raise LayoutError(f"{self.cell.name}: no place on track {y:.2f} for the poly contact of {name} "
+                          f"at x = {term.x:.3f}")
+
     def check_poly_contact(self, name, term, y):
         r = self.r
         pad = r["Cnt.a"] / 2 + r["Cnt.d"]
@@ -321,9 +380,19 @@ class Stick:
         r = self.r
         cap = r["Cnt.a"] / 2 + r["M1.c1"]
         half = r["Cnt.a"] / 2
-        box = (term.x - cap, y - half, term.x + cap, y + half)
+        x = self.contact_of(term)
+        box = (x - cap, y - half, x + cap, y + half) if term.caps == "horizontal" else \
+            (x - half, y - cap, x + half, y + cap)
         self.claim(layers.METAL1, name, box)
-        self.cell.poly_contact(term.x, y, caps="horizontal")
+        pad = r["Cnt.a"] / 2 + r["Cnt.d"]
+        if self.side_contacts and self.blocked(layers.GATPOLY, name, (x - pad, y - pad, x + pad, y + pad), r["Gat.b"]):
+            raise LayoutError(f"{self.cell.name}: poly contact of {name} at ({x:.3f}, {y:.2f}) is too close "
+                              f"to another poly contact")
+        self.claim(layers.GATPOLY, name, (x - pad, y - pad, x + pad, y + pad))
+        self.cell.poly_contact(x, y, caps=term.caps)
+        if x != term.x:
+            gate_half = r["Gat.a"] / 2
+            self.cell.poly(min(x, term.x - gate_half), y - pad, max(x, term.x + gate_half), y + pad)
 
     def branch(self, name, term, y):
         """Metal1 from a contact to its trunk, or Metal2 over two vias where that would cross."""
@@ -374,6 +443,12 @@ class Stick:
         self.claim(layers.METAL1, name, box)
         self.cell.metal1(*box)
 
+    @staticmethod
+    def near(box, other, space):
+        x0, y0, x1, y1 = box
+        a0, b0, a1, b1 = other
+        return x0 < a1 + space - 1e-6 and a0 < x1 + space - 1e-6 and y0 < b1 + space - 1e-6 and b0 < y1 + space - 1e-6
+
     def claim(self, layer, name, box):
         self.shapes.append((layer, name, box))
 
@@ -389,10 +464,11 @@ class Stick:
 
 
 def row_cell(name, nmos, pmos, routes, pins, taps=None, widths=(0.42, 0.64), clocks=("clkn", "clkp"),
-             short_supplies=False):
+             short_supplies=False, side_contacts=False):
     """Draw and route a stick cell; the clocks are tapped at their first gate columns unless
     taps names others."""
-    stick = Stick(name, nmos, pmos, *widths, *clocks, TRACKS, short_supplies=short_supplies)
+    stick = Stick(name, nmos, pmos, *widths, *clocks, TRACKS, short_supplies=short_supplies,
+                  side_contacts=side_contacts)
     stick.layout()
     if taps is None:
         taps = {clock: [stick.gate_nets.index(clock)] for clock in clocks if clock in stick.gate_nets}

@@ -14,7 +14,8 @@ PDK = "ihp-sg13g2"
 LIBERTY = ROOT / "lib/dds11t_typ_1p20V_25C.lib"
 EXTRACTED = ROOT / "build/extracted"
 
-PORTS = {"SYNC2RN_X1": ("D", "CLK", "RN", "Q", "VDD", "VSS"), "RSTSYNC_X1": ("CLK", "RN", "Q", "VDD", "VSS")}
+PORTS = {"SYNC2RN_X1": ("D", "CLK", "RN", "Q", "VDD", "VSS"), "RSTSYNC_X1": ("CLK", "RN", "Q", "VDD", "VSS"),
+         "TIEHILO": ("HI", "LO", "VDD", "VSS")}
 NODES = {"VDD": "vdd", "VSS": "0"}
 
 INDEX_TOLERANCE = 1e-6             # in the axis's unit, between an index point and the grid point

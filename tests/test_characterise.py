@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import os
 import re
@@ -8,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from char import characterise as char
+from char.liberty import write_library
 from char.spice import run_decks
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -388,3 +390,127 @@ def test_leakage_counts_the_inputs_held_high():
     low_high = char.leakage_deck(cell, corner, (0, 1)).text
     assert "i(VIN_B) * 1.2" in low_high and "i(VIN_A)" not in low_high
     assert "i(VVDD) * 1.2" in low_high
+
+
+# CELLS WITHOUT INPUTS
+# The cell table's own TIEHILO entry runs on a made-up netlist and LEF of the same name.
+TIE_CELLS = CASES / "tie_cells.toml"
+
+
+@pytest.fixture(scope="module")
+def tie(tmp_path_factory):
+    run_dir = tmp_path_factory.mktemp("tie")
+    results = char.characterise(["TIEHILO"], CORNER, JOBS, run_dir, (SLEW, 0.174), (LOAD, 0.039), char.CELLS_FILE,
+                                CASES, CASES, report=lambda line: None)
+    table = char.load_cells_table(char.CELLS_FILE)
+    cell, _ = char.load_cell("TIEHILO", table, CASES, CASES)
+    deck, = char.cell_decks(cell, char.CORNERS[CORNER], (SLEW,), (LOAD,))
+    found = list(run_dir.glob(f"{CORNER}/w*/{deck.name}.log"))
+    assert len(found) == 1, deck.name
+    return results, cell, deck, found[0].read_text()
+
+
+def test_tie_cell_gives_constant_outputs_and_one_leakage(tie, tmp_path):
+    results, cell, _, _ = tie
+    assert (cell.inputs, cell.outputs) == ((), ("HI", "LO"))
+    tie_cell, = results["cells"]
+    assert tie_cell["area"] == 8.8704
+    assert tie_cell["pins"] == [{"name": "HI", "direction": "output", "function": "1"},
+                                {"name": "LO", "direction": "output", "function": "0"}]
+    assert tie_cell["arcs"] == []
+    state, = tie_cell["leakage"]
+    assert state["when"] is None and state["value"] > 0
+
+    write_library(results, tmp_path / "tie.lib")
+    text = (tmp_path / "tie.lib").read_text()
+    assert 'function : "1";' in text and 'function : "0";' in text
+    assert not re.search(r"\b(timing|internal_power|leakage_power)\b", text)
+
+
+def test_tie_leakage_deck_takes_power_from_vdd_alone(tie):
+    _, _, deck, _ = tie
+    assert (deck.name, deck.label, deck.state) == ("TIEHILO_leakage", "TIEHILO leakage", ())
+    assert "let leakage = -(i(VVDD) * 1.2)" in deck.text
+    assert "VIN_" not in deck.text and "\nop\n" in deck.text
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("CONSTANT_X1", "CONSTANT_X1 Y: function '1' is constant, which only a cell without inputs may have"),
+    ("CANCELLED_X1", "CANCELLED_X1 Z: function '(A*!A)' is constant"),
+    ("TIEFOLLOW_X1", "TIEFOLLOW_X1 HI: function '!LO' names LO, but a cell without inputs takes a constant"),
+    ("TIESUPPLY_X1", "TIESUPPLY_X1 HI: function 'VDD' names VDD, but a cell without inputs"),
+    ("TIEGARBLED_X1", "TIEGARBLED_X1 HI: function '1+' does not parse"),
+    ("TIENOSUPPLY_X1", "TIENOSUPPLY_X1: the cell table lists no VDD and VSS port"),
+    ("TIESTRAY_X1", "TIESTRAY_X1: the cell table needs ports and a function for each output"),
+])
+def test_tie_cell_table_refusals(tmp_path, name, expected):
+    with pytest.raises(char.CharError) as raised:
+        char.characterise([name], CORNER, JOBS, tmp_path, (SLEW,), (LOAD,), TIE_CELLS, CASES, CASES,
+                          report=lambda line: None)
+    assert expected in str(raised.value)
+
+
+def test_tie_leakage_ngspice_error_fails(tmp_path):
+    with pytest.raises(char.CharError) as raised:
+        char.characterise(["TIEBROKEN_X1"], CORNER, JOBS, tmp_path, (SLEW,), (LOAD,), TIE_CELLS, CASES, CASES,
+                          report=lambda line: None)
+    assert str(raised.value).startswith("TIEBROKEN_X1 leakage: ")
+    assert "unknown subckt" in str(raised.value)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("XDUT hi lo vdd 0 TIEHILO", "XDUT hi lo vdd TIEHILO"),
+    lambda text: text.replace("let leakage = -(", "let leakage = -(("),
+    lambda text: text[:text.index(".control")],
+], ids=["instance short of a node", "unclosed parenthesis", "cut off before control"])
+def test_garbled_tie_leakage_deck_fails(tie, tmp_path, garble):
+    _, cell, deck, _ = tie
+    garbled = dataclasses.replace(deck, text=garble(deck.text))
+    assert garbled.text != deck.text
+    folders = char.prepare_workers(tmp_path, 1, {cell.name: (CASES / "TIEHILO.spice").read_text()})
+    output, returncode, _ = run_decks(char.find_ngspice(), [garbled], folders)[deck.name]
+    value, problem = char.judge_leakage_deck(garbled, output, returncode)
+    assert value is None and problem.startswith("TIEHILO leakage: "), problem
+
+
+@pytest.mark.parametrize("edit, returncode, expected", [
+    (lambda log: log, 1, "exited with 1"),
+    (lambda log: with_value(log, "leakage", "1.93e-1x"), 0, "not a number"),
+    (lambda log: log + "leakage = 1.93e-11\n", 0, "printed 2 times"),
+    (lambda log: re.sub(r"^leakage\s*=.*$", "", log, flags=re.M), 0, "printed 0 times"),
+], ids=["non-zero exit", "value garbled", "printed twice", "not printed"])
+def test_recorded_tie_leakage_log_refusals(tie, edit, returncode, expected):
+    _, _, deck, log = tie
+    assert char.judge_leakage_deck(deck, log, 0)[1] is None
+    value, problem = char.judge_leakage_deck(deck, edit(log), returncode)
+    assert value is None and expected in problem, problem
+
+
+# DRIVE
+def drive_table(tmp_path, drive):
+    path = tmp_path / "cells.toml"
+    path.write_text(f'[BUF_X1]\nports = ["A", "Y", "VDD", "VSS"]\nfunctions = {{ Y = "A" }}\ndrive = {drive}\n')
+    return char.load_cells_table(path)
+
+
+def step_per_farad(cell):
+    deck = next(deck for deck in char.cell_decks(cell, char.CORNERS[CORNER], (SLEW,), (LOAD,))
+                if deck.sensitisation is not None)
+    found = re.search(r"^\.param tmax=\{\(\S+ \+ (\S+)\*cload\)/(\d+)\}", deck.text, re.M)
+    assert found, deck.text
+    return float(found.group(1)) / int(found.group(2))
+
+
+def test_drive_shortens_the_step_limit_in_proportion(tmp_path):
+    strong, _ = char.load_cell("BUF_X1", drive_table(tmp_path, 4), CASES, CASES)
+    plain, _ = char.load_cell("BUF_X1", char.load_cells_table(CASES / "cells.toml"), CASES, CASES)
+    assert plain.drive == 1.0 and strong.drive == 4.0
+    # 5 ns of output edge per pF in ten steps, so 0.5 ns a step per pF at X1 and 0.125 at X4
+    assert step_per_farad(plain) == pytest.approx(0.5e-9 * 1e12)
+    assert step_per_farad(strong) == pytest.approx(0.125e-9 * 1e12)
+
+
+@pytest.mark.parametrize("drive", ["0.5", "0", '"four"', "true", "-4"])
+def test_garbled_drive_is_refused(tmp_path, drive):
+    with pytest.raises(char.CharError, match="is not a number of at least 1"):
+        char.load_cell("BUF_X1", drive_table(tmp_path, drive), CASES, CASES)

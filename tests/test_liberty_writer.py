@@ -15,6 +15,7 @@ from char.liberty import LibertyError, literals, sdf_cond, write_library
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "liberty_made_up_xor2_fa.json"
 SEQUENTIAL_CASE = ROOT / "tests" / "cases" / "liberty_made_up_seq_flops.json"
+TIE_CASE = ROOT / "tests" / "cases" / "liberty_made_up_tie.json"
 LIBRARY = "dds11t_typ_1p20V_25C"
 SEQUENTIAL_CELLS = ["DFFRN_X1", "SYNC2RN_X1", "RSTSYNC_X1"]
 
@@ -668,4 +669,107 @@ def test_errors_name_where(tmp_path):
     case = sequential_results()
     sync(case)["sequential"][0]["next_state"] = "IQ"
     with pytest.raises(LibertyError, match=r"cell SYNC2RN_X1 ff \(IQ1,IQN1\): next_state 'IQ' names IQ"):
+        write_library(case, tmp_path / "bad.lib")
+
+
+# TIE CELL
+
+def tie_results():
+    return json.loads(TIE_CASE.read_text())
+
+
+def tie(case):
+    return cell_of(case, "TIEHILO")
+
+
+@pytest.fixture(scope="module")
+def tie_written(tmp_path_factory):
+    path = tmp_path_factory.mktemp("liberty") / f"{LIBRARY}.lib"
+    write_library(tie_results(), path)
+    return path
+
+
+def test_tie_cell_follows_the_kit(tie_written):
+    """sg13g2_tiehi and sg13g2_tielo carry area, cell_leakage_power and output pins with a constant function."""
+    case = tie(tie_results())
+    cell = parse_liberty(tie_written.read_text()).get_group("cell", "TIEHILO")
+    assert attribute_names(cell) == ["area", "cell_leakage_power"]
+    assert cell["area"] == rounded(case["area"])
+    assert cell["cell_leakage_power"] == rounded(case["leakage"][0]["value"]) == 19.309
+    assert [group.group_name for group in cell.groups] == ["pin", "pin"]
+    for pin, function in zip(cell.groups, ("1", "0")):
+        assert attribute_names(pin) == ["direction", "function"]
+        assert (pin["direction"], pin["function"].value) == ("output", function)
+        assert not pin.groups
+
+
+def test_tie_cell_rebuilds_to_the_same_bytes(tie_written, tmp_path):
+    case = tie_results()
+    tie(case)["leakage"][0]["value"] = 19.309449
+    write_library(case, tmp_path / "again.lib")
+    assert (tmp_path / "again.lib").read_bytes() == tie_written.read_bytes()
+
+
+def test_tie_cell_leaves_the_other_cells_alone(written, tmp_path):
+    case = results()
+    case["cells"].append(tie(tie_results()))
+    write_library(case, tmp_path / "both.lib")
+    text = (tmp_path / "both.lib").read_text()
+    assert text.startswith(written.read_text()[:written.read_text().rindex("}")])
+    assert "  cell (TIEHILO) {" in text
+
+
+def test_opensta_reads_the_tie_cell_without_warning(tie_written, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {tie_written}\n"
+                      f"report_lib_cell {LIBRARY}/TIEHILO\n"
+                      f"puts \"area [get_property [get_lib_cells {LIBRARY}/TIEHILO] area]\"\n")
+    result = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(script)], tmp_path)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not re.search(r"warning|error", output, re.I), output
+    assert re.findall(r"^ (\w+) output function=(\w+)$", output, re.M) == [("HI", "1"), ("LO", "0")], output
+    assert "->" not in output, output
+    assert re.search(r"^area 8\.870400$", output, re.M), output
+
+
+def test_yosys_reads_the_tie_cell(tie_written, tmp_path):
+    result = run_tool(["yosys", "-p", f"read_liberty -lib {tie_written}"], tmp_path)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not re.search(r"warning|error", output, re.I), output
+    assert "Imported 1 cell types" in output
+
+
+TIE_MALFORMED = {
+    "function names a stranger": lambda case: tie(case)["pins"][0].update(function="A"),
+    "function names the other output": lambda case: tie(case)["pins"][0].update(function="!LO"),
+    "function garbled": lambda case: tie(case)["pins"][1].update(function="0+"),
+    "leakage when names an output": lambda case: tie(case)["leakage"][0].update(when="HI"),
+    "leakage state listed twice": lambda case: tie(case)["leakage"].append(copy.deepcopy(tie(case)["leakage"][0])),
+    "missing leakage": lambda case: tie(case).update(leakage=[]),
+    "arc from an output": lambda case: tie(case)["arcs"].append({**copy.deepcopy(xor_arc(results())), "output": "HI",
+                                                                 "input": "LO", "when": None}),
+    "constant function beside inputs": lambda case: case["cells"].append(
+        {**cell_of(results(), "XOR2_X1"), "arcs": [],
+         "pins": cell_of(results(), "XOR2_X1")["pins"][:2] + [{"name": "Y", "direction": "output",
+                                                               "function": "1"}]}),
+}
+
+
+@pytest.mark.parametrize("fault", TIE_MALFORMED)
+def test_malformed_tie_results_fail(fault, tmp_path):
+    case = tie_results()
+    TIE_MALFORMED[fault](case)
+    output = tmp_path / "bad.lib"
+    with pytest.raises(LibertyError):
+        write_library(case, output)
+    assert not output.exists()
+
+
+def test_constant_function_beside_inputs_names_cell_and_pin(tmp_path):
+    case = results()
+    cell_of(case, "XOR2_X1")["pins"][2]["function"] = "0"
+    with pytest.raises(LibertyError, match=r"cell XOR2_X1 pin Y: function '0' is constant, which only a cell "
+                                           r"without input pins may have"):
         write_library(case, tmp_path / "bad.lib")

@@ -9,12 +9,13 @@ TEMPLATE, RULES = tech.load()
 TRACKS = (1.26, 1.68, 2.10, 2.52, 2.94)
 
 
-def stick(nmos, pmos):
-    return Stick("STICKTEST", nmos, pmos, 0.42, 0.64, "clkn", "clkp", TRACKS, TEMPLATE, RULES)
+def stick(nmos, pmos, side_contacts=False):
+    return Stick("STICKTEST", nmos, pmos, 0.42, 0.64, "clkn", "clkp", TRACKS, TEMPLATE, RULES,
+                 side_contacts=side_contacts)
 
 
-def routed(nmos, pmos, routes, pins):
-    made = stick(nmos, pmos)
+def routed(nmos, pmos, routes, pins, side_contacts=False):
+    made = stick(nmos, pmos, side_contacts)
     made.layout()
     made.route(routes, pins)
     return made
@@ -62,6 +63,28 @@ def test_inverter_output_passes_the_input_pad_on_metal2():
     made = routed("Y A VSS", "Y A VDD", {"A": 2, "Y": 3}, ("A", "Y"))
     assert [net for net, _ in metal2(made)] == ["Y"]
     made.cell.check_pins()
+
+
+@pytest.mark.parametrize("nmos, pmos, away", [("Y A VSS", "Y A VDD", +1), ("VSS A Y", "VDD A Y", -1)])
+def test_side_contact_moves_the_input_pad_off_the_output_branch(nmos, pmos, away):
+    made = routed(nmos, pmos, {"A": 2, "Y": 3}, ("A", "Y"), side_contacts=True)
+    assert metal2(made) == []
+    gate = made.nets["A"].terminals[0]
+    assert (gate.contact - gate.x) * away > 0
+    y_metal = [box for layer, net, box in made.shapes if layer == layers.METAL1 and net == "Y"]
+    a_metal = [box for layer, net, box in made.shapes if layer == layers.METAL1 and net == "A"]
+    for a0, b0, a1, b1 in a_metal:
+        for c0, d0, c1, d1 in y_metal:
+            if b0 < d1 and d0 < b1:
+                assert max(c0 - a1, a0 - c1) >= RULES["M1.b"] - 1e-6
+    made.cell.check_pins()
+
+
+def test_side_contact_between_two_branches_stops():
+    made = stick("Y A Z", "Y A Z", side_contacts=True)
+    made.layout()
+    with pytest.raises(LayoutError, match="no place on track 2.10 for the poly contact of A"):
+        made.route({"A": 2, "Y": 3, "Z": 1}, ("A", "Y", "Z"))
 
 
 @pytest.mark.parametrize("routes", [{"p": 1, "q": 3}, {"p": 3, "q": 1}])

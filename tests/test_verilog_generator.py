@@ -20,6 +20,8 @@ RESULTS = CASES / "liberty_made_up_xor2_fa.json"
 EDGE_CELLS = CASES / "verilog_made_up_edge_cells.lib"
 GARBLED = CASES / "verilog_made_up_garbled.lib"
 TESTBENCH = CASES / "verilog_truth_tb.v"
+TIE_RESULTS = CASES / "liberty_made_up_tie.json"
+TIE_BENCH = CASES / "verilog_made_up_tie_tb.v"
 SEQUENTIAL = CASES / "verilog_made_up_seq_cells.lib"
 BENCHES = {
     "DFFRN_X1": CASES / "verilog_made_up_seq_dffrn_tb.v",
@@ -702,3 +704,55 @@ def test_flop_benches_in_icarus(flops, tmp_path, cell, specify):
     assert set(measured) == set(expected) - ({"clock_to_q_fall"} if cell == "RSTSYNC_X1" else set()), run.stdout
     for key, value in measured.items():
         assert float(value) == pytest.approx(expected[key] if specify else 0, abs=0.001), key
+
+
+# TIE CELL
+
+@pytest.fixture(scope="module")
+def tie(tmp_path_factory):
+    return generate(tmp_path_factory.mktemp("tie"), json.loads(TIE_RESULTS.read_text())) / "TIEHILO.v"
+
+
+def test_tie_module(tie):
+    assert tie.read_text().splitlines()[1:] == [
+        "`timescale 1ns/1ps",
+        "`celldefine",
+        "module TIEHILO (HI, LO);",
+        "  output HI;",
+        "  output LO;",
+        "",
+        "  assign HI = 1'b1;",
+        "  assign LO = 1'b0;",
+        "endmodule",
+        "`endcelldefine",
+    ]
+
+
+def test_gates_keep_their_modules_beside_the_tie(modules, tmp_path):
+    case = results()
+    case["cells"] += json.loads(TIE_RESULTS.read_text())["cells"]
+    out = generate(tmp_path, case)
+    assert sorted(path.name for path in out.iterdir()) == ["FA_X1.v", "TIEHILO.v", "XOR2_X1.v"]
+    for name in ("FA_X1.v", "XOR2_X1.v"):
+        assert (out / name).read_bytes() == (modules / name).read_bytes()
+
+
+def test_tools_accept_the_tie(tie, tmp_path):
+    tools_accept(tie, tmp_path)
+    result = run_tool(["yosys", "-p", f"read_verilog {tie}; hierarchy -check -top TIEHILO; proc; "
+                                      "sat -verify -prove HI 1 -prove LO 0"], tmp_path)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not re.search(r"warning|error", output, re.I), output
+    assert "SAT proof finished - no model found: SUCCESS!" in output
+
+
+@pytest.mark.parametrize("specify", ["-gspecify", "-gno-specify"])
+def test_tie_bench_in_icarus(tie, tmp_path, specify):
+    compiled = tmp_path / "tie.vvp"
+    build = run_tool(["iverilog", "-g2012", specify, "-Wall", "-o", str(compiled), str(TIE_BENCH), str(tie)],
+                     tmp_path)
+    assert build.returncode == 0 and not (build.stdout + build.stderr).strip(), build.stdout + build.stderr
+    run = run_tool(["vvp", "-n", str(compiled)], tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert re.findall(r"^outputs (\S) (\S)$", run.stdout, re.M) == [("1", "0")] * 2, run.stdout

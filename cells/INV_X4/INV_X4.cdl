@@ -1,0 +1,12 @@
+* INV_X4: Y = !A, four fingers of INV_X1's devices
+.SUBCKT INV_X4 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN2 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MN3 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP2 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP3 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ENDS

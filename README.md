@@ -13,10 +13,17 @@ Layout is generated in Python with gdstk. tech/rules.py reads the rule values ou
 | DFFRN_X1 | rising-edge flop, RN low clears Q | 11.04 x 4.62 | 51.01 | sg13g2_dfrbpq_1 (12.96 x 3.78) | 48.99 |
 | SYNC2RN_X1 | two such stages in series, common clear | 18.72 x 4.62 | 86.49 | two sg13g2_dfrbpq_1 | 97.98 |
 | RSTSYNC_X1 | reset synchroniser, Q rises on the second CLK edge after RN rises | 19.20 x 4.62 | 88.70 | two sg13g2_dfrbpq_1 | 97.98 |
+| NAND2_X1 | Y = !(A & B) | 2.40 x 4.62 | 11.09 | sg13g2_nand2_1 (1.92 x 3.78) | 7.26 |
+| MUX2_X1 | Y = S ? A1 : A0 | 5.28 x 4.62 | 24.39 | sg13g2_mux2_1 (4.80 x 3.78) | 18.14 |
+| INV_X1 | Y = !A | 1.92 x 4.62 | 8.87 | sg13g2_inv_1 (1.44 x 3.78) | 5.44 |
+| INV_X4 | Y = !A, four times INV_X1's drive | 3.36 x 4.62 | 15.52 | sg13g2_inv_4 (2.88 x 3.78) | 10.89 |
+| BUF_X4 | Y = A, INV_X4's output stage | 4.32 x 4.62 | 19.96 | sg13g2_buf_4 (3.84 x 3.78) | 14.52 |
+| TIEHILO | HI = 1, LO = 0 | 3.36 x 4.62 | 15.52 | sg13g2_tiehi and sg13g2_tielo (1.92 x 3.78 each) | 14.52 |
 | TAP | ring and well ties only | 0.96 x 4.62 | 4.44 | none | |
 | FILL1 | ring and wells only | 0.48 x 4.62 | 2.22 | sg13g2_fill_1 (0.48 x 3.78) | 1.81 |
+| FILL2 | ring and wells only | 0.96 x 4.62 | 4.44 | sg13g2_fill_2 (0.96 x 3.78) | 3.63 |
 
-Areas are signoff's lvs figures (for example FA_X1.area_um2 = 42.134, DFFRN_X1.area_um2 = 51.005, SYNC2RN_X1.area_um2 = 86.486, RSTSYNC_X1.area_um2 = 88.704) from `signoff run signoff/dds11t.toml` on 2026-12-20. Sizes are the LEF SIZE lines of lef/NAME.lef. XOR2_X1 is 37% larger than the kit cell. The ring legs and their spacing keep device Activ at least 0.36 um inside each side of the cell, and the 11-track height adds 0.84 um over the kit's 3.78 um. DFFRN_X1 is 4% larger than sg13g2_dfrbpq_1. The two-stage cells are 12% and 9% smaller than two kit flops, and their two stages share one pair of clock inverters and one ring.
+Areas are signoff's lvs figures (for example FA_X1.area_um2 = 42.134, DFFRN_X1.area_um2 = 51.005, SYNC2RN_X1.area_um2 = 86.486, RSTSYNC_X1.area_um2 = 88.704, MUX2_X1.area_um2 = 24.394, INV_X1.area_um2 = 8.8704) from `signoff run signoff/dds11t.toml` on 2026-12-20. Sizes are the LEF SIZE lines of lef/NAME.lef. XOR2_X1 is 37% larger than the kit cell. The ring legs and their spacing keep device Activ at least 0.36 um inside each side of the cell, and the 11-track height adds 0.84 um over the kit's 3.78 um. DFFRN_X1 is 4% larger than sg13g2_dfrbpq_1. The two-stage cells are 12% and 9% smaller than two kit flops, and their two stages share one pair of clock inverters and one ring. The small cells pay most for the ring: one gate column needs 1.53 um between the cell's sides (0.36 um to each ring leg, a contact on each side of the gate), so INV_X1 takes four sites where sg13g2_inv_1 takes three and is 63% larger. NAND2_X1 is 53%, INV_X4 43%, BUF_X4 37% and MUX2_X1 34% larger than their kit neighbours, TIEHILO 7% larger than the kit's two tie cells together, and FILL2 22% larger than sg13g2_fill_2 by the height alone.
 
 XOR2_X1 is a NOR2 feeding an AOI21 whose AND term is A & B (ten transistors, cells/XOR2_X1/XOR2_X1.cdl). The NMOS diffusion runs unbroken under all five gates and the PMOS diffusion breaks once. A and B reach their second gates through poly channels drawn under the NMOS and over the PMOS rows, so the cell uses Metal1 only.
 
@@ -34,6 +41,43 @@ The layout comes from layout/stick.py. The NMOS row runs CO's inverter and the c
 
 The kit path runs through sg13g2_xor2_1 and then sg13g2_a21o_1, since ABC maps CO = B & (A ^ CI) | A & CI. Both figures come from `make adder` on 2026-12-20, which times FA_X1 from lib/dds11t_typ_1p20V_25C.lib and the kit's mapping from the kit's typical Liberty with benches/adder_carry.tcl.
 
+## Gates, buffers and the tie
+
+NAND2_X1, MUX2_X1, INV_X1, INV_X4, BUF_X4 and TIEHILO are stick cells from layout/stick.py, as the adder and the flops are, and use Metal1 only. The X1 devices are 0.74 um NMOS and 1.12 um PMOS, the widths of the kit's X1 cells.
+
+| cell | circuit | transistors |
+| --- | --- | --- |
+| INV_X1 | one inverter | 2 |
+| INV_X4 | four INV_X1 fingers, A joined in the poly channel under the NMOS | 8 |
+| BUF_X4 | an inverter of two fingers into INV_X4's four | 12 |
+| NAND2_X1 | A next to the output in the NMOS stack | 4 |
+| MUX2_X1 | sn = !S, y0 = !(A0 & sn), y1 = !(A1 & S), Y = !(y0 & y1) | 14 |
+| TIEHILO | internal nodes a (low) and b (high) in a loop, HI from a PMOS gated by a, LO from an NMOS gated by b | 8 |
+
+- **MUX2_X1.** The pins are A0, A1, S and Y, as on sg13g2_mux2_1 (the plan's cell table calls the data pins A and B). The kit's cell is one complex gate and an output inverter (12 transistors). In a stick layout every gate column is shared by an NMOS and a PMOS. That gate's NMOS puts A0 in series with the inverted select and its PMOS puts A0 in series with S, so every column order breaks the diffusion rows twice. We tried 144 pairs of diffusion rows with two breaks, each with 400 random track assignments and both S columns as S's contact, and none of them routed on the five tracks with room for the contacts of A0 and A1. The select inverter and three NAND2 (14 transistors) break the rows once, and a search of the same kind (60 random track assignments for each of 192 row pairs) found five that route, one of them on Metal1 alone. The search scripts are not part of the repository. Y's pull-down is two 0.74 um devices in series, as in NAND2_X1, so Y falls more slowly than it rises.
+- **BUF_X4.** With a one-finger input stage the contact of A would sit between the an contact and the next gate column, nearer than M1.b and Gat.b allow on every track. Two fingers put an between A's two gates, so A's contact has room beside the outer one. That doubles A's capacitance over a one-finger stage.
+- **TIEHILO.** MN0 (gate b) holds a low and MP3 (gate a) holds b high. The diode-connected MN3 on a and MP0 on b pull the loop out of its wrong state. tests/test_tiehilo_start.py starts the extracted cell with a high, b low and both outputs at the wrong rails at full supply, and requires b to cross half of VDD within 0.2 ns (41 ps on 2026-12-20). Its copy of the netlist without the two diode devices must take longer (1.17 ns in a scratch run, through leakage alone). From five starting states, with supply ramps of 1 ns and 1 ps, HI and LO reach their rails within 20 ns. MN2 and MP1 fill the rows beside the output devices and are held off. No gate of the cell is on HI or LO, so a gate tied to either sees only the drain of an on device.
+- **Side contacts.** The generator can move a gate's poly contact beside its column, along the track, until its Metal1 keeps M1.b from the branches of the other nets and its pad keeps Gat.b from the neighbouring gates. The contact's Metal1 may then take its end caps in y, which is 0.10 um narrower. A short trunk that must grow to the Metal1 minimum area grows to one side where the other side would meet a branch. The new cells ask for side contacts, and the older cells do not: we compared the older five cells' GDS polygon by polygon before and after the change, and they were the same.
+
+| cell | arc | rise (ps) | kit rise (ps) | fall (ps) | kit fall (ps) |
+| --- | --- | --- | --- | --- | --- |
+| NAND2_X1 | A to Y | 117.4 | 129.5 | 150.0 | 165.6 |
+| NAND2_X1 | B to Y | 120.1 | 133.5 | 152.1 | 165.1 |
+| MUX2_X1 | A0 to Y | 158.7 | 182.6 | 182.5 | 204.3 |
+| MUX2_X1 | A1 to Y | 159.7 | 181.7 | 185.6 | 204.4 |
+| MUX2_X1 | S to Y | 188.3 | 218.2 | 208.1 | 238.0 |
+| INV_X1 | A to Y | 116.1 | 127.4 | 103.4 | 117.8 |
+| INV_X4 | A to Y | 62.1 | 54.2 | 58.7 | 52.7 |
+| BUF_X4 | A to Y | 92.1 | 131.1 | 95.5 | 115.6 |
+| XOR2_X1 | A to Y | 237.9 | 241.8 | 178.8 | 179.1 |
+| XOR2_X1 | B to Y | 260.1 | 236.8 | 178.0 | 176.1 |
+
+The figures are from `make gates` on 2026-12-20, which reads lib/dds11t_typ_1p20V_25C.lib and the kit's typical Liberty (benches/cell_figures.py). Each delay is the table entry at 0.0966 ns and 0.0234 pF. Where a pin pair has one timing group a `when` state (S to Y, XOR2_X1), the slower state is given. The kit's output pin is X for sg13g2_buf_4, sg13g2_mux2_1 and sg13g2_xor2_1. At this point NAND2_X1, MUX2_X1 and INV_X1 are 8 to 14% faster than their kit neighbours, XOR2_X1 is within 2% but for B to Y rising (10% slower), and INV_X4 is 11 to 15% slower than sg13g2_inv_4. BUF_X4 is 17 to 30% faster than sg13g2_buf_4, whose input stage is one 0.74 um NMOS and two 0.84 um PMOS fingers against our two INV_X1 fingers. We have not traced the differences to devices or wiring.
+
+INV_X4 and BUF_X4 are meant to drive four times INV_X1's load at INV_X1's output slew. `make gates` divides their output transitions at 0.0936 pF by INV_X1's at 0.0234 pF, both at 0.0966 ns: INV_X4 gives 0.98 rising and 0.98 falling, BUF_X4 0.98 and 1.01.
+
+TIEHILO has no arcs. Its leakage is 40.8 pW in the Liberty, against 58.1 and 57.8 pW for sg13g2_tiehi and sg13g2_tielo. signoff simulates nothing of the cell but its logic, so tests/test_tiehilo_start.py also holds the Liberty figure within 5% of the mean supply power over the last 50 ns of a 100 ns transient from the settled state (41.0 pW on 2026-12-20).
+
 ## Characterisation
 
 char/characterise.py characterises exactly the netlist that `signoff extract signoff/dds11t.toml CELL` writes (build/extracted/CELL.spice), with the kit's models at typ_1p20V_25C (section mos_tt of cornerMOSlv.lib, 1.2 V, 25 C). char/cells.toml gives each cell's ports and output functions, or for a flop its data, clock and clear pins. `make` extracts the cells, characterises them into build/lib/dds11t_typ_1p20V_25C.lib and generates build/verilog/CELL.v. `make views` copies both over the committed lib/ and verilog/, which signoff's rebuilt check compares with the build.
@@ -50,7 +94,7 @@ char/characterise.py characterises exactly the netlist that `signoff extract sig
 
 The index values are the kit's, so our tables and the kit's compare point by point.
 
-- **Decks.** One deck covers one arc in one side state at one input slew. The input rises and falls once, so each transient gives both output edges, and ngspice sweeps the seven loads with alterparam inside one process. Each edge is followed by half an input ramp, 0.5 ns and 40 ns per pF of load. The step limit is a tenth of the expected output edge. The output must lie within 0.1% of VDD of its rail when each charge window closes, or the run fails.
+- **Decks.** One deck covers one arc in one side state at one input slew. The input rises and falls once, so each transient gives both output edges, and ngspice sweeps the seven loads with alterparam inside one process. Each edge is followed by half an input ramp, 0.5 ns and 40 ns per pF of load. The step limit is a tenth of the expected output edge, 0.05 ns plus 5 ns per pF of load, where the share per pF is divided by the cell's drive (4 for INV_X4 and BUF_X4 in char/cells.toml). With the X1 step at 0.18 pF (95 ps), signoff's arcs check found BUF_X4's rise transition at 0.3294 ns 5.1% above its own ngspice run. The output must lie within 0.1% of VDD of its rail when each charge window closes, or the run fails.
 - **Side states.** A pair of pins whose side states all give the same sense is one timing group with no `when`. At each grid point it takes the slowest side state: the state with the larger cell_rise gives cell_rise, rise_transition and rise_power, and likewise for the fall. FA_X1's CO arcs are written this way. A non-unate pair (XOR2_X1, FA_X1's S) has one timing group per side state, with its `when` and `sdf_cond`.
 - **Internal energy.** An edge's energy is VDD times the charge from VDD less the charge into the load where the output rises, less leakage over the window. On the edge where the output falls as the input rises, VDD takes charge back through the input's gate and wiring capacitance, so that edge alone comes out negative at many points (as some of the kit's own entries do). Each edge's energy must be finite, and rise_power plus fall_power, the energy of a whole input cycle, must be positive.
 - **Step settings.** At the largest loads the internal energy is a small difference of two large charges. We compared two full runs on 2026-12-20, one with three input ramps, 100 ns per pF and 20 steps an output edge after each edge and one with the settings above (a scratch comparison whose script is not kept). Delays and transitions moved by at most 2.2%, except one fall transition of a CO arc of FA_X1 that moved 7.0%, which we have not traced. Energies moved by up to 4.4% of the cycle energy at loads up to 0.0648 pF, 7.7% at 0.108 and 0.18 pF and 15.7% at 0.3 pF, so we take the energies at the two largest loads as good to about that much.
@@ -88,13 +132,19 @@ For a cell with `ff` groups the module holds one register a group, loaded in one
 
 | cell | decks | constraint searches | leakage states | ngspice CPU (min) | of which searches (min) |
 | --- | --- | --- | --- | --- | --- |
-| XOR2_X1 | 32 | | | 0.35 | |
-| FA_X1 | 134 | | | 3.74 | |
-| DFFRN_X1 | 98 | 9 | 12 | 4.61 | 3.02 |
-| SYNC2RN_X1 | 98 | 9 | 12 | 9.41 | 5.71 |
-| RSTSYNC_X1 | 42 | 5 | 6 | 3.87 | 2.24 |
+| XOR2_X1 | 32 | | | 0.49 | |
+| FA_X1 | 134 | | | 4.94 | |
+| DFFRN_X1 | 98 | 9 | 12 | 5.44 | 3.68 |
+| SYNC2RN_X1 | 98 | 9 | 12 | 10.31 | 6.57 |
+| RSTSYNC_X1 | 42 | 5 | 6 | 4.30 | 2.63 |
+| NAND2_X1 | 18 | | | 0.13 | |
+| MUX2_X1 | 50 | | | 0.84 | |
+| INV_X1 | 9 | | | 0.04 | |
+| INV_X4 | 9 | | | 0.15 | |
+| BUF_X4 | 9 | | | 0.22 | |
+| TIEHILO | 1 | | | 0.00 | |
 
-The CPU times are from `make characterisation` on 2026-12-20 on 8 workers (166 s wall, 21.98 CPU-minutes in all). The plan's CI table allows 25 CPU-minutes for the library's characterisation at one corner. CPU times on this machine moved by up to a third between runs while other jobs shared it; FA_X1 took 5.07 CPU-minutes in an earlier run of the same decks.
+The CPU times are from `make characterisation` on 2026-12-20 on 8 workers (204 s wall, 26.88 CPU-minutes in all). The six support cells take 1.38 CPU-minutes of it. The plan's CI table allows 25 CPU-minutes for the library's characterisation at one corner, which this run exceeds by 1.9 (signoff/pending). CPU times on this machine move by up to a third between runs of the same decks: the five older cells took 21.98 CPU-minutes in a run earlier the same day and 25.48 in this one.
 
 ## Flip-flops
 
@@ -159,14 +209,14 @@ The figures are from `make sizing` on 2026-12-20. The kit flop gives 21.88 and 5
 
 The same script checks function on every netlist: Q follows D one edge later (two for SYNC2RN_X1), RN low clears Q with CLK held high and held low, and RSTSYNC_X1's Q rises on the second CLK edge after RN rises. `make test` runs it beside signoff's logic check, which judges the flops against their Verilog and Liberty.
 
-TAP and FILL1 have no logic. They take the bench benches/tie_leakage.sp, supply current with the ring tied, at most 1 pA at each corner. Their extracted netlists hold no device (the ties are wires and the well junction is not extracted), so the bench reads 0 pA.
+TAP, FILL1 and FILL2 have no logic. They take the bench benches/tie_leakage.sp, supply current with the ring tied, at most 1 pA at each corner. Their extracted netlists hold no device (the ties are wires and the well junction is not extracted), so the bench reads 0 pA.
 
 ## Build and test
 
     make          # venv, GDS, LEF, tracks, then extraction, Liberty in build/lib and Verilog in build/verilog
     make test     # pytest, our ring and pin-access checks, the flop sizing bench, then signoff run signoff/dds11t.toml
 
-`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks) and then `make characterisation` (extraction, Liberty, Verilog), and .ci/run times the two as separate stages. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, and `make flops` DFFRN_X1 with the kit's flop. `make rules` regenerates tech/rules.toml from the kit.
+`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks) and then `make characterisation` (extraction, Liberty, Verilog), and .ci/run times the two as separate stages. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, `make flops` DFFRN_X1 with the kit's flop, and `make gates` the gates and the tie with their kit neighbours. `make rules` regenerates tech/rules.toml from the kit.
 
 The sign-off tool is `signoff`, which this project needs on the machine. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every item not met yet and every cell, figure and fault of the request not built yet. No release is cut while signoff/pending holds a row.
 
@@ -207,6 +257,21 @@ A cell counts only when OpenROAD can reach every pin. rules/pin_access.py runs r
 | RSTSYNC_X1 | CLK | 2 |
 | RSTSYNC_X1 | RN | 11 |
 | RSTSYNC_X1 | Q | 3 |
+| NAND2_X1 | A | 3 |
+| NAND2_X1 | B | 3 |
+| NAND2_X1 | Y | 8 |
+| MUX2_X1 | A0 | 3 |
+| MUX2_X1 | A1 | 3 |
+| MUX2_X1 | S | 3 |
+| MUX2_X1 | Y | 8 |
+| INV_X1 | A | 3 |
+| INV_X1 | Y | 8 |
+| INV_X4 | A | 2 |
+| INV_X4 | Y | 17 |
+| BUF_X4 | A | 3 |
+| BUF_X4 | Y | 16 |
+| TIEHILO | HI | 4 |
+| TIEHILO | LO | 4 |
 
 The figures are from `make access` on 2026-12-20; each pin has the same count in all four orientations. No pin has fewer than two access points, so no pin is listed as weak. A pin with fewer than two would be printed as a note and listed here; it does not fail the check.
 
