@@ -34,7 +34,7 @@ def test_tie_outputs_reach_their_rails_from_any_start(tmp_path, case):
 
 # RECOVERY TIME
 # From the wrong state at full supply, b must cross half of VDD within this time. The diode-connected
-# devices do that in tens of ps; the loop alone takes about a nanosecond through leakage.
+# devices do that in tens of ps; without them it took about a nanosecond in a scratch run.
 RECOVERY_NS = 0.2
 
 
