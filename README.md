@@ -54,10 +54,10 @@ NAND2_X1, MUX2_X1, INV_X1, INV_X4, BUF_X4 and TIEHILO are stick cells from layou
 | MUX2_X1 | sn = !S, y0 = !(A0 & sn), y1 = !(A1 & S), Y = !(y0 & y1) | 14 |
 | TIEHILO | internal nodes a (low) and b (high) in a loop, HI from a PMOS gated by a, LO from an NMOS gated by b | 8 |
 
-- **MUX2_X1.** The pins are A0, A1, S and Y, as on sg13g2_mux2_1 (the plan's cell table calls the data pins A and B). The kit's cell is one complex gate and an output inverter (12 transistors). In a stick layout every gate column is shared by an NMOS and a PMOS. That gate's NMOS puts A0 in series with the inverted select and its PMOS puts A0 in series with S, so every column order breaks the diffusion rows twice. We tried 144 pairs of diffusion rows with two breaks, each with 400 random track assignments and both S columns as S's contact, and none of them routed on the five tracks with room for the contacts of A0 and A1. The select inverter and three NAND2 (14 transistors) break the rows once, and a search of the same kind (60 random track assignments for each of 192 row pairs) found five that route, one of them on Metal1 alone. The search scripts are not part of the repository. Y's pull-down is two 0.74 um devices in series, as in NAND2_X1, so Y falls more slowly than it rises.
+- **MUX2_X1.** The pins are A0, A1, S and Y, as on sg13g2_mux2_1 (the plan's cell table calls the data pins A and B). The kit's cell is one complex gate and an output inverter (12 transistors). In a stick layout every gate column is shared by an NMOS and a PMOS. That gate's NMOS puts A0 in series with the inverted select and its PMOS puts A0 in series with S, so every column order breaks the diffusion rows twice. A scratch search tried 144 pairs of diffusion rows with two breaks, each with 400 random track assignments and both S columns as S's contact, and none of them routed on the five tracks with room for the contacts of A0 and A1. The select inverter and three NAND2 (14 transistors) break the rows once, and a search of the same kind (60 random track assignments for each of 192 row pairs) found five that route, one of them on Metal1 alone. The search scripts are not part of the repository. Y's pull-down is two 0.74 um devices in series, as in NAND2_X1, so Y falls more slowly than it rises.
 - **BUF_X4.** With a one-finger input stage the contact of A would sit between the an contact and the next gate column, nearer than M1.b and Gat.b allow on every track. Two fingers put an between A's two gates, so A's contact has room beside the outer one. That doubles A's capacitance over a one-finger stage.
 - **TIEHILO.** MN0 (gate b) holds a low and MP3 (gate a) holds b high. The diode-connected MN3 on a and MP0 on b pull the loop out of its wrong state. tests/test_tiehilo_start.py starts the extracted cell with a high, b low and both outputs at the wrong rails at full supply, and requires b to cross half of VDD within 0.2 ns (41 ps on 2026-12-20). Its copy of the netlist without the two diode devices must take longer (1.17 ns in a scratch run). From five starting states, with supply ramps of 1 ns and 1 ps, HI and LO reach their rails within 20 ns. MN2 and MP1 fill the rows beside the output devices and are held off. No gate of the cell is on HI or LO, so a gate tied to either sees only the drain of an on device.
-- **Side contacts.** The generator can move a gate's poly contact beside its column, along the track, until its Metal1 keeps M1.b from the branches of the other nets and its pad keeps Gat.b from the neighbouring gates. The contact's Metal1 may then take its end caps in y, which is 0.10 um narrower. A short trunk that must grow to the Metal1 minimum area grows to one side where the other side would meet a branch. The new cells ask for side contacts, and the older cells do not: we compared the older five cells' GDS polygon by polygon before and after the change, and they were the same.
+- **Side contacts.** The generator can move a gate's poly contact beside its column, along the track, until its Metal1 keeps M1.b from the branches of the other nets and its pad keeps Gat.b from the neighbouring gates. The contact's Metal1 may then take its end caps in y, which is 0.10 um narrower. A short trunk that must grow to the Metal1 minimum area grows to one side where the other side would meet a branch. The new cells ask for side contacts, and the older cells do not. A scratch script, which is not kept, compared the older five cells' GDS polygon by polygon before and after the change, and found them the same.
 
 | cell | arc | rise (ps) | kit rise (ps) | fall (ps) | kit fall (ps) |
 | --- | --- | --- | --- | --- | --- |
