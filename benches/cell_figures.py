@@ -24,15 +24,19 @@ def area(library, name):
         raise FigureError(f"{name} has no readable area") from None
 
 
-def arc_delays(library, name, output, related, kind="cell_{edge}", load=LOAD):
-    """cell_rise and cell_fall (or the transitions) of one pin pair at the input slew and load, the
-    slowest over its timing groups (one a `when` state for a non-unate pair)."""
+def output_pin(library, name, output):
     cell = cell_group(library, name)
     pins = [group for group in cell.get_groups("pin") if plain(group.args[0]) == output]
     if len(pins) != 1:
         raise FigureError(f"{name} has {len(pins)} pins named {output}")
+    return pins[0]
+
+
+def arc_delays(library, name, output, related, kind="cell_{edge}", load=LOAD):
+    """cell_rise and cell_fall (or the transitions) of one pin pair at the input slew and load, the
+    slowest over its timing groups (one a `when` state for a non-unate pair)."""
     found = {"rise": [], "fall": []}
-    for timing in pins[0].get_groups("timing"):
+    for timing in output_pin(library, name, output).get_groups("timing"):
         if [plain(value) for value in timing.get_attributes("related_pin")] != [related]:
             continue
         for edge in found:
@@ -49,12 +53,8 @@ def arc_delays(library, name, output, related, kind="cell_{edge}", load=LOAD):
 
 
 def inputs(library, name, output):
-    cell = cell_group(library, name)
-    pins = [group for group in cell.get_groups("pin") if plain(group.args[0]) == output]
-    if len(pins) != 1:
-        raise FigureError(f"{name} has {len(pins)} pins named {output}")
     related = []
-    for timing in pins[0].get_groups("timing"):
+    for timing in output_pin(library, name, output).get_groups("timing"):
         for value in timing.get_attributes("related_pin"):
             if plain(value) not in related:
                 related.append(plain(value))

@@ -174,11 +174,11 @@ def judge(output, returncode, where, names):
     return values
 
 
-def run_ngspice(cell, deck, folder, where, names):
-    """The measures of one ngspice run of deck in folder, beside the cell's netlist and the kit's
-    .spiceinit."""
+def run_ngspice(cell, deck, folder, where, names, netlists=EXTRACTED):
+    """The measures of one ngspice run of deck in folder, beside the cell's netlist from netlists
+    and the kit's .spiceinit."""
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(netlist(cell), folder)
+    shutil.copy(netlist(cell, netlists), folder)
     spiceinit = PDK_ROOT / PDK / "libs.tech/ngspice/.spiceinit"
     if not spiceinit.is_file():
         raise BenchError(f"missing {spiceinit}")

@@ -38,18 +38,11 @@ def test_tie_outputs_reach_their_rails_from_any_start(tmp_path, case):
 RECOVERY_NS = 0.2
 
 
-def recovery(tmp_path, netlist_folder=None):
+def recovery(tmp_path, netlists=bench.EXTRACTED):
     measures = [".meas tran rise_b when v(xdut.b)=0.6 rise=1"]
     deck = bench.fill(DECK, "TIEHILO", "TIEHILO recovery", [], measures, ramp="0.001n", stop="5n",
                       start_a=1.2, start_b=0.0, start_hi=0.0, start_lo=1.2)
-    if netlist_folder is None:
-        return bench.run_ngspice("TIEHILO", deck, tmp_path, "TIEHILO recovery", ("rise_b",))["rise_b"]
-    original = bench.netlist
-    try:
-        bench.netlist = lambda cell, folder=netlist_folder: original(cell, folder)
-        return bench.run_ngspice("TIEHILO", deck, tmp_path, "TIEHILO recovery", ("rise_b",))["rise_b"]
-    finally:
-        bench.netlist = original
+    return bench.run_ngspice("TIEHILO", deck, tmp_path, "TIEHILO recovery", ("rise_b",), netlists)["rise_b"]
 
 
 def without_diodes(folder):
