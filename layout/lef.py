@@ -167,6 +167,17 @@ def contains(rect, point):
     return rect[0] <= point[0] <= rect[2] and rect[1] <= point[1] <= rect[3]
 
 
+def overlap_area(a, b):
+    """Area that two rectangles share; zero for rectangles that only touch."""
+    width = min(a[2], b[2]) - max(a[0], b[0])
+    height = min(a[3], b[3]) - max(a[1], b[1])
+    return width * height if width > 0 and height > 0 else 0
+
+
+def rect_area(rect):
+    return (rect[2] - rect[0]) * (rect[3] - rect[1])
+
+
 # INPUTS
 
 def read_template(path):
@@ -345,6 +356,119 @@ def pins_and_obstructions(cell, path):
     return pins, found
 
 
+# ANTENNA AREAS
+#
+# The conductors of the drawn layout are Metal1, Metal2, GatPoly and the
+# diffusion (Activ less GatPoly). Cont joins Metal1 to the GatPoly or the
+# diffusion under it, Via1 joins Metal1 to Metal2, and shapes of one conductor
+# that touch are joined. A gate is GatPoly over Activ; its area counts for the
+# net of its GatPoly.
+
+class Nets:
+    """Union-find over the rectangles of the conductors."""
+
+    def __init__(self):
+        self.parent = []
+        self.nodes = {}
+
+    def add(self, conductor, rects):
+        first = len(self.parent)
+        self.parent.extend(range(first, first + len(rects)))
+        self.nodes[conductor] = list(zip(rects, range(first, first + len(rects))))
+        for (a, i), (b, j) in ((x, y) for n, x in enumerate(self.nodes[conductor])
+                               for y in self.nodes[conductor][n + 1:]):
+            if touching(a, b):
+                self.join(i, j)
+
+    def root(self, index):
+        while self.parent[index] != index:
+            self.parent[index] = self.parent[self.parent[index]]
+            index = self.parent[index]
+        return index
+
+    def join(self, i, j):
+        self.parent[self.root(i)] = self.root(j)
+
+    def joined_by(self, cuts, lower, upper):
+        """Join each cut's conductor below to its conductor above, where it has both."""
+        for cut in cuts:
+            below = [index for rect, index in self.nodes[lower] if overlap_area(rect, cut)]
+            above = [index for rect, index in self.nodes[upper] if overlap_area(rect, cut)]
+            for index in below[1:] + above:
+                self.join(below[0] if below else above[0], index)
+
+
+def antenna_areas(cell, path, pins, ports):
+    """Gate and diffusion area in nm2 on the net of each signal pin, keyed by port."""
+    def rects_of(layer, name):
+        return rectangles(shapes(cell, layer, f"{path}: {name}"))
+
+    activ = shapes(cell, ACTIV, f"{path}: Activ")
+    poly = shapes(cell, GATPOLY, f"{path}: GatPoly")
+    nets = Nets()
+    nets.add("Metal1", rects_of(METAL1, "Metal1"))
+    nets.add("Metal2", rects_of(METAL2, "Metal2"))
+    nets.add("GatPoly", rectangles(poly))
+    nets.add("diffusion", rectangles(activ, poly))
+    contacts = rects_of(CONT, "Cont")
+    nets.joined_by(contacts, "GatPoly", "Metal1")
+    # A Cont that overlaps GatPoly is taken as a poly contact only
+    beside_poly = [cut for cut in contacts
+                   if not any(overlap_area(rect, cut) for rect, _ in nets.nodes["GatPoly"])]
+    nets.joined_by(beside_poly, "diffusion", "Metal1")
+    nets.joined_by(rects_of(VIA1, "Via1"), "Metal1", "Metal2")
+
+    def roots(port):
+        return {nets.root(index) for layer_name, pin_rects in pins[port].items()
+                for rect, index in nets.nodes[layer_name]
+                if any(overlap_area(rect, pin_rect) for pin_rect in pin_rects)}
+
+    owner = {}
+    for port in ports:
+        found = roots(port)
+        if port not in SUPPLY_USE and len(found) != 1:
+            raise LefError(f"{path}: pin {port} of {cell.name} lies on {len(found)} unconnected pieces "
+                           "of the drawn layout")
+        for root in found:
+            owner.setdefault(root, []).append(port)
+
+    gates = rectangles(activ)
+    areas = {}
+    for root, names in owner.items():
+        names = sorted(set(names))
+        if len(names) > 1:
+            raise LefError(f"{path}: the drawn layout of {cell.name} joins pins {' and '.join(names)} "
+                           "through Cont, GatPoly, diffusion or Via1")
+        if names[0] in SUPPLY_USE:
+            continue
+        gate = sum(overlap_area(poly_rect, active)
+                   for poly_rect, index in nets.nodes["GatPoly"] if nets.root(index) == root
+                   for active in gates)
+        diffusion = sum(rect_area(rect) for rect, index in nets.nodes["diffusion"] if nets.root(index) == root)
+        if not gate and not diffusion:
+            raise LefError(f"{path}: pin {names[0]} of {cell.name} reaches neither a transistor gate "
+                           "(GatPoly over Activ) nor diffusion (Activ less GatPoly, by Cont)")
+        areas[names[0]] = {"gate": gate, "diffusion": diffusion}
+    return areas
+
+
+def area_um2(nm2):
+    """An area in nm2 as um2, exact, with no trailing zeros beyond the first decimal."""
+    whole, part = divmod(nm2, 1_000_000)
+    return f"{whole}.{(f'{part:06d}'.rstrip('0') or '0')}"
+
+
+def antenna_lines(area):
+    """The kit LEF's form: diffusion first, then the model and the gate area under it."""
+    lines = []
+    if area["diffusion"]:
+        lines.append(f"    ANTENNADIFFAREA {area_um2(area['diffusion'])} LAYER Metal1 ;")
+    lines.append("    ANTENNAMODEL OXIDE1 ;")
+    if area["gate"]:
+        lines.append(f"      ANTENNAGATEAREA {area_um2(area['gate'])} LAYER Metal1 ;")
+    return lines
+
+
 # LEF TEXT
 
 def source_name(path):
@@ -388,6 +512,8 @@ def macro_lef(gds_path, cdl_path, cell_class, template):
     if missing:
         raise LefError(f"{gds_path}: port(s) {', '.join(missing)} of {cdl_path} have no pin in the layout")
 
+    areas = antenna_areas(cell, gds_path, pins, ports)
+
     lines = [
         f"# Generated by layout/lef.py from {source_name(gds_path)} and {source_name(cdl_path)}; do not edit",
         *HEADER,
@@ -408,6 +534,8 @@ def macro_lef(gds_path, cdl_path, cell_class, template):
         ]
         if port in SUPPLY_USE:
             lines.append("    SHAPE ABUTMENT ;")
+        else:
+            lines += antenna_lines(areas[port])
         lines += ["    PORT", *layer_lines(pins[port], "      "), "    END", f"  END {port}"]
 
     if obs:

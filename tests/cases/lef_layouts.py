@@ -1,6 +1,7 @@
 import gdstk
 
 # Kit layers, written out here so that the tests do not share the writer's table
+ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
@@ -53,11 +54,31 @@ def supplied_cell(name, width):
     return cell
 
 
+def gate_below(cell, x, y):
+    """A poly contact centred on (x, y) whose GatPoly runs down across an Activ
+    0.40 um wide: a gate of 0.13 um x 0.40 um = 0.052 um2. The diffusion on
+    either side has no contact."""
+    box(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    box(cell, GATPOLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    box(cell, GATPOLY, x - 0.065, y - 0.95, x + 0.065, y)
+    box(cell, ACTIV, x - 0.30, y - 0.80, x + 0.30, y - 0.40)
+
+
+def diffusion_at(cell, x, y):
+    """A diffusion contact centred on (x, y) in an Activ of 0.30 um x 0.74 um =
+    0.222 um2, a drain whose gate this test layout leaves out."""
+    box(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    box(cell, ACTIV, x - 0.15, y - 0.37, x + 0.15, y + 0.37)
+
+
 def two_pin():
+    """A reaches a gate of 0.052 um2 and Y a diffusion of 0.222 um2."""
     cell = supplied_cell("TWOPIN", 0.96)
     pin(cell, "A", [(0.16, 1.26, 0.32, 2.94), (0.16, 1.26, 0.56, 1.42)])
     pin(cell, "Y", [(0.64, 1.68, 0.80, 3.36)])
     box(cell, METAL1, 0.40, 2.00, 0.56, 3.00)
+    gate_below(cell, 0.46, 1.34)
+    diffusion_at(cell, 0.72, 2.48)
     return cell
 
 
