@@ -432,7 +432,7 @@ def antenna_areas(cell, path, pins, ports):
         for root in found:
             owner.setdefault(root, []).append(port)
 
-    gates = rectangles(activ)
+    actives = rectangles(activ)
     areas = {}
     for root, names in owner.items():
         names = sorted(set(names))
@@ -443,7 +443,7 @@ def antenna_areas(cell, path, pins, ports):
             continue
         gate = sum(overlap_area(poly_rect, active)
                    for poly_rect, index in nets.nodes["GatPoly"] if nets.root(index) == root
-                   for active in gates)
+                   for active in actives)
         diffusion = sum(rect_area(rect) for rect, index in nets.nodes["diffusion"] if nets.root(index) == root)
         if not gate and not diffusion:
             raise LefError(f"{path}: pin {names[0]} of {cell.name} reaches neither a transistor gate "
