@@ -144,22 +144,48 @@ def touching(a, b):
     return (x_overlap > 0 and y_overlap >= 0) or (y_overlap > 0 and x_overlap >= 0)
 
 
-def connected_groups(rects):
-    group = list(range(len(rects)))
+class Nets:
+    """Union-find over rectangles, kept by conductor; rectangles of one conductor
+    that touch are joined as they are added."""
 
-    def root(index):
-        while group[index] != index:
-            group[index] = group[group[index]]
-            index = group[index]
+    def __init__(self):
+        self.parent = []
+        self.nodes = {}
+
+    def add(self, conductor, rects):
+        first = len(self.parent)
+        self.parent.extend(range(first, first + len(rects)))
+        nodes = list(zip(rects, range(first, first + len(rects))))
+        self.nodes[conductor] = nodes
+        for n, (a, i) in enumerate(nodes):
+            for b, j in nodes[n + 1:]:
+                if touching(a, b):
+                    self.join(i, j)
+
+    def root(self, index):
+        while self.parent[index] != index:
+            self.parent[index] = self.parent[self.parent[index]]
+            index = self.parent[index]
         return index
 
-    for i in range(len(rects)):
-        for j in range(i + 1, len(rects)):
-            if touching(rects[i], rects[j]):
-                group[root(i)] = root(j)
+    def join(self, i, j):
+        self.parent[self.root(i)] = self.root(j)
+
+    def joined_by(self, cuts, lower, upper):
+        """Join each cut's conductor below to its conductor above, where it has both."""
+        for cut in cuts:
+            below = [index for rect, index in self.nodes[lower] if overlap_area(rect, cut)]
+            above = [index for rect, index in self.nodes[upper] if overlap_area(rect, cut)]
+            for index in below[1:] + above:
+                self.join(below[0] if below else above[0], index)
+
+
+def connected_groups(rects):
+    nets = Nets()
+    nets.add("rects", rects)
     groups = {}
-    for index, rect in enumerate(rects):
-        groups.setdefault(root(index), []).append(rect)
+    for rect, index in nets.nodes["rects"]:
+        groups.setdefault(nets.root(index), []).append(rect)
     return list(groups.values())
 
 
@@ -363,40 +389,6 @@ def pins_and_obstructions(cell, path):
 # diffusion under it, Via1 joins Metal1 to Metal2, and shapes of one conductor
 # that touch are joined. A gate is GatPoly over Activ; its area counts for the
 # net of its GatPoly.
-
-class Nets:
-    """Union-find over the rectangles of the conductors."""
-
-    def __init__(self):
-        self.parent = []
-        self.nodes = {}
-
-    def add(self, conductor, rects):
-        first = len(self.parent)
-        self.parent.extend(range(first, first + len(rects)))
-        self.nodes[conductor] = list(zip(rects, range(first, first + len(rects))))
-        for (a, i), (b, j) in ((x, y) for n, x in enumerate(self.nodes[conductor])
-                               for y in self.nodes[conductor][n + 1:]):
-            if touching(a, b):
-                self.join(i, j)
-
-    def root(self, index):
-        while self.parent[index] != index:
-            self.parent[index] = self.parent[self.parent[index]]
-            index = self.parent[index]
-        return index
-
-    def join(self, i, j):
-        self.parent[self.root(i)] = self.root(j)
-
-    def joined_by(self, cuts, lower, upper):
-        """Join each cut's conductor below to its conductor above, where it has both."""
-        for cut in cuts:
-            below = [index for rect, index in self.nodes[lower] if overlap_area(rect, cut)]
-            above = [index for rect, index in self.nodes[upper] if overlap_area(rect, cut)]
-            for index in below[1:] + above:
-                self.join(below[0] if below else above[0], index)
-
 
 def antenna_areas(cell, path, pins, ports):
     """Gate and diffusion area in nm2 on the net of each signal pin, keyed by port."""
