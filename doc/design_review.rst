@@ -192,8 +192,11 @@ Findings of the design review
 Cases from the second review
 ----------------------------
 
-Two cases were filed after the design review. Both were found by reading the
-plan, nothing was simulated, and both hold for the plan as written.
+Three cases were filed after the design review. The first two were found by
+reading the plan, nothing was simulated, and both hold for the plan as
+written. The third was found by deleting one shape at a time from the built
+GDS of the cells and running signoff drc, lvs and lef and our ring check on
+each.
 
 .. list-table::
    :header-rows: 1
@@ -226,3 +229,19 @@ plan, nothing was simulated, and both hold for the plan as written.
      - The energy bench ``benches/energy.py`` and its test (not built yet).
        Listed in ``signoff/pending`` as
        ``request:figure:energy_input_charge``.
+   * - 3 A ptap leg without its pSD passes every check
+     - With the pSD over TIEHILO's left ptap leg deleted, from (-0.18, 0.00)
+       to (0.18, 1.79), the leg is n+ Activ on the substrate, a diode to VSS
+       and no tap. signoff drc, lvs and lef pass it, since no kit rule
+       forbids it and LVS extracts no device from it. The same held for the right ptap leg of XOR2_X1, DFFRN_X1,
+       INV_X1 and FA_X1. In a row the neighbour's pSD covers the shared leg.
+       Our ring rule checked only the Activ band, its openings and its Cont.
+     - The ring rule requires ring Activ outside NWell to lie inside the
+       cell's own pSD (ring.ptap_implant) and ring Activ inside NWell to lie
+       outside pSD (ring.ntap_implant), on each cell's own GDS. In a row each
+       instance is held to its own cell's pSD.
+     - ``tests/test_ring.py`` on the generated cells with their pSD edited
+       (``tests/cases/ring/implant.py``): the five deleted leg implants, a
+       leg pSD 5 nm short of the leg's end, pSD over an ntap leg and the bare
+       TIEHILO beside INV_X1 in a row each fail, and the unchanged cells
+       pass. ``make ring`` in CI on every cell and the abutted row.

@@ -5,6 +5,7 @@ end
 
 ACTIV_LAYER = [1, 0]
 CONT_LAYER = [6, 0]
+PSD_LAYER = [14, 0]
 NWELL_LAYER = [31, 0]
 BOUNDARY_LAYER = [189, 4]
 
@@ -20,6 +21,8 @@ CATEGORIES = {
   "ring.missing" => "ring band not covered by Activ, away from the well edge openings",
   "ring.opening" => "well edge opening of a leg longer than the limit, or a second one on the leg",
   "ring.cont" => "stretch of a ring segment longer than a site with no Cont within the interval",
+  "ring.ptap_implant" => "ring Activ outside NWell that the cell's own pSD does not cover, so it is no substrate tap",
+  "ring.ntap_implant" => "ring Activ inside NWell under pSD, so it is no well tap",
 }
 
 # REPORT
@@ -67,13 +70,19 @@ end
 
 class RingCheck
 
-  def initialize(report, dbu, limits, activ, cont, well_edges)
+  def initialize(report, dbu, limits, activ, cont, nwell, psd)
     @report = report
     @dbu = dbu
     @opening, @interval, @site, @half = limits.values_at(:opening, :interval, :site, :half)
     @activ = activ
     @cont = cont
-    @well_edges = well_edges
+    @nwell = nwell
+    @psd = psd
+    @well_edges = []
+    nwell.edges.each do |edge|
+      next unless edge.p1.y == edge.p2.y
+      @well_edges << [edge.p1.y, [edge.p1.x, edge.p2.x].min, [edge.p1.x, edge.p2.x].max]
+    end
   end
 
   def um(value)
@@ -84,7 +93,9 @@ class RingCheck
     "#{um(low)}..#{um(high)}"
   end
 
-  def run(name, box, place)
+  # own_psd is the pSD of the cell that owns the boundary, so that a neighbour's implant
+  # in a row cannot make a tap of a leg that its own cell left bare.
+  def run(name, box, place, own_psd)
     @name = name
     @place = place
     x0, y0, x1, y1 = box.left, box.bottom, box.right, box.top
@@ -118,19 +129,41 @@ class RingCheck
     missing = (band - activ) - openings
     missing.merged.each do |polygon|
       bbox = polygon.bbox
-      where = sides.select { |side, side_box| side_box.overlaps?(bbox) }.map(&:first).join("/")
-      size = "#{um(bbox.width)} x #{um(bbox.height)} um"
-      flag("ring.missing",
-           "#{size} of the band uncovered, #{where} x #{span(bbox.left, bbox.right)}, y #{span(bbox.bottom, bbox.top)}",
-           [bbox.width, bbox.height].max, bbox)
+      flag("ring.missing", "#{size(bbox)} of the band uncovered, #{where(sides, bbox)}",
+           [bbox.width, bbox.height].max * @dbu, bbox)
+    end
+
+    # IMPLANTS
+    # The ring is every Activ piece that reaches the band, so a tie strip is checked across the cell.
+    ring = activ.interacting(band)
+    ((ring - @nwell) - own_psd).merged.each do |polygon|
+      bbox = polygon.bbox
+      flag("ring.ptap_implant", "#{size(bbox)} of Activ outside NWell without the cell's pSD, #{where(sides, bbox)}",
+           polygon.area * @dbu * @dbu, bbox)
+    end
+    ((ring & @nwell) & @psd).merged.each do |polygon|
+      bbox = polygon.bbox
+      flag("ring.ntap_implant", "#{size(bbox)} of Activ inside NWell under pSD, #{where(sides, bbox)}",
+           polygon.area * @dbu * @dbu, bbox)
     end
   end
 
   private
 
+  def size(bbox)
+    "#{um(bbox.width)} x #{um(bbox.height)} um"
+  end
+
+  def where(sides, bbox)
+    names = sides.select { |side, side_box| side_box.overlaps?(bbox) }.map(&:first)
+    names = ["within the cell"] if names.empty?
+    "#{names.join("/")} x #{span(bbox.left, bbox.right)}, y #{span(bbox.bottom, bbox.top)}"
+  end
+
+  # value is in um or um2; the report names the greatest of a category
   def flag(category, text, value, box)
     text += ", #{@place}" unless @place.empty?
-    @report.flag(@name, category, text, value * @dbu, box.to_dtype(@dbu))
+    @report.flag(@name, category, text, value, box.to_dtype(@dbu))
   end
 
   # Project each covered piece on the side's axis; a connected piece projects to one span.
@@ -169,9 +202,11 @@ class RingCheck
     found.each_with_index.map do |(a, b), index|
       box = RBA::Box.new(x - @half, a, x + @half, b)
       if index > 0
-        flag("ring.opening", "second opening #{um(b - a)} um on the #{side}, x #{um(x)}, y #{span(a, b)}", b - a, box)
+        flag("ring.opening", "second opening #{um(b - a)} um on the #{side}, x #{um(x)}, y #{span(a, b)}",
+             (b - a) * @dbu, box)
       elsif b - a > @opening
-        flag("ring.opening", "#{um(b - a)} > #{um(@opening)} um on the #{side}, x #{um(x)}, y #{span(a, b)}", b - a, box)
+        flag("ring.opening", "#{um(b - a)} > #{um(@opening)} um on the #{side}, x #{um(x)}, y #{span(a, b)}",
+             (b - a) * @dbu, box)
       end
       RBA::Box.new(x - @half, [a, interior_low].max, x + @half, [b, interior_high].min)
     end
@@ -195,7 +230,8 @@ class RingCheck
         box = RBA::Box.new(low, side_box.bottom, high, side_box.top)
         place = "y #{um(axis)}, x #{um(p / 2.0)}..#{um(q / 2.0)}"
       end
-      flag("ring.cont", "#{um((q - p) / 2.0)} > #{um(@interval)} um without Cont on the #{side}, #{place}", (q - p) / 2.0, box)
+      flag("ring.cont", "#{um((q - p) / 2.0)} > #{um(@interval)} um without Cont on the #{side}, #{place}",
+           (q - p) / 2.0 * @dbu, box)
     end
   end
 
@@ -244,12 +280,17 @@ begin
   # BOUNDARIES
 
   # The top cell's own prBoundary, otherwise one per child instance: the abutted row.
+  # Each boundary keeps the pSD of its own cell, placed as the boundary is.
+  psd_layer = layout.find_layer(*PSD_LAYER)
+  own_psd = lambda do |cell, trans|
+    psd_layer ? RBA::Region.new(cell.begin_shapes_rec(psd_layer)).transformed(trans) : RBA::Region.new
+  end
   boundaries = []
   boundary_layer = layout.find_layer(*BOUNDARY_LAYER)
   if boundary_layer && !top.shapes(boundary_layer).is_empty?
     top.shapes(boundary_layer).each do |shape|
       polygon = shape.polygon
-      boundaries << [top_name, polygon, ""] if polygon
+      boundaries << [top_name, polygon, "", own_psd.call(top, RBA::ICplxTrans.new)] if polygon
     end
   elsif boundary_layer
     iterator = top.begin_shapes_rec(boundary_layer)
@@ -263,7 +304,7 @@ begin
         corner = polygon.bbox.p1
         orientation = ORIENTATIONS.fetch(trans.s_trans.rot) { trans.s_trans.to_s.split.first }
         place = "#{orientation} at #{"%.3f" % (corner.x * dbu)}, #{"%.3f" % (corner.y * dbu)}"
-        boundaries << [iterator.cell.name, polygon, place]
+        boundaries << [iterator.cell.name, polygon, place, own_psd.call(iterator.cell, trans)]
       end
       iterator.next
     end
@@ -281,11 +322,8 @@ begin
   cont = flat.call(CONT_LAYER)
   cont.merged_semantics = false
 
-  well_edges = []
-  flat.call(NWELL_LAYER).merged.edges.each do |edge|
-    next unless edge.p1.y == edge.p2.y
-    well_edges << [edge.p1.y, [edge.p1.x, edge.p2.x].min, [edge.p1.x, edge.p2.x].max]
-  end
+  nwell = flat.call(NWELL_LAYER).merged
+  psd = flat.call(PSD_LAYER).merged
 
   # RING CHECK
 
@@ -296,14 +334,14 @@ begin
     site: (values["site"] / dbu).round,
     half: (values["ring_width"] / dbu / 2).round,
   }
-  check = RingCheck.new(report, dbu, limits, activ, cont, well_edges)
-  boundaries.each do |name, polygon, place|
+  check = RingCheck.new(report, dbu, limits, activ, cont, nwell, psd)
+  boundaries.each do |name, polygon, place, cell_psd|
     report.cell(name)
     if !polygon.is_box?
       report.flag(name, "ring.input", "prBoundary is not a rectangle, #{place.empty? ? top_name : place}")
       next
     end
-    check.run(name, polygon.bbox, place)
+    check.run(name, polygon.bbox, place, cell_psd.merged)
   end
   puts "ring.drc: #{boundaries.size} boundaries of #{top_name} checked, #{report.count} violations"
 

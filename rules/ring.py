@@ -15,7 +15,8 @@ DECK = ROOT / "rules" / "ring.drc"
 TEMPLATE = ROOT / "tech" / "template.toml"
 REPORTS = ROOT / "build" / "ring"
 
-ORDER = ("ring.run", "ring.input", "ring.missing", "ring.opening", "ring.cont")
+ORDER = ("ring.run", "ring.input", "ring.missing", "ring.opening", "ring.cont", "ring.ptap_implant",
+         "ring.ntap_implant")
 TIMEOUT = 600  # seconds per klayout run
 
 

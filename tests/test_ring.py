@@ -6,6 +6,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from cases.ring import implant
 from cases.ring_cells import RingCell, write
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -42,6 +43,23 @@ CELLS = {
     "CUT_CORNER": (RingCell("CUT_CORNER", cuts=[((1.29, 4.47), (1.6, 4.8))]), "ring.missing"),
     "NARROW_LEG": (RingCell("NARROW_LEG", leg_width=0.28), "ring.missing"),
     "NO_NWELL": (RingCell("NO_NWELL", nwell=False), "ring.missing"),
+    "PSD_AT_LEG_END": (RingCell("PSD_AT_LEG_END", psd_cuts=[((-0.3, 1.76), (0.3, 1.9))]), None),
+    "PSD_SHORT_LEFT": (RingCell("PSD_SHORT_LEFT", psd_cuts=[((-0.3, 1.755), (0.3, 1.9))]), "ring.ptap_implant"),
+    "PSD_SHORT_RIGHT": (RingCell("PSD_SHORT_RIGHT", psd_cuts=[((1.14, 1.755), (1.74, 1.9))]), "ring.ptap_implant"),
+    "PSD_WORST_LEFT": (RingCell("PSD_WORST_LEFT", psd_cuts=[((-0.3, 1.56), (0.3, 1.9)), ((1.14, 1.66), (1.74, 1.9))]),
+                       "ring.ptap_implant"),
+    "PSD_WORST_RIGHT": (RingCell("PSD_WORST_RIGHT", psd_cuts=[((-0.3, 1.66), (0.3, 1.9)), ((1.14, 1.56), (1.74, 1.9))]),
+                        "ring.ptap_implant"),
+    "STRIP_MIDDLE_BARE": (RingCell("STRIP_MIDDLE_BARE", sites=1, psd_cuts=[((0.2, 0.5), (0.28, 0.6))]),
+                          "ring.ptap_implant"),
+    "NO_PSD": (RingCell("NO_PSD", psd=False), "ring.ptap_implant"),
+    "NTAP_PSD_AT_EDGE": (RingCell("NTAP_PSD_AT_EDGE", psd_extra=[((0.18, 2.10), (1.26, 4.47))]), None),
+    "NTAP_PSD_OVER": (RingCell("NTAP_PSD_OVER", psd_extra=[((0.18, 2.10), (1.26, 4.475))]), "ring.ntap_implant"),
+    "NTAP_WORST_LEFT": (RingCell("NTAP_WORST_LEFT", psd_extra=[((-0.2, 2.3), (0.2, 2.74)), ((1.24, 2.3), (1.64, 2.54))]),
+                        "ring.ntap_implant"),
+    "NTAP_WORST_RIGHT": (RingCell("NTAP_WORST_RIGHT",
+                                  psd_extra=[((-0.2, 2.3), (0.2, 2.54)), ((1.24, 2.3), (1.64, 2.74))]),
+                         "ring.ntap_implant"),
     "NO_ACTIV": (RingCell("NO_ACTIV", activ=False), "ring.input"),
     "NO_BOUNDARY": (RingCell("NO_BOUNDARY", boundary=False), "ring.input"),
 }
@@ -125,31 +143,39 @@ def test_broken_ring_fails(runs, name):
     assert lines[name].startswith(f"ring: {name} FAIL {expected}: ")
 
 
-@pytest.mark.parametrize("name, side", [("OPEN_LEFT_WIDE", "left leg"), ("OPEN_RIGHT_WIDE", "right leg")])
-def test_opening_past_limit_by_one_grid_step(runs, name, side):
+BARE = "ring.ptap_implant: {} um of Activ outside NWell without the cell's pSD, {} x {}"
+UNDER = "ring.ntap_implant: {} um of Activ inside NWell under pSD, {} x {}"
+
+
+@pytest.mark.parametrize("name, text", [
+    ("OPEN_LEFT_WIDE", "ring.opening: 0.585 > 0.580 um on the left leg"),
+    ("OPEN_RIGHT_WIDE", "ring.opening: 0.585 > 0.580 um on the right leg"),
+    ("CONT_965_LEFT", "ring.cont: 0.965 > 0.960 um without Cont on the left leg"),
+    ("CONT_965_RIGHT", "ring.cont: 0.965 > 0.960 um without Cont on the right leg"),
+    ("PSD_SHORT_LEFT", BARE.format("0.300 x 0.005", "left leg", "-0.150..0.150, y 1.755..1.760")),
+    ("PSD_SHORT_RIGHT", BARE.format("0.300 x 0.005", "right leg", "1.290..1.590, y 1.755..1.760")),
+    ("NTAP_PSD_OVER", UNDER.format("1.080 x 0.005", "top", "0.180..1.260, y 4.470..4.475")),
+])
+def test_one_grid_step_past_the_limit_fails(runs, name, text):
     _, lines, _ = runs["batch"]
-    assert f"ring.opening: 0.585 > 0.580 um on the {side}" in lines[name]
-    assert "more)" not in lines[name]
+    assert text in lines[name]
+    assert "; " not in lines[name] and "more)" not in lines[name]
 
 
-@pytest.mark.parametrize("name, side", [("OPEN_WORST_LEFT", "left leg"), ("OPEN_WORST_RIGHT", "right leg")])
-def test_widest_opening_is_named(runs, name, side):
+# Each pair has the greater finding on the other side.
+@pytest.mark.parametrize("name, text", [
+    ("OPEN_WORST_LEFT", "ring.opening: 0.600 > 0.580 um on the left leg"),
+    ("OPEN_WORST_RIGHT", "ring.opening: 0.600 > 0.580 um on the right leg"),
+    ("CONT_WORST_LEFT", "ring.cont: 1.440 > 0.960 um without Cont on the left leg"),
+    ("CONT_WORST_RIGHT", "ring.cont: 1.440 > 0.960 um without Cont on the right leg"),
+    ("PSD_WORST_LEFT", BARE.format("0.300 x 0.200", "left leg", "")),
+    ("PSD_WORST_RIGHT", BARE.format("0.300 x 0.200", "right leg", "")),
+    ("NTAP_WORST_LEFT", UNDER.format("0.300 x 0.400", "left leg", "")),
+    ("NTAP_WORST_RIGHT", UNDER.format("0.300 x 0.400", "right leg", "")),
+])
+def test_greatest_finding_is_named(runs, name, text):
     _, lines, _ = runs["batch"]
-    assert f"ring.opening: 0.600 > 0.580 um on the {side}" in lines[name]
-    assert "(+1 more)" in lines[name]
-
-
-@pytest.mark.parametrize("name, side", [("CONT_965_LEFT", "left leg"), ("CONT_965_RIGHT", "right leg")])
-def test_cont_gap_past_interval_by_one_grid_step(runs, name, side):
-    _, lines, _ = runs["batch"]
-    assert f"ring.cont: 0.965 > 0.960 um without Cont on the {side}" in lines[name]
-    assert "more)" not in lines[name]
-
-
-@pytest.mark.parametrize("name, side", [("CONT_WORST_LEFT", "left leg"), ("CONT_WORST_RIGHT", "right leg")])
-def test_longest_cont_gap_is_named(runs, name, side):
-    _, lines, _ = runs["batch"]
-    assert f"ring.cont: 1.440 > 0.960 um without Cont on the {side}" in lines[name]
+    assert text in lines[name]
     assert "(+1 more)" in lines[name]
 
 
@@ -168,6 +194,18 @@ def test_opening_without_well_edge_is_missing_ring(runs):
     _, lines, _ = runs["batch"]
     assert "ring.opening" not in lines["NO_NWELL"]
     assert "ring.missing: 0.300 x 0.580 um" in lines["NO_NWELL"]
+
+
+# IMPLANTS
+
+def test_ntap_outside_nwell_is_no_ptap(runs):
+    _, lines, _ = runs["batch"]
+    assert BARE.format("1.740 x 2.430", "top/left leg/right leg", "-0.150..1.590, y 2.340..4.770") in lines["NO_NWELL"]
+
+
+def test_tie_strip_is_checked_between_its_legs(runs):
+    _, lines, _ = runs["batch"]
+    assert BARE.format("0.080 x 0.100", "within the cell", "0.200..0.280, y 0.500..0.600") in lines["STRIP_MIDDLE_BARE"]
 
 
 # INPUTS THE CHECK CANNOT USE
@@ -272,3 +310,50 @@ def test_klayout_without_usable_report_fails(tmp_path, script, reason):
     assert returncode == 1
     assert lines["GOOD3"].startswith("ring: GOOD3 FAIL ring.run: ")
     assert reason in lines["GOOD3"]
+
+
+# LIBRARY CELLS WITH THEIR IMPLANT EDITED
+
+@pytest.fixture(scope="module")
+def library_runs(tmp_path_factory):
+    base = tmp_path_factory.mktemp("ring_library")
+    (base / "cells").mkdir()
+    files = implant.build(base / "cells")
+    returncode, lines, stderr = finish(runner(*files, reports=base / "reports"))
+    return {"returncode": returncode, "lines": lines, "stderr": stderr, "files": files}
+
+
+@pytest.mark.parametrize("name", implant.LIBRARY_CELLS + ["TIEHILO_PSD_AT_LEG_END"])
+def test_generated_cell_passes(library_runs, name):
+    assert library_runs["lines"][name] == f"ring: {name} pass"
+
+
+LEG = "0.300 x 1.580"
+ABOVE_BAND = "y 0.180..1.760"
+
+
+@pytest.mark.parametrize("name, text", [
+    ("TIEHILO_PTAP_LEFT_BARE", BARE.format(LEG, "left leg", f"-0.150..0.150, {ABOVE_BAND}")),
+    ("XOR2_X1_PTAP_RIGHT_BARE", BARE.format(LEG, "right leg", f"4.170..4.470, {ABOVE_BAND}")),
+    ("DFFRN_X1_PTAP_RIGHT_BARE", BARE.format(LEG, "right leg", f"10.890..11.190, {ABOVE_BAND}")),
+    ("INV_X1_PTAP_RIGHT_BARE", BARE.format(LEG, "right leg", f"1.770..2.070, {ABOVE_BAND}")),
+    ("FA_X1_PTAP_RIGHT_BARE", BARE.format(LEG, "right leg", f"8.970..9.270, {ABOVE_BAND}")),
+    ("TIEHILO_PSD_5NM_SHORT", BARE.format("0.300 x 0.005", "left leg", "-0.150..0.150, y 1.755..1.760")),
+    ("TIEHILO_NTAP_LEFT_PSD", UNDER.format("0.330 x 2.310", "top/left leg", "-0.150..0.180, y 2.340..4.650")),
+    ("ROW_HIDDEN/TIEHILO_PTAP_LEFT_BARE",
+     BARE.format(LEG, "left leg", f"1.770..2.070, {ABOVE_BAND}, N at 1.920, 0.000")),
+])
+def test_edited_implant_fails(library_runs, name, text):
+    assert library_runs["lines"][name] == f"ring: {name} FAIL {text}"
+
+
+def test_neighbour_covers_the_bare_leg_in_the_row(library_runs):
+    name, left, _ = implant.HIDDEN_ROW
+    row = next(path for path in library_runs["files"] if path.stem == name)
+    assert implant.uncovered(row, 1.77, 0.0, 2.07, 1.76) == 0.0
+    assert library_runs["lines"][f"{name}/{left}"] == f"ring: {name}/{left} pass"
+
+
+def test_library_batch_exits_non_zero(library_runs):
+    assert library_runs["returncode"] == 1
+    assert len(library_runs["lines"]) == len(implant.LIBRARY_CELLS) + len(implant.EDITS) + 2

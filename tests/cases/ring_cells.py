@@ -15,6 +15,7 @@ RING = TEMPLATE["ring"]
 WELL = TEMPLATE["well"]
 HALF = RING["activ_width"] / 2
 CONT_SIZE = 0.16  # kit Cnt.a
+PSD_ENCLOSURE = RING["ptap_psd_enclosure"]
 TEMPLATE_LEG = (RING["ptap_top"], RING["ntap_bottom"])
 
 
@@ -37,7 +38,10 @@ class RingCell:
     drop: list = field(default_factory=list)  # Cont centres left out
     shift: dict = field(default_factory=dict)  # Cont centre moved to a new centre
     leg_width: float = RING["activ_width"]
+    psd_cuts: list = field(default_factory=list)  # boxes taken out of the ptap pSD
+    psd_extra: list = field(default_factory=list)  # pSD boxes drawn besides
     activ: bool = True
+    psd: bool = True
     nwell: bool = True
     boundary: bool = True
 
@@ -93,6 +97,21 @@ class RingCell:
             ring = gdstk.boolean(ring, cuts, "not", **layer("ACTIV"))
         return ring
 
+    def implant(self):
+        width = self.width
+        edge = HALF + PSD_ENCLOSURE
+        pieces = [gdstk.rectangle((-edge, -edge), (width + edge, edge))]
+        if self.sites == 1:
+            pieces.append(gdstk.rectangle((-edge, 0), (width + edge, min(self.left[0], self.right[0]) + PSD_ENCLOSURE)))
+        else:
+            for x, (ptap_top, _) in ((0.0, self.left), (width, self.right)):
+                pieces.append(gdstk.rectangle((x - edge, 0), (x + edge, ptap_top + PSD_ENCLOSURE)))
+        pieces += [gdstk.rectangle(*box) for box in self.psd_extra]
+        psd = gdstk.boolean(pieces, [], "or", **layer("PSD"))
+        if self.psd_cuts:
+            psd = gdstk.boolean(psd, [gdstk.rectangle(*box) for box in self.psd_cuts], "not", **layer("PSD"))
+        return psd
+
     def cell(self):
         cell = gdstk.Cell(self.name)
         width = self.width
@@ -101,6 +120,8 @@ class RingCell:
         half = CONT_SIZE / 2
         for x, y in self.conts():
             cell.add(gdstk.rectangle((x - half, y - half), (x + half, y + half), **layer("CONT")))
+        if self.psd:
+            cell.add(*self.implant())
         if self.nwell:
             extension = WELL["nwell_x_ext"]
             cell.add(gdstk.rectangle((-extension, WELL["edge_y"]), (width + extension, WELL["nwell_top"]),

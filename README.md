@@ -301,7 +301,20 @@ The planted case tests/cases/pin_access/XOR2_X1_m2_obs_over_a.lef lays a Metal2 
 
 ## Ring rule
 
-The ring rule is ours, not the kit's: every cell's Activ ring is closed except for the two openings at the well edge, each at most the template's ring opening (0.58 um), and every ring segment longer than one site carries a Cont at least every 0.96 um. rules/ring.py runs rules/ring.drc on each cell and on an abutted row of all cells in both orientations and both row flips. The fault tests/faults/ring_opening.patch shortens one ptap leg of XOR2_X1 by 5 nm and must be caught by this check.
+The ring rule is ours, not the kit's: every cell's Activ ring is closed except for the two openings at the well edge, each at most the template's ring opening (0.58 um), and every ring segment longer than one site carries a Cont at least every 0.96 um. Each part of the ring must also be a tap. Ring Activ outside NWell must lie inside the cell's own pSD, so that it is a ptap, and ring Activ inside NWell must lie outside pSD, so that it is an ntap. The ring is every Activ piece that reaches the ring band, so the tie strip of FILL1 and TAP is checked across the whole cell. rules/ring.py runs rules/ring.drc on each cell's own GDS and on an abutted row of all cells in both orientations and both row flips. In a row, the ptap test of each instance takes only the pSD of that instance's cell, since a neighbour's pSD covers the shared leg there. The ntap test takes all pSD.
+
+| category | what it reports |
+| --- | --- |
+| ring.missing | ring band not covered by Activ, away from the openings at the well edge |
+| ring.opening | an opening at the well edge wider than 0.58 um, or a second one on a leg |
+| ring.cont | a stretch of a segment longer than 0.96 um with no Cont |
+| ring.ptap_implant | ring Activ outside NWell that the cell's own pSD does not cover |
+| ring.ntap_implant | ring Activ inside NWell under pSD |
+| ring.input | a file, cell, boundary or Activ layer that the check cannot use |
+
+Where a category has several findings, the report line names the largest, by length for the first three and by area for the two implant categories. The fault tests/faults/ring_opening.patch shortens one ptap leg of XOR2_X1 by 5 nm and must be caught by this check.
+
+tests/test_ring.py runs the check on drawn cases (tests/cases/ring_cells.py) and on the generated cells with their pSD edited (tests/cases/ring/implant.py). The edits take out the pSD over TIEHILO's left ptap leg and over the right ptap leg of XOR2_X1, DFFRN_X1, INV_X1 and FA_X1, stop TIEHILO's leg pSD 5 nm short of the leg's end, and draw pSD over TIEHILO's left ntap leg. Each must fail, and so must the bare TIEHILO abutted to INV_X1, whose leg pSD covers the bare leg in the flattened row. The 14 unchanged cells, and TIEHILO with its leg pSD ending exactly at the leg's end, must pass.
 
 ## Faults
 
