@@ -144,7 +144,7 @@ For a cell with `ff` groups the module holds one register a group, loaded in one
 | BUF_X4 | 9 | | | 0.22 | |
 | TIEHILO | 1 | | | 0.00 | |
 
-The CPU times are from `make characterisation` on 2026-12-20 on 8 workers (204 s wall, 26.88 CPU-minutes in all). The six support cells take 1.38 CPU-minutes of it. The plan's CI table allows 25 CPU-minutes for the library's characterisation at one corner, which this run exceeds by 1.9. On the same day .ci/run took 25.82 CPU-minutes (196 s) for the stage on 8 workers, 29.06 (220 s) in a later run with the same decks, 38.10 (290 s) in a third, and 24.55 (739 s) and 28.40 (855 s, the later run) with its 8 workers confined to 2 cores by taskset, so the row stands in signoff/pending. CPU times on this machine move by up to a third between runs of the same decks: the five older cells took 21.98 CPU-minutes in a run earlier the same day and 25.48 in this one.
+The CPU times are from `make characterisation` on 2026-12-20 on 8 workers (204 s wall, 26.88 CPU-minutes in all). The six support cells take 1.38 CPU-minutes of it. The plan's CI table allows 25 CPU-minutes for the library's characterisation at one corner, which this run exceeds by 1.9. On the same day .ci/run took 25.82 CPU-minutes (196 s) for the stage on 8 workers, 29.06 (220 s) in a later run with the same decks, 38.10 (290 s) in a third, and 24.55 (739 s), 28.40 (855 s) and 36.54 (1099 s, the latest run) with its 8 workers confined to 2 cores by taskset, so the row stands in signoff/pending. CPU times on this machine move by up to a third between runs of the same decks: the five older cells took 21.98 CPU-minutes in a run earlier the same day and 25.48 in this one.
 
 ## Flip-flops
 
@@ -216,7 +216,7 @@ TAP, FILL1 and FILL2 have no logic. They take the bench benches/tie_leakage.sp, 
     make          # venv, GDS, LEF, tracks, then extraction, Liberty in build/lib and Verilog in build/verilog
     make test     # pytest, our ring and pin-access checks, the flop sizing bench, then signoff run signoff/dds11t.toml
 
-`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks) and then `make characterisation` (extraction, Liberty, Verilog), and .ci/run times the two as separate stages. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, `make flops` DFFRN_X1 with the kit's flop, and `make gates` the gates and the tie with their kit neighbours. `make rules` regenerates tech/rules.toml from the kit. On 2026-12-20 .ci/run took 510 s on a fresh clone with 8 cores (library 24 s, characterisation 200 s, test 286 s) and 1211 s with its processes confined to 2 cores by taskset (24, 744 and 443 s). After the LEF gained its antenna areas it took 584 s on 8 cores (30, 225 and 329 s) and 1483 s on 2 cores (36, 864 and 583 s). After the ring rule gained its implant categories it took 747 s on 8 cores (39, 298 and 410 s). The plan allows 60 minutes.
+`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks) and then `make characterisation` (extraction, Liberty, Verilog), and .ci/run times the two as separate stages. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, `make flops` DFFRN_X1 with the kit's flop, and `make gates` the gates and the tie with their kit neighbours. `make rules` regenerates tech/rules.toml from the kit. On 2026-12-20 .ci/run took 510 s on a fresh clone with 8 cores (library 24 s, characterisation 200 s, test 286 s) and 1211 s with its processes confined to 2 cores by taskset (24, 744 and 443 s). After the LEF gained its antenna areas it took 584 s on 8 cores (30, 225 and 329 s) and 1483 s on 2 cores (36, 864 and 583 s). After the ring rule gained its implant categories it took 747 s on 8 cores (39, 298 and 410 s) and 1888 s on 2 cores (43, 1111 and 734 s). The plan allows 60 minutes.
 
 The sign-off tool is `signoff`, which this project needs on the machine. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every item not met yet and every cell, figure and fault of the request not built yet. No release is cut while signoff/pending holds a row.
 
