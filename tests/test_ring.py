@@ -162,7 +162,7 @@ def test_one_grid_step_past_the_limit_fails(runs, name, text):
     assert "; " not in lines[name] and "more)" not in lines[name]
 
 
-# Each pair has the greater finding on the other side.
+# Each pair puts the greater finding on the left leg, then on the right.
 @pytest.mark.parametrize("name, text", [
     ("OPEN_WORST_LEFT", "ring.opening: 0.600 > 0.580 um on the left leg"),
     ("OPEN_WORST_RIGHT", "ring.opening: 0.600 > 0.580 um on the right leg"),
@@ -319,8 +319,8 @@ def library_runs(tmp_path_factory):
     base = tmp_path_factory.mktemp("ring_library")
     (base / "cells").mkdir()
     files = implant.build(base / "cells")
-    returncode, lines, stderr = finish(runner(*files, reports=base / "reports"))
-    return {"returncode": returncode, "lines": lines, "stderr": stderr, "files": files}
+    returncode, lines, _ = finish(runner(*files, reports=base / "reports"))
+    return {"returncode": returncode, "lines": lines, "files": files}
 
 
 @pytest.mark.parametrize("name", implant.LIBRARY_CELLS + ["TIEHILO_PSD_AT_LEG_END"])

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import gdstk
 
+from cases.ring_cells import write
 from layout.build import load_cell
 from layout.layers import ACTIV, PSD
 
@@ -54,13 +55,6 @@ def edited(edit):
         cell.add(gdstk.rectangle(*box, layer=PSD[0], datatype=PSD[1]))
     cell.name = edit.name
     return layout
-
-
-def write(path, top, *cells):
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(*cells, top)
-    library.write_gds(str(path))
-    return path
 
 
 def build(folder):
