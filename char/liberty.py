@@ -40,6 +40,7 @@ THRESHOLDS = (
     ("slew_upper_threshold_pct_fall", 80),
 )
 NOM_PROCESS = 1                     # the kit gives 1 at every corner
+MAX_FANOUT = 8                      # the kit's default_max_fanout
 
 
 class LibertyError(Exception):
@@ -183,6 +184,7 @@ def header(results, slews, loads):
     library["default_operating_conditions"] = corner_name
     library["default_max_transition"] = number(slews[-1])
     library["default_max_capacitance"] = number(loads[-1])
+    library["default_max_fanout"] = MAX_FANOUT
 
     library.groups.append(Group("operating_conditions", [corner_name], attributes=[
         Attribute("process", NOM_PROCESS),
