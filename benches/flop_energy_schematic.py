@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import concurrent.futures
-import datetime
 import os
 import re
 import shutil
@@ -895,9 +894,10 @@ def write_note(results, liberty, checks, failures, run):
         "",
         "## Run",
         "",
-        f"Run on {run['date']} with `{COMMAND}` in {run['seconds']:.0f} s wall time including the "
-        f"extraction, {run['version']}, {run['decks']} decks with at most {JOBS} ngspice processes at once, "
-        "one thread each. The decks, the netlists as simulated and the logs are in build/bench_sizing.",
+        f"Run with `{COMMAND}`, {run['version']}, {run['decks']} decks with at most {JOBS} ngspice processes "
+        "at once, one thread each. The script prints its wall time, extraction included, and leaves it out of "
+        "this note so that the note does not change from run to run. The decks, the netlists as simulated and "
+        "the logs are in build/bench_sizing.",
         "",
     ]
     NOTE.write_text("\n".join(lines))
@@ -939,17 +939,17 @@ def main():
         failures += judge_kit(results)
         failures += judge_kit_clock_to_q(kit_clock_to_q(results), liberty)
 
-        run = {"date": datetime.date.today().isoformat(), "seconds": time.monotonic() - started,
-               "version": ngspice_version(ngspice), "decks": len(decks)}
+        run = {"version": ngspice_version(ngspice), "decks": len(decks)}
         write_note(results, liberty, checks, failures, run)
         write_sample(decks)
+        wall = time.monotonic() - started
     except BenchError as error:
         print(f"flop_energy_schematic: {error}", file=sys.stderr)
         return 1
 
     for failure in failures:
         print(f"FAIL {failure}", file=sys.stderr)
-    print(f"wrote {NOTE.relative_to(ROOT)}")
+    print(f"wrote {NOTE.relative_to(ROOT)} after {wall:.0f} s wall time, extraction included")
     return 1 if failures else 0
 
 

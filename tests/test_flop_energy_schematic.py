@@ -301,3 +301,10 @@ def test_broken_liberty_fails(tmp_path, old, new, message):
     broken.write_text(new.join(text.rsplit(old, 1)))
     with pytest.raises(bench.BenchError, match=re.escape(message)):
         bench.liberty_clock_to_q(broken)
+
+
+# NOTE
+def test_committed_note_holds_no_date_or_wall_time():
+    run = bench.NOTE.read_text().partition("\n## Run\n")[2]
+    assert run.startswith("\nRun with `make sizing`, ngspice-"), run
+    assert not re.search(r"\d+ s wall time|\d{4}-\d{2}-\d{2}", run), run

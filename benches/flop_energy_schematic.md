@@ -113,4 +113,4 @@ Each of our netlists and each kit arrangement also runs one function deck. D fol
 
 ## Run
 
-Run on 2026-12-20 with `make sizing` in 48 s wall time including the extraction, ngspice-45, 24 decks with at most 8 ngspice processes at once, one thread each. The decks, the netlists as simulated and the logs are in build/bench_sizing.
+Run with `make sizing`, ngspice-45, 24 decks with at most 8 ngspice processes at once, one thread each. The script prints its wall time, extraction included, and leaves it out of this note so that the note does not change from run to run. The decks, the netlists as simulated and the logs are in build/bench_sizing.
