@@ -26,9 +26,10 @@ LEF_CLASS_FILL2 := CORE SPACER
 CHAR_CELLS := XOR2_X1 FA_X1 DFFRN_X1 SYNC2RN_X1 RSTSYNC_X1 NAND2_X1 MUX2_X1 INV_X1 INV_X4 BUF_X4 TIEHILO
 CORNER := typ_1p20V_25C
 
-.PHONY: all library characterisation rules gds lef tracks extract lib verilog ring access sizing adder flops gates test pytest signoff views clean
+.PHONY: all library characterisation rules gds lef tracks extract lib verilog ring access sizing adder flops gates test pytest signoff views clean \
+    platform sdc block
 
-all: library characterisation
+all: library characterisation block
 
 library: gds lef tracks
 
@@ -109,8 +110,33 @@ gates: $(SETUP)
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
+# FRONT END
+BLOCK_WORK := $(abspath build/block)
+BLOCK_RESULTS := $(BLOCK_WORK)/results/dds11t/dds_front/base
+NUM_CORES ?= $(shell nproc)
+FLOW := $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) \
+    PLATFORM_HOME=$(abspath build/platform) BLOCK_DIR=$(abspath block) WORK_HOME=$(BLOCK_WORK) NUM_CORES=$(NUM_CORES)
+
+platform: gds
+	$(PYTHON) block/platform.py --out build/platform/dds11t
+
+sdc: $(SETUP)
+	mkdir -p build/block
+	$(PYTHON) block/sdc.py --spec block/spec.toml -o build/block/dds_front.sdc
+
+# The flow starts afresh each time, since its own dependencies do not see a changed platform.
+block: platform sdc
+	rm -rf $(addprefix $(BLOCK_WORK)/,results logs reports objects)
+	mkdir -p $(BLOCK_WORK)
+	cd $(BLOCK_WORK) && $(FLOW) finish
+	cp $(BLOCK_RESULTS)/1_2_yosys.v $(BLOCK_WORK)/dds_front_synth.v
+	cp $(BLOCK_RESULTS)/6_final.v $(BLOCK_WORK)/dds_front_final.v
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_WORK)/
+
+# the cells first, then the front end
 signoff: library
 	signoff run signoff/dds11t.toml
+	signoff run signoff/dds_front.toml
 
 test: pytest ring access sizing signoff
 

@@ -19,8 +19,12 @@ with ``tests/test_ring.py``), our pin-access check, the schematic-level
 sizing bench of the flops, the characteriser ``char/`` with typical Liberty
 and Verilog for every cell with logic, and sign-off in CI (``signoff run
 signoff/dds11t.toml`` with drc, abutment, lvs, pex, lef, original, rebuilt,
-logic, liberty and arcs, and the faults ring_opening, dffrn_d_rn_swapped and
-sync2rn_stage_net_cut). The block, the energy bench, the datasheet and the
+logic, liberty, arcs and routed, and the faults ring_opening,
+dffrn_d_rn_swapped and sync2rn_stage_net_cut). The front end is built too:
+its RTL, cycle model, testbench, specification and SDC, the generated
+platform and ``make block``, which places and routes it in OpenROAD on our
+cells, and its own sign-off (``signoff run signoff/dds_front.toml``). The
+gate-level test with SDF, the energy bench, the datasheet and the
 synchroniser study are not built yet.
 Where the part that a row needs is not built, the
 row names its test or run as the plan gives it and marks it *not built yet*.
@@ -57,8 +61,10 @@ Findings of the design review
      - high
      - The generated platform gives the flow an adder map (extract_fa onto
        FA_X1), and TIEHILO ties the lowest stage's carry-in.
-     - Synthesis test counting every row cell before place and route (not
-       built yet). signoff routed (not built yet).
+     - ``tests/test_block_synthesis.py``, which requires FA_X1, XOR2_X1,
+       MUX2_X1, DFFRN_X1 and TIEHILO in the synthesised netlist. signoff
+       routed in the cells' run, which finds every row cell in the routed
+       block but NAND2_X1 (K2).
    * - O3 Constraints of the two-stage cells never show at Q
      - A setup search on SYNC2RN_X1 that watches Q within one cycle never
        passes, so the bisection cannot bracket. Recovery of RSTSYNC_X1 fails
@@ -92,7 +98,9 @@ Findings of the design review
      - The plan says more than two periods. The SDC bounds the word paths by
        two clk periods less the flag path's skew, and the testbench finds the
        load cycle in simulation.
-     - Gate-level test with SDF over increments 1 to 16 (not built yet).
+     - The word bound in ``block/dds_front.sdc``, held by signoff's
+       constrained and exceptions checks. Gate-level test with SDF over
+       increments 1 to 16 (not built yet).
    * - B1 The synchroniser study would run three times
      - One run of the kit flop at a 0.1 ps step limit took 12 to 25 s, and a
        cell at one corner needs about 59 runs. The plan ran the study in the
@@ -110,8 +118,8 @@ Findings of the design review
        0.93 ns from CLK to S3. Setup adds 0.125 ns before any wire or skew.
      - high
      - The block's clk period is 1.25 ns at typ_1p20V_25C.
-     - The flow's timing report (not built yet). Gate-level test at that
-       clock (not built yet).
+     - signoff's timing of the routed block at 1.25 ns (setup and hold
+       slack items). Gate-level test at that clock (not built yet).
    * - B3 The two fits disagree on a correct cell, and the T_W bound
        contradicted the tau bound
      - On a synthetic sweep one fit took in the levelled-off points and the
@@ -150,7 +158,7 @@ Findings of the design review
        netlist only through hilomap.
      - high
      - Same fix as O2.
-     - As O2 (not built yet).
+     - As O2.
    * - L2 The d0 bisection settles on ngspice aborts
      - On the kit flop at typical with a 0.1 ps step limit, the runs at 93.75
        and 91.25 ps stopped with "Timestep too small". Taking an abort as a
@@ -213,7 +221,9 @@ each.
      - The routed gate-level test also loads 32, 64, 128, 256, 511 and mixed
        words one after another without reset. It compares every output word
        through each change.
-     - That routed test (not built yet). Listed in ``signoff/pending`` as
+     - The bench's words run (``block/tb/dds_front_tb.sv``), in signoff's
+       bench and gatesim checks without delays. The routed test with SDF
+       (not built yet), listed in ``signoff/pending`` as
        ``request:figure:fcw_high_bits``.
    * - 2 The energy rows leave out the energy that the CLK and D sources
        deliver
@@ -245,3 +255,58 @@ each.
        leg pSD 5 nm short of the leg's end, pSD over an ntap leg and the bare
        TIEHILO beside INV_X1 in a row each fail, and the unchanged cells
        pass. ``make ring`` in CI on every cell and the abutted row.
+
+Findings of the block's review
+------------------------------
+
+The block's part of the plan had its own review, with a sketch of the
+block's RTL synthesised and timed in OpenSTA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 30 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1 Nothing limits fanout, so signoff's electrical check fails on the
+       reset nets
+     - signoff holds every IHP net to a fanout of 8, clocks included. With no
+       default_max_fanout in our Liberty, repair_design split nothing, the
+       clk domain's RSTSYNC_X1 drove 50 RN pins and its net missed recovery
+       by 0.107 ns.
+     - high
+     - Our Liberty writes ``default_max_fanout : 8;`` as the kit's does, the
+       SDC sets ``set_max_fanout 8`` and the flow's repair_design builds the
+       trees.
+     - signoff's electrical and slack items of the block.
+       ``tests/test_liberty_writer.py`` on the header and
+       ``tests/test_sdc.py`` on the SDC.
+   * - K2 INV_X1, INV_X4 and NAND2_X1 never reach the routed block
+     - The sketch synthesised to BUF_X4, DFFRN_X1, FA_X1, MUX2_X1,
+       RSTSYNC_X1, SYNC2RN_X1, TIEHILO and XOR2_X1 only, so signoff's routed
+       check failed.
+     - high
+     - Bit 8 drives the eight fold XORs through an INV_X1 and INV_X4 pair
+       instantiated by name. NAND2_X1 finds no place where the front end
+       needs it, so it stays a pending row and no dummy instance is added.
+     - ``tests/test_block_synthesis.py`` and signoff routed.
+       ``dds11t:routed:uses/NAND2_X1`` in ``signoff/pending``.
+   * - K3 The output port tri is a Verilog keyword
+     - ``output logic [7:0] tri`` fails in Verilator, Yosys and Icarus, and
+       OpenSTA cannot read a netlist port of that name.
+     - medium
+     - The port is called triangle.
+     - Every run of the bench in signoff's bench and gatesim checks.
+   * - K4 On 2 cores CI could not reach a verdict
+     - The plan's 2-core column added to 64 minutes before the first
+       signoff run, and 197 CPU-minutes cannot end within 60 minutes on 2
+       cores.
+     - medium
+     - The allowances add to 98 CPU-minutes, and CI must end within 60
+       minutes on 2 cores too.
+     - The stage times that ``.ci/run`` prints, with the block's stage.
+       Characterisation is over its row (``signoff/pending``,
+       ``request:figure:characterisation_cpu``).

@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+"""Check the reset and flag crossings of a front-end netlist at SYNC2RN_X1 and RSTSYNC_X1."""
+import argparse
+import json
+import os
+import subprocess
+import sys
+import tempfile
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+REPEATERS = {"BUF_X4": ("A", "Y")}
+OUTPUTS = {"Q", "Y", "S", "CO", "HI", "LO"}
+SEQUENTIAL = {"DFFRN_X1", "SYNC2RN_X1", "RSTSYNC_X1"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+class Design:
+    def __init__(self, module):
+        self.ports = {}
+        for name, port in module["ports"].items():
+            for index, net in enumerate(port["bits"]):
+                self.ports[net] = name if len(port["bits"]) == 1 else f"{name}[{index}]"
+        self.cells = {}
+        self.driver = {}
+        self.loads = defaultdict(list)
+        for name, cell in module["cells"].items():
+            pins = {pin: bits[0] for pin, bits in cell["connections"].items() if bits}
+            self.cells[name] = (cell["type"], pins)
+            for pin, net in pins.items():
+                if pin in OUTPUTS:
+                    self.driver[net] = (name, pin)
+                else:
+                    self.loads[net].append((name, pin))
+
+    def kind(self, instance):
+        return self.cells[instance][0]
+
+    def net(self, instance, pin):
+        try:
+            return self.cells[instance][1][pin]
+        except KeyError:
+            raise NetlistError(f"{instance} has no {pin} connection")
+
+    def fanout(self, net):
+        """The loads of a net, seen through repeaters."""
+        ends, todo, seen = [], [net], set()
+        while todo:
+            one = todo.pop()
+            if one in seen:
+                continue
+            seen.add(one)
+            for instance, pin in self.loads[one]:
+                repeater = REPEATERS.get(self.kind(instance))
+                if repeater and pin == repeater[0]:
+                    todo.append(self.net(instance, repeater[1]))
+                else:
+                    ends.append((instance, pin))
+        return ends
+
+    def source(self, net):
+        """The port or cell output that drives a net, seen back through repeaters."""
+        for _ in range(len(self.cells) + 1):
+            if net in self.ports:
+                return self.ports[net]
+            if net not in self.driver:
+                raise NetlistError(f"net {net} has no driver")
+            instance, pin = self.driver[net]
+            repeater = REPEATERS.get(self.kind(instance))
+            if not repeater:
+                return f"{instance}.{pin}"
+            net = self.net(instance, repeater[0])
+        raise NetlistError(f"net {net} loops through repeaters")
+
+    def cone_reaches_only(self, net, target):
+        """Whether every path from net through gates ends at the pin target."""
+        todo, seen = [net], set()
+        while todo:
+            one = todo.pop()
+            if one in seen:
+                continue
+            seen.add(one)
+            for instance, pin in self.loads[one]:
+                if (instance, pin) == target:
+                    continue
+                kind = self.kind(instance)
+                if kind in SEQUENTIAL:
+                    return False
+                outputs = [net for pin, net in self.cells[instance][1].items() if pin in OUTPUTS]
+                if not outputs:
+                    return False
+                todo += outputs
+        return True
+
+
+def read(netlist, liberty, top):
+    for path in (netlist, liberty):
+        if not Path(path).is_file():
+            raise NetlistError(f"missing file: {path}")
+    with tempfile.TemporaryDirectory(prefix="crossing_cells_") as work:
+        out = Path(work) / "netlist.json"
+        script = f"read_liberty -lib {liberty}; read_verilog {netlist}; hierarchy -check -top {top}; write_json {out}"
+        try:
+            run = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, timeout=120,
+                                 env={**os.environ, "TMPDIR": "/tmp"})
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise NetlistError(f"yosys did not run: {error}")
+        if run.returncode != 0:
+            lines = (run.stdout + run.stderr).strip().splitlines()
+            raise NetlistError(f"yosys failed on {netlist}: {lines[-1] if lines else 'no output'}")
+        try:
+            module = json.loads(out.read_text())["modules"][top]
+        except (OSError, ValueError, KeyError) as error:
+            raise NetlistError(f"no module {top} in yosys's netlist: {error}")
+    return Design(module)
+
+
+def check(design, reset, clocks, flag, flag_clock, flag_to):
+    """Findings, one line each; an empty list passes."""
+    findings = []
+
+    # RESET
+    synchronisers = {}
+    for instance, pin in design.fanout(next(net for net, name in design.ports.items() if name == reset)):
+        if design.kind(instance) != "RSTSYNC_X1" or pin != "RN":
+            findings.append(f"reset: {reset} reaches {instance}.{pin} ({design.kind(instance)}), not a RSTSYNC_X1 RN")
+            continue
+        clock = design.source(design.net(instance, "CLK"))
+        if clock in synchronisers:
+            findings.append(f"reset: {instance} and {synchronisers[clock]} both take {clock}")
+        synchronisers[clock] = instance
+    for clock in clocks:
+        if clock not in synchronisers:
+            findings.append(f"reset: no RSTSYNC_X1 on {clock} takes {reset}")
+    for clock, instance in sorted(synchronisers.items()):
+        for load, pin in design.fanout(design.net(instance, "Q")):
+            if pin != "RN":
+                findings.append(f"reset: {instance}.Q reaches {load}.{pin}, not a clear")
+            elif design.source(design.net(load, "CLK")) != clock:
+                findings.append(f"reset: {instance}.Q ({clock}) clears {load}, clocked by "
+                                f"{design.source(design.net(load, 'CLK'))}")
+
+    # FLAG
+    registers = [name for name in design.cells if name == flag or name.startswith(flag + "$")]
+    if len(registers) != 1:
+        findings.append(f"flag: {len(registers)} registers named {flag}")
+        return findings
+    register = registers[0]
+    if design.kind(register) != "DFFRN_X1":
+        findings.append(f"flag: {register} is a {design.kind(register)}")
+        return findings
+    if design.source(design.net(register, "CLK")) != flag_clock:
+        findings.append(f"flag: {register} is clocked by {design.source(design.net(register, 'CLK'))}")
+    taken = 0
+    for instance, pin in design.fanout(design.net(register, "Q")):
+        if design.kind(instance) == "SYNC2RN_X1" and pin == "D":
+            taken += 1
+            clock = design.source(design.net(instance, "CLK"))
+            if clock != flag_to:
+                findings.append(f"flag: {instance} is clocked by {clock}, not {flag_to}")
+            clear = design.source(design.net(instance, "RN"))
+            if clear != f"{synchronisers.get(flag_to)}.Q":
+                findings.append(f"flag: {instance}.RN comes from {clear}, not {flag_to}'s RSTSYNC_X1")
+        else:
+            outputs = [net for output, net in design.cells[instance][1].items() if output in OUTPUTS]
+            if design.kind(instance) in SEQUENTIAL or not outputs or not all(
+                    design.cone_reaches_only(net, (register, "D")) for net in outputs):
+                findings.append(f"flag: {register}.Q reaches {instance}.{pin} ({design.kind(instance)}) "
+                                f"outside its own toggle and the synchroniser")
+    if taken != 1:
+        findings.append(f"flag: {register}.Q reaches {taken} SYNC2RN_X1 D pins")
+    return findings
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", type=Path, default=ROOT / "build/block/dds_front_final.v")
+    parser.add_argument("--lib", type=Path, default=ROOT / "lib/dds11t_typ_1p20V_25C.lib")
+    parser.add_argument("--top", default="dds_front")
+    args = parser.parse_args(argv)
+    try:
+        design = read(args.netlist, args.lib, args.top)
+        if "rst_n" not in design.ports.values():
+            raise NetlistError("no port rst_n")
+        findings = check(design, "rst_n", ["clk", "cfg_clk"], "cfg_flag", "cfg_clk", "clk")
+    except NetlistError as error:
+        print(f"crossing_cells: {error}", file=sys.stderr)
+        return 1
+    for finding in findings:
+        print(f"crossing_cells: {finding}", file=sys.stderr)
+    if findings:
+        print(f"crossing_cells: FAIL, {len(findings)} findings in {args.netlist}", file=sys.stderr)
+        return 1
+    print(f"crossing_cells: PASS, rst_n reaches only RSTSYNC_X1 RN pins, one on each clock, and cfg_flag enters clk "
+          f"only at one SYNC2RN_X1 D in {args.netlist}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -211,18 +211,94 @@ The same script checks function on every netlist: Q follows D one edge later (tw
 
 TAP, FILL1 and FILL2 have no logic. They take the bench benches/tie_leakage.sp, supply current with the ring tied, at most 1 pA at each corner. Their extracted netlists hold no device (the ties are wires and the well junction is not extracted), so the bench reads 0 pA.
 
+## Front end
+
+block/rtl/dds_front.v is the DDS front end that the library exists for. In the configuration domain cfg_load takes cfg_fcw and cfg_mode into holding registers and toggles a flag. The flag enters the clk domain through SYNC2RN_X1, and a DFFRN_X1 and an XOR2_X1 turn its edge into a one-cycle load, which takes the held word into the fcw register through MUX2_X1 enables. The accumulator has three stages (bits 3..0, bits 7..4 and bit 8), each with a registered carry from the stage below. The word is skewed in and the phase deskewed out, so each output word is one coherent phase, and triangle = phase[7:0] ^ {8{phase[8]}} is registered. Bit 8 drives the eight fold XORs through an INV_X1 and INV_X4 pair instantiated by name. mode follows the fcw register through four stages, so it changes with the first triangle word of the new increment. Each domain has its own RSTSYNC_X1, and every register has the asynchronous clear.
+
+| port | direction | width | domain | function |
+| --- | --- | --- | --- | --- |
+| clk | in | 1 | clk | DDS clock, 1.25 ns |
+| rst_n | in | 1 | async | reset, asserted asynchronously |
+| cfg_clk | in | 1 | cfg_clk | configuration clock, 20 ns |
+| cfg_fcw | in | 9 | cfg_clk | frequency-control word |
+| cfg_mode | in | 1 | cfg_clk | 1 = Gaussian, 0 = sine |
+| cfg_load | in | 1 | cfg_clk | takes cfg_fcw and cfg_mode |
+| triangle | out | 8 | clk | folded phase to the DAC |
+| mode | out | 1 | clk | mode bit to the shaper |
+
+The output is called triangle because tri is a Verilog keyword. A new word reaches triangle 7 clk edges after the cfg_clk edge that takes cfg_load, counting the first clk edge after it as 1. A new cfg_load must wait 4 clk periods after the last, which consecutive cfg_clk edges always do.
+
+### Specification and constraints
+
+block/spec.toml is the block's specification: the clocks, the port budgets (BUF_X4 as driver, 10 fF on outputs), the derates, the fanout limit of 8, the crossing and the reset. block/sdc.py writes block/dds_front.sdc from it (generated, committed, and compared with a fresh copy by signoff's rebuilt check), and refuses a value that is looser than signoff/dds_front.limits.toml. The held word is bounded by set_max_delay -ignore_clock_latency of two clk periods less 0.1 ns of skew, since the load takes it two clk edges after the flag's first sample. The flag and rst_n are bounded by one clk period. Each bound has set_false_path -hold beside it. The clocks have no clock group, since a group would drop these bounds.
+
+### Model and testbench
+
+model/dds_front.py is the cycle model of the accumulator, the fold and the load protocol. It writes the expected {mode, triangle} word of every clk cycle of each bench run to tests/cases/dds_front/ (generated, committed with the model). block/tb/dds_front_tb.sv reads those files, drives both clocks from +period_ns (cfg_clk at 16 clk periods), samples the outputs 0.8 clk periods after each rising edge and compares every word.
+
+| run | what it does |
+| --- | --- |
+| increments | increments 1 to 16 after one reset, each over a whole phase period; increment 1 gives 0, 1, ..., 255, 255, ..., 0 |
+| words | 32, 64, 128, 256, 511 and fifteen mixed words, loaded one after another without reset |
+| reset | three loads, a reset in mid-run with the output checked through both edges, loads after it, and a second reset that overtakes a load |
+| phases | a reset and a load at ten phases of cfg_clk against clk, from 0.05 to 0.95 clk periods; the bench finds the load cycle (7 or 8 clk edges) and prints it |
+| clock_stop | clk stops while rst_n is low, rst_n rises and a word is written while it is stopped, and the word must load once clk runs again |
+
+Between loads the bench drives cfg_fcw and cfg_mode with the held values inverted, so a load taken without cfg_load changes the output. tests/test_dds_front_model.py holds the model to two hand values (the increment-1 triangle, and the phase 0, 511, 510, ... after a load of 511), requires the committed files to equal a fresh run, and requires a word of 512 and loads 3 clk periods apart to be refused. In zero-delay RTL simulation the phases run finds 7 clk edges at every phase.
+
+The clock_stop run is ours, beyond the four runs that the plan lists. An inverted flag into the synchroniser only causes a spurious load of a held word that reset has already cleared, so none of the four runs shows it. clock_stop writes a word while clk is stopped and the clk domain is still in reset, which does. With the five runs signoff's mutant check caught 26 of the 30 drawn mutants, exactly its bar, and 19 of 20 in control logic. The five survivors are lost resets on mid_phase, flag_seen, low_late, held_mode and carry_mid. Each is cleared by the two clk edges that RSTSYNC_X1 holds the domain in reset, or rewritten before anything reads it, so no output shows it. Any change to the RTL redraws the mutants.
+
+### Platform and flow
+
+block/platform.py writes build/platform/dds11t/ from the kit's ORFS platform ihp-sg13g2 and our views. It takes the kit's technology LEF, layer map, layer properties, RC rules and setRC.tcl, and our site and cells in one LEF, our typical Liberty, our GDS and our CDL. No kit cell enters it, which tests/test_block_platform.py checks on every file it writes.
+
+| setting | value |
+| --- | --- |
+| site, tracks | CoreSite11T, tech/make_tracks.tcl (0.48 x 0.42 um on Metal1 to Metal5) |
+| power grid | Metal1 follow-pins on every row, TopMetal1 stripes at a 75.6 um pitch, the grid's pins on TopMetal1 |
+| end caps, fill, ties | TAP at both ends of each row, FILL1 and FILL2, TIEHILO for HI and LO |
+| synthesis | an adder map of Yosys's $fa onto FA_X1; SYNC2RN_X1, RSTSYNC_X1, TAP and the fills not used |
+| clock tree and repair | BUF_X4, CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100 um |
+| timing repair | SKIP_CTS_REPAIR_TIMING = 1, block/post_cts.tcl sources the SDC again after the tree and repairs |
+| global routing | layer adjustment 0.3 on Metal2 to Metal5 |
+
+`make block` runs the flow in $FLOW_HOME with block/config.mk (45% core utilisation, a square core 4.62 um inside the die) and copies the synthesised netlist, the final netlist, the routed database and the GDS to build/block/. It starts afresh each time, because the flow's own dependencies do not see a changed platform. Two runs, on 8 cores and confined to 2, gave the same DEF and netlist byte for byte on 2026-12-20.
+
+tests/test_block_synthesis.py requires FA_X1, XOR2_X1, MUX2_X1, DFFRN_X1 and TIEHILO in the synthesised netlist, which Yosys must read with our Liberty alone. TIEHILO ties the lowest stage's carry-in, which the adder map leaves as a constant. That the routed block uses every row cell is signoff's routed check in the cells' run. NAND2_X1 finds no place: the front end has no logic that needs a NAND, and no dummy instance is added, so `dds11t:routed:uses/NAND2_X1` stands in signoff/pending.
+
+### Sign-off of the block
+
+signoff/dds_front.toml includes the locked signoff/dds_front.limits.toml and adds block/design.json, the flow's files, the platform's views, our typical Liberty and the crossing entries of the configuration domain. `make test` runs it after the cells' configuration. On 2026-12-20 it ended SIGNOFF OPEN with 26 checks passed and two open:
+
+- **crossings.** signoff reads a Liberty cell with two ff groups as a macro, so SYNC2RN_X1 and RSTSYNC_X1 are no flip-flops to it, and the synchroniser entry of cfg_flag and the locked reset entry of rst_n fail. Both rows start with 'tool:'. block/crossing_cells.py stands in on the final netlist. It requires rst_n to reach only the RN pins of one RSTSYNC_X1 on each clock, through buffers alone, and each RSTSYNC_X1 to clear only flip-flops of its own clock. It requires cfg_flag to reach exactly one SYNC2RN_X1 D through buffers alone, besides its own toggle, with that SYNC2RN_X1 clocked by clk and cleared by clk's RSTSYNC_X1. tests/test_crossing_cells.py runs it on the final netlist and on a small case netlist with logic, clocks and clears planted wrong. The qualified entry of the held word passes in signoff.
+- **corners.** This release has Liberty at typ_1p20V_25C only, so the block has no slow corner with max RC and no fast one with min RC.
+
+| figure | value | run |
+| --- | --- | --- |
+| cells | DFFRN_X1 63, BUF_X4 46, MUX2_X1 20, XOR2_X1 12, INV_X1 9, FA_X1 8, RSTSYNC_X1 2, SYNC2RN_X1 1, INV_X4 1, TIEHILO 1, with TAP 42, FILL1 60 and FILL2 877 | `make block`, the final database counted by master |
+| cell area (um2) | 5570.6 in 163 cells, no fill or tap | signoff placement |
+| core area (um2) | 9779.6 (100.8 x 97.02 um), 58.9% used | signoff placement |
+| worst setup slack at 1.25 ns (ns) | 0.157 | signoff slack, typ_1p20V_25C |
+| worst hold slack (ns) | 0.034 | signoff slack, typ_1p20V_25C |
+| power (mW) | 1.577, of which clock 0.598 | signoff power, the increments run (6929 ns) |
+| IR drop (mV) | 4.5 (0.38%) | signoff ir |
+| wire length (um) | 3883, of which Metal2 1991, Metal3 1832 and Metal4 60 | signoff routing |
+| clock skew (ps) | 7.6, latency 199 ps | signoff clocks |
+
+The figures are from `signoff run signoff/dds_front.toml --record` on 2026-12-20 (runs/signoff.csv), on the block of `make block` from the same day. signoff's drc ran the kit's main and extra rules on the GDS with no marker, and lvs compared every cell at transistor level against our CDL.
+
 ## Build and test
 
-    make          # venv, GDS, LEF, tracks, then extraction, Liberty in build/lib and Verilog in build/verilog
-    make test     # pytest, our ring and pin-access checks, the flop sizing bench, then signoff run signoff/dds11t.toml
+    make          # venv, GDS, LEF, tracks, extraction, Liberty and Verilog, then the front end's place and route
+    make test     # pytest, our ring and pin-access checks, the flop sizing bench, then signoff on both configurations
 
-`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks) and then `make characterisation` (extraction, Liberty, Verilog), and .ci/run times the two as separate stages. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, `make flops` DFFRN_X1 with the kit's flop, and `make gates` the gates and the tie with their kit neighbours. `make rules` regenerates tech/rules.toml from the kit. On 2026-12-20 .ci/run took 510 s on a fresh clone with 8 cores (library 24 s, characterisation 200 s, test 286 s) and 1211 s with its processes confined to 2 cores by taskset (24, 744 and 443 s). After the LEF gained its antenna areas it took 584 s on 8 cores (30, 225 and 329 s) and 1483 s on 2 cores (36, 864 and 583 s). After the ring rule gained its implant categories it took 747 s on 8 cores (39, 298 and 410 s) and 1888 s on 2 cores (43, 1111 and 734 s). The plan allows 60 minutes.
+`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks), `make characterisation` (extraction, Liberty, Verilog) and `make block` (the platform, the SDC and the flow), and .ci/run times the three as separate stages. `make test` ends with `signoff run signoff/dds11t.toml` and then `signoff run signoff/dds_front.toml`. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, `make flops` DFFRN_X1 with the kit's flop, and `make gates` the gates and the tie with their kit neighbours. `make rules` regenerates tech/rules.toml from the kit. On 2026-12-20 .ci/run took 510 s on a fresh clone with 8 cores (library 24 s, characterisation 200 s, test 286 s) and 1211 s with its processes confined to 2 cores by taskset (24, 744 and 443 s). After the LEF gained its antenna areas it took 584 s on 8 cores (30, 225 and 329 s) and 1483 s on 2 cores (36, 864 and 583 s). After the ring rule gained its implant categories it took 747 s on 8 cores (39, 298 and 410 s) and 1888 s on 2 cores (43, 1111 and 734 s). The plan allows 60 minutes.
 
 The sign-off tool is `signoff`, which this project needs on the machine. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every item not met yet and every cell, figure and fault of the request not built yet. No release is cut while signoff/pending holds a row.
 
-signoff/dds11t.limits.toml is the specification's part and is locked. It is copied from the shared lock and never edited.
+signoff/dds11t.limits.toml and signoff/dds_front.limits.toml are the specification's part and are locked. They are copied from the shared lock and never edited.
 
-Other tools used: KLayout (the kit's DRC and our ring check rules/ring.drc), OpenROAD (our pin-access check) with the technology LEF of the ORFS ihp-sg13g2 platform in $FLOW_HOME, Magic, Netgen and ngspice through signoff, ngspice for the characteriser, OpenSTA (sta), Yosys, Icarus Verilog and Verilator in the Liberty and Verilog tests and `make adder`, Python 3.11 with gdstk, numpy, pytest and liberty-parser in build/venv. .ci/run installs the Debian packages that are missing and runs `make library`, `make characterisation` and `make test`.
+Other tools used: KLayout (the kit's DRC and our ring check rules/ring.drc), OpenROAD (our pin-access check) with the technology LEF of the ORFS ihp-sg13g2 platform in $FLOW_HOME, Magic, Netgen and ngspice through signoff, ngspice for the characteriser, OpenSTA (sta), Yosys, Icarus Verilog and Verilator in the Liberty and Verilog tests and `make adder`, Python 3.11 with gdstk, numpy, pytest and liberty-parser in build/venv. .ci/run installs the Debian packages that are missing and runs `make library`, `make characterisation`, `make block` and `make test`. The flow is OpenROAD-flow-scripts in $FLOW_HOME.
 
 ## Views
 
@@ -252,7 +328,7 @@ Our figures (lef/ as `make lef` wrote it on 2026-12-20) beside the kit LEF's for
 
 lib/dds11t_typ_1p20V_25C.lib and verilog/CELL.v are generated by char/ (section Characterisation), and each says so in its opening lines.
 
-tech/make_tracks.tcl lays the template's routing grid for OpenROAD on Metal1 to Metal5 (x = 0.24 + k 0.48, y = k 0.42). layout/tracks.py generates it from tech/template.toml; the pin-access check reads it, and so will the block's platform.
+tech/make_tracks.tcl lays the template's routing grid for OpenROAD on Metal1 to Metal5 (x = 0.24 + k 0.48, y = k 0.42). layout/tracks.py generates it from tech/template.toml; the pin-access check reads it, and the block's platform copies it.
 
 ## Pin access
 
