@@ -1,22 +1,16 @@
-#!/usr/bin/env python3
-"""Check the reset and flag crossings of a front-end netlist at SYNC2RN_X1 and RSTSYNC_X1."""
 import argparse
-import json
-import os
-import subprocess
 import sys
-import tempfile
 from collections import defaultdict
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from block.netlist import NetlistError, yosys_json  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 REPEATERS = {"BUF_X4": ("A", "Y")}
 OUTPUTS = {"Q", "Y", "S", "CO", "HI", "LO"}
 SEQUENTIAL = {"DFFRN_X1", "SYNC2RN_X1", "RSTSYNC_X1"}
-
-
-class NetlistError(Exception):
-    pass
 
 
 class Design:
@@ -98,25 +92,11 @@ class Design:
 
 
 def read(netlist, liberty, top):
-    for path in (netlist, liberty):
-        if not Path(path).is_file():
-            raise NetlistError(f"missing file: {path}")
-    with tempfile.TemporaryDirectory(prefix="crossing_cells_") as work:
-        out = Path(work) / "netlist.json"
-        script = f"read_liberty -lib {liberty}; read_verilog {netlist}; hierarchy -check -top {top}; write_json {out}"
-        try:
-            run = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, timeout=120,
-                                 env={**os.environ, "TMPDIR": "/tmp"})
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise NetlistError(f"yosys did not run: {error}")
-        if run.returncode != 0:
-            lines = (run.stdout + run.stderr).strip().splitlines()
-            raise NetlistError(f"yosys failed on {netlist}: {lines[-1] if lines else 'no output'}")
-        try:
-            module = json.loads(out.read_text())["modules"][top]
-        except (OSError, ValueError, KeyError) as error:
-            raise NetlistError(f"no module {top} in yosys's netlist: {error}")
-    return Design(module)
+    data = yosys_json(netlist, liberty, top, "write_json {out}")
+    try:
+        return Design(data["modules"][top])
+    except (KeyError, TypeError) as error:
+        raise NetlistError(f"no module {top} in yosys's netlist: {error}")
 
 
 def check(design, reset, clocks, flag, flag_clock, flag_to):
@@ -177,7 +157,7 @@ def check(design, reset, clocks, flag, flag_clock, flag_to):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Check the reset and flag crossings of the front end at SYNC2RN_X1 and RSTSYNC_X1.")
     parser.add_argument("--netlist", type=Path, default=ROOT / "build/block/dds_front_final.v")
     parser.add_argument("--lib", type=Path, default=ROOT / "lib/dds11t_typ_1p20V_25C.lib")
     parser.add_argument("--top", default="dds_front")

@@ -1,10 +1,9 @@
-#!/usr/bin/env python3
-"""Write the ORFS platform dds11t from the kit's ihp-sg13g2 platform and our views."""
 import argparse
 import os
 import re
 import shutil
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -120,13 +119,11 @@ def fail(message):
     sys.exit(1)
 
 
-def read_template(path):
-    import tomllib
+def read_toml(path):
     try:
-        template = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         fail(f"cannot read {path}: {error}")
-    return template
 
 
 def merged_lef(site_lef, cell_lefs):
@@ -149,9 +146,7 @@ def merged_lef(site_lef, cell_lefs):
 
 
 def library_cells(config):
-    import tomllib
-    text = config.read_text()
-    names = tomllib.loads(text)["library"]["cells"]
+    names = read_toml(config).get("library", {}).get("cells")
     if not names:
         fail(f"{config} lists no cells")
     return names
@@ -164,7 +159,7 @@ def write(out, name, text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Write the ORFS platform dds11t from the kit's ihp-sg13g2 platform and our views.")
     parser.add_argument("--out", type=Path, default=ROOT / "build/platform/dds11t")
     parser.add_argument("--kit-platform", type=Path,
                         default=Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/ihp-sg13g2")
@@ -186,7 +181,7 @@ def main(argv=None):
         if not path.is_file():
             fail(f"view missing: {path}")
 
-    template = read_template(ROOT / "tech/template.toml")
+    template = read_toml(ROOT / "tech/template.toml")
     try:
         row_height = float(template["site"]["height"])
         rail_width = float(template["rail"]["width"])

@@ -4,7 +4,8 @@ import pytest
 
 from conftest import ROOT
 
-from block.synth_cells import REQUIRED, CountError, count_cells, main, missing_cells
+from block.netlist import NetlistError
+from block.synth_cells import REQUIRED, count_cells, main, missing_cells
 
 LIB = ROOT / "lib/dds11t_typ_1p20V_25C.lib"
 ONE_EACH = ROOT / "tests/cases/block_synth/one_each.v"
@@ -49,14 +50,14 @@ def test_a_kit_cell_fails(tmp_path):
     netlist = tmp_path / "kit_cell.v"
     netlist.write_text(ONE_EACH.read_text().replace("XOR2_X1 xor_gate", "sg13g2_xor2_1 xor_gate")
                        .replace(".Y(parity)", ".X(parity)"))
-    with pytest.raises(CountError, match="yosys failed"):
+    with pytest.raises(NetlistError, match="yosys failed"):
         count_cells(netlist, LIB, "dds_front")
 
 
 def test_a_garbled_netlist_fails(tmp_path):
     netlist = tmp_path / "garbled.v"
     netlist.write_text(ONE_EACH.read_text().replace("endmodule", "endmodul"))
-    with pytest.raises(CountError, match="yosys failed"):
+    with pytest.raises(NetlistError, match="yosys failed"):
         count_cells(netlist, LIB, "dds_front")
 
 
@@ -66,5 +67,5 @@ def test_a_missing_netlist_fails(tmp_path, capsys):
 
 
 def test_a_wrong_top_fails():
-    with pytest.raises(CountError):
+    with pytest.raises(NetlistError):
         count_cells(ONE_EACH, LIB, "nokit_top")
