@@ -105,7 +105,10 @@ def check(design, reset, clocks, flag, flag_clock, flag_to):
 
     # RESET
     synchronisers = {}
-    for instance, pin in design.fanout(next(net for net, name in design.ports.items() if name == reset)):
+    reset_nets = [net for net, name in design.ports.items() if name == reset]
+    if len(reset_nets) != 1:
+        raise NetlistError(f"no port {reset}")
+    for instance, pin in design.fanout(reset_nets[0]):
         if design.kind(instance) != "RSTSYNC_X1" or pin != "RN":
             findings.append(f"reset: {reset} reaches {instance}.{pin} ({design.kind(instance)}), not a RSTSYNC_X1 RN")
             continue
@@ -164,8 +167,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         design = read(args.netlist, args.lib, args.top)
-        if "rst_n" not in design.ports.values():
-            raise NetlistError("no port rst_n")
         findings = check(design, "rst_n", ["clk", "cfg_clk"], "cfg_flag", "cfg_clk", "clk")
     except NetlistError as error:
         print(f"crossing_cells: {error}", file=sys.stderr)

@@ -87,3 +87,11 @@ def test_a_garbled_netlist_fails(tmp_path):
 def test_a_netlist_without_the_flag_fails(tmp_path):
     findings = findings_of(tmp_path, "\\cfg_flag$_DFF_PN0_ ", "\\other_flag$_DFF_PN0_ ")
     assert findings == ["flag: 0 registers named cfg_flag"]
+
+
+def test_a_netlist_without_the_reset_port_fails(tmp_path):
+    netlist = tmp_path / "front.v"
+    netlist.write_text(FRONT.read_text().replace("rst_n,", "reset_n,").replace("input rst_n;", "input reset_n;")
+                       .replace(".A(rst_n)", ".A(reset_n)"))
+    with pytest.raises(NetlistError, match="no port rst_n"):
+        check(read(netlist, LIB, "dds_front"), "rst_n", ["clk", "cfg_clk"], "cfg_flag", "cfg_clk", "clk")

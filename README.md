@@ -250,7 +250,7 @@ The clock_stop run is ours, beyond the four runs that the plan lists. An inverte
 
 ### Platform and flow
 
-block/platform.py writes build/platform/dds11t/ from the kit's ORFS platform ihp-sg13g2 and our views. It takes the kit's technology LEF, layer map, layer properties, RC rules and setRC.tcl, and our site and cells in one LEF, our typical Liberty, our GDS and our CDL. No kit cell enters it, which tests/test_block_platform.py checks on every file it writes.
+block/platform.py writes build/platform/dds11t/ from the kit's ORFS platform ihp-sg13g2 and our views. It takes the kit's technology LEF, layer map, layer properties, RC rules and setRC.tcl, and our site and cells in one LEF, our typical Liberty, our GDS and our CDL. No kit cell enters it. tests/test_block_platform.py requires the platform's LEF, Liberty, CDL and GDS to hold our 14 cells and nothing else, and finds no kit cell's name in them or in its scripts and config.
 
 | setting | value |
 | --- | --- |
