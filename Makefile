@@ -142,4 +142,4 @@ test: pytest ring access sizing signoff
 
 clean:
 	rm -rf build/gds build/lef build/tech build/ring build/pin_access build/bench_sizing build/signoff \
-	    build/extracted build/char build/lib build/verilog
+	    build/extracted build/char build/lib build/verilog build/platform build/block
