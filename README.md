@@ -144,7 +144,7 @@ For a cell with `ff` groups the module holds one register a group, loaded in one
 | BUF_X4 | 9 | | | 0.22 | |
 | TIEHILO | 1 | | | 0.00 | |
 
-The CPU times are from `make characterisation` on 2026-12-20 on 8 workers (204 s wall, 26.88 CPU-minutes in all). The six support cells take 1.38 CPU-minutes of it. The plan's CI table allows 25 CPU-minutes for the library's characterisation at one corner, which this run exceeds by 1.9. On the same day .ci/run took 25.82 CPU-minutes (196 s) for the stage on 8 workers, 29.06 (220 s) in a later run with the same decks, 38.10 (290 s) in a third, and 24.55 (739 s), 28.40 (855 s) and 36.54 (1099 s, the latest run) with its 8 workers confined to 2 cores by taskset, so the row stands in signoff/pending. CPU times on this machine move by up to a third between runs of the same decks: the five older cells took 21.98 CPU-minutes in a run earlier the same day and 25.48 in this one.
+The CPU times are from `make characterisation` on 2026-12-20 on 8 workers (204 s wall, 26.88 CPU-minutes in all). The six support cells take 1.38 CPU-minutes of it. The plan's CI table allows 25 CPU-minutes for the library's characterisation at one corner, which this run exceeds by 1.9. On the same day .ci/run took 25.82 CPU-minutes (196 s) for the stage on 8 workers, 29.06 (220 s) in a later run with the same decks, 38.10 (290 s) in a third and 39.85 (315 s) in a fourth, and 24.55 (739 s), 28.40 (855 s), 36.54 (1099 s) and 43.46 (1310 s, the latest run) with its 8 workers confined to 2 cores by taskset, so the row stands in signoff/pending. CPU times on this machine move by up to a third between runs of the same decks: the five older cells took 21.98 CPU-minutes in a run earlier the same day and 25.48 in this one.
 
 ## Flip-flops
 
@@ -284,15 +284,17 @@ signoff/dds_front.toml includes the locked signoff/dds_front.limits.toml and add
 | IR drop (mV) | 4.5 (0.38%) | signoff ir |
 | wire length (um) | 3883, of which Metal2 1991, Metal3 1832 and Metal4 60 | signoff routing |
 | clock skew (ps) | 7.6, latency 199 ps | signoff clocks |
+| CI stage `make block` (s) | 83 on 8 cores, 115 on 2 | .ci/run on a fresh clone, 2026-12-20 |
+| CI stage `make test` with both sign-off runs (s) | 567 on 8 cores, 1088 on 2 | the same runs |
 
-The figures are from `signoff run signoff/dds_front.toml --record` on 2026-12-20 (runs/signoff.csv), on the block of `make block` from the same day. signoff's drc ran the kit's main and extra rules on the GDS with no marker, and lvs compared every cell at transistor level against our CDL.
+The figures but the stage times are from `signoff run signoff/dds_front.toml --record` on 2026-12-20 (runs/signoff.csv), on the block of `make block` from the same day. The stage times are from .ci/run on a fresh clone with an empty HOME, on 8 cores and confined to 2 by taskset. signoff's drc ran the kit's main and extra rules on the GDS with no marker, and lvs compared every cell at transistor level against our CDL.
 
 ## Build and test
 
     make          # venv, GDS, LEF, tracks, extraction, Liberty and Verilog, then the front end's place and route
     make test     # pytest, our ring and pin-access checks, the flop sizing bench, then signoff on both configurations
 
-`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks), `make characterisation` (extraction, Liberty, Verilog) and `make block` (the platform, the SDC and the flow), and .ci/run times the three as separate stages. `make test` ends with `signoff run signoff/dds11t.toml` and then `signoff run signoff/dds_front.toml`. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, `make flops` DFFRN_X1 with the kit's flop, and `make gates` the gates and the tie with their kit neighbours. `make rules` regenerates tech/rules.toml from the kit. On 2026-12-20 .ci/run took 510 s on a fresh clone with 8 cores (library 24 s, characterisation 200 s, test 286 s) and 1211 s with its processes confined to 2 cores by taskset (24, 744 and 443 s). After the LEF gained its antenna areas it took 584 s on 8 cores (30, 225 and 329 s) and 1483 s on 2 cores (36, 864 and 583 s). After the ring rule gained its implant categories it took 747 s on 8 cores (39, 298 and 410 s) and 1888 s on 2 cores (43, 1111 and 734 s). The plan allows 60 minutes.
+`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks), `make characterisation` (extraction, Liberty, Verilog) and `make block` (the platform, the SDC and the flow), and .ci/run times the three as separate stages. `make test` ends with `signoff run signoff/dds11t.toml` and then `signoff run signoff/dds_front.toml`. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, `make flops` DFFRN_X1 with the kit's flop, and `make gates` the gates and the tie with their kit neighbours. `make rules` regenerates tech/rules.toml from the kit. On 2026-12-20 .ci/run took 510 s on a fresh clone with 8 cores (library 24 s, characterisation 200 s, test 286 s) and 1211 s with its processes confined to 2 cores by taskset (24, 744 and 443 s). After the LEF gained its antenna areas it took 584 s on 8 cores (30, 225 and 329 s) and 1483 s on 2 cores (36, 864 and 583 s). After the ring rule gained its implant categories it took 747 s on 8 cores (39, 298 and 410 s) and 1888 s on 2 cores (43, 1111 and 734 s). With the front end it took 1019 s on 8 cores (library 46 s, characterisation 323 s, block 83 s, test 567 s) and 2572 s on 2 cores (47, 1322, 115 and 1088 s), and 77 CPU-minutes on either. The plan allows 60 minutes.
 
 The sign-off tool is `signoff`, which this project needs on the machine. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every item not met yet and every cell, figure and fault of the request not built yet. No release is cut while signoff/pending holds a row.
 
