@@ -9,12 +9,6 @@ export SDC_FILE ?= $(BLOCK_DIR)/dds_front.sdc
 export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4.62
-export PLACE_DENSITY = 0.60
-
-# CLOCK TREE
-# IHP's fanout limit of 8 binds the clock tree too.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
 
 # Port budgets count from the mean clock arrival, so timing is repaired once the tree is built,
 # with the SDC sourced again.

@@ -40,8 +40,9 @@ class Design:
         except KeyError:
             raise NetlistError(f"{instance} has no {pin} connection")
 
-    def fanout(self, net):
-        """The loads of a net, seen through repeaters."""
+    def walk(self, net, onward):
+        """The loads reached from net. onward(instance, pin) gives the nets to follow past a load, or None
+        where the load ends the walk."""
         ends, todo, seen = [], [net], set()
         while todo:
             one = todo.pop()
@@ -49,12 +50,19 @@ class Design:
                 continue
             seen.add(one)
             for instance, pin in self.loads[one]:
-                repeater = REPEATERS.get(self.kind(instance))
-                if repeater and pin == repeater[0]:
-                    todo.append(self.net(instance, repeater[1]))
-                else:
+                nets = onward(instance, pin)
+                if nets is None:
                     ends.append((instance, pin))
+                else:
+                    todo += nets
         return ends
+
+    def fanout(self, net):
+        """The loads of a net, seen through repeaters."""
+        def onward(instance, pin):
+            repeater = REPEATERS.get(self.kind(instance))
+            return [self.net(instance, repeater[1])] if repeater and pin == repeater[0] else None
+        return self.walk(net, onward)
 
     def source(self, net):
         """The port or cell output that drives a net, seen back through repeaters."""
@@ -72,23 +80,12 @@ class Design:
 
     def cone_reaches_only(self, net, target):
         """Whether every path from net through gates ends at the pin target."""
-        todo, seen = [net], set()
-        while todo:
-            one = todo.pop()
-            if one in seen:
-                continue
-            seen.add(one)
-            for instance, pin in self.loads[one]:
-                if (instance, pin) == target:
-                    continue
-                kind = self.kind(instance)
-                if kind in SEQUENTIAL:
-                    return False
-                outputs = [net for pin, net in self.cells[instance][1].items() if pin in OUTPUTS]
-                if not outputs:
-                    return False
-                todo += outputs
-        return True
+        def onward(instance, pin):
+            outputs = [net for output, net in self.cells[instance][1].items() if output in OUTPUTS]
+            if (instance, pin) == target or self.kind(instance) in SEQUENTIAL or not outputs:
+                return None
+            return outputs
+        return all(end == target for end in self.walk(net, onward))
 
 
 def read(netlist, liberty, top):

@@ -43,6 +43,7 @@ export IO_PLACER_V ?= Metal2
 export IO_PLACER_H ?= Metal3
 
 # PLACEMENT AND CLOCK TREE
+# IHP's fanout limit of 8 binds the clock tree too.
 export PLACE_DENSITY ?= 0.60
 export CTS_BUF_LIST = BUF_X4
 export CTS_CLUSTER_SIZE ?= 8
