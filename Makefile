@@ -27,7 +27,7 @@ CHAR_CELLS := XOR2_X1 FA_X1 DFFRN_X1 SYNC2RN_X1 RSTSYNC_X1 NAND2_X1 MUX2_X1 INV_
 CORNER := typ_1p20V_25C
 
 .PHONY: all library characterisation rules gds lef tracks extract lib verilog ring access sizing adder flops gates test pytest signoff views clean \
-    platform sdc block
+    platform sdc block gls
 
 all: library characterisation block
 
@@ -133,6 +133,20 @@ block: platform sdc
 	cp $(BLOCK_RESULTS)/6_final.v $(BLOCK_WORK)/dds_front_final.v
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_WORK)/
 
+# The routed block in Icarus with the routed delays, and its worst clk path in ngspice
+GLS_WORK := build/gls
+gls: $(SETUP)
+	rm -rf $(GLS_WORK)
+	mkdir -p $(GLS_WORK)
+	ODB=build/block/6_final.odb RCX_RULES=build/platform/dds11t/IHP_rcx_patterns.rules SPEF=$(GLS_WORK)/dds_front.spef \
+	    openroad -no_init -no_splash -exit -threads 1 block/gls/extract.tcl > $(GLS_WORK)/extract.log
+	LIBERTY=lib/dds11t_$(CORNER).lib NETLIST=build/block/dds_front_final.v SPEF=$(GLS_WORK)/dds_front.spef \
+	    SDC=build/block/dds_front.sdc SDF=$(GLS_WORK)/dds_front.sdf REPORT=$(GLS_WORK)/path \
+	    sta -no_init -no_splash -exit block/gls/sdf.tcl > $(GLS_WORK)/sta.log
+	$(PYTHON) block/gls/run.py --netlist build/block/dds_front_final.v --sdf $(GLS_WORK)/dds_front.sdf \
+	    --report $(GLS_WORK)/path.json --work $(GLS_WORK)
+	$(PYTHON) block/gls/critical_path.py --run-dir $(GLS_WORK)/critical_path --out $(GLS_WORK)/critical_path.txt
+
 # the cells first, then the front end
 signoff: library
 	signoff run signoff/dds11t.toml
@@ -142,4 +156,4 @@ test: pytest ring access sizing signoff
 
 clean:
 	rm -rf build/gds build/lef build/tech build/ring build/pin_access build/bench_sizing build/signoff \
-	    build/extracted build/char build/lib build/verilog build/platform build/block
+	    build/extracted build/char build/lib build/verilog build/platform build/block build/gls

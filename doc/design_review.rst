@@ -23,9 +23,10 @@ logic, liberty, arcs and routed, and the faults ring_opening,
 dffrn_d_rn_swapped and sync2rn_stage_net_cut). The front end is built too:
 its RTL, cycle model, testbench, specification and SDC, the generated
 platform and ``make block``, which places and routes it in OpenROAD on our
-cells, and its own sign-off (``signoff run signoff/dds_front.toml``). The
-gate-level test with SDF, the energy bench, the datasheet and the
-synchroniser study are not built yet.
+cells, its own sign-off (``signoff run signoff/dds_front.toml``), and the
+gate-level test with SDF (``make gls``) with the critical path against
+ngspice. The energy bench, the datasheet and the synchroniser study are not
+built yet.
 Where the part that a row needs is not built, the
 row names its test or run as the plan gives it and marks it *not built yet*.
 The mark goes when that test or run passes in CI.
@@ -99,8 +100,10 @@ Findings of the design review
        two clk periods less the flag path's skew, and the testbench finds the
        load cycle in simulation.
      - The word bound in ``block/dds_front.sdc``, held by signoff's
-       constrained and exceptions checks. Gate-level test with SDF over
-       increments 1 to 16 (not built yet).
+       constrained and exceptions checks. ``make gls``, the gate-level test
+       with SDF, over increments 1 to 16 and the words run, which loads each
+       word two clk edges after the flag's first sample with the routed
+       delays.
    * - B1 The synchroniser study would run three times
      - One run of the kit flop at a 0.1 ps step limit took 12 to 25 s, and a
        cell at one corner needs about 59 runs. The plan ran the study in the
@@ -119,7 +122,8 @@ Findings of the design review
      - high
      - The block's clk period is 1.25 ns at typ_1p20V_25C.
      - signoff's timing of the routed block at 1.25 ns (setup and hold
-       slack items). Gate-level test at that clock (not built yet).
+       slack items). ``make gls`` at that clock, and its planted case at a
+       clock 15% shorter than the worst path in ``tests/test_gls.py``.
    * - B3 The two fits disagree on a correct cell, and the T_W bound
        contradicted the tau bound
      - On a synthetic sweep one fit took in the levelled-off points and the
@@ -310,3 +314,72 @@ block's RTL synthesised and timed in OpenSTA.
      - The stage times that ``.ci/run`` prints, with the block's stage.
        Characterisation is over its row (``signoff/pending``,
        ``request:figure:characterisation_cpu``).
+
+Findings of the review of the gate-level test, the energy bench, the datasheet and the study
+--------------------------------------------------------------------------------------------
+
+The plan's steps 5 to 7 had their own review, with a small routed netlist of
+our cells, SDF written by OpenSTA from our typical Liberty and read by
+Icarus 13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 30 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1 Icarus annotates nothing from OpenSTA's plain SDF, silently
+     - OpenSTA's triples such as (0.280::0.280) have no typical value, and
+       Icarus takes the typical one. BUF_X4 and a CLK to Q kept the Verilog
+       models' specify values, and no line raised a message. INTERCONNECT
+       lines failed unless Icarus compiled with -ginterconnect.
+     - high
+     - ``write_sdf -include_typ``, Icarus with -gspecify -ginterconnect,
+       and the simulation times a few instances' edges against the SDF
+       within 1 ps.
+     - The timed edges of ``block/tb/dds_front_sdf.sv`` in every run of
+       ``make gls``. ``tests/test_gls.py`` gives Icarus the SDF with its
+       typical values taken out: no SDF message, and every timed arc off.
+   * - S2 Icarus drops COND entries, so XOR2_X1 and FA_X1's S keep model
+       delays
+     - OpenSTA writes our Liberty's ``when`` arcs as COND IOPATHs, which
+       Icarus reports only with -sdf-warn. CI to S stayed at the model's
+       0.502 ns with the path scaled 4x.
+     - high
+     - ``block/gls/sdf_icarus.py`` collapses each COND group of a pin pair
+       into one plain IOPATH with the worst value of each edge before Icarus
+       reads it. MUX2_X1's S arcs have COND entries too.
+     - ``tests/test_sdf_icarus.py`` with unequal COND values in both orders.
+       The timed A to Y and B to Y edges of one XOR2_X1 in ``make gls``.
+       ``tests/test_gls.py`` gives Icarus the unconverted SDF, which fails
+       with COND and TIMINGCHECK messages.
+   * - S3 Failing on every SDF message could never pass, and Icarus cannot
+       count IOPATHs
+     - Every run reports the header's VOLTAGE and TEMPERATURE triples and
+       every flop's TIMINGCHECK, and -sdf-verbose logs no IOPATH.
+     - medium
+     - The converted copy leaves out TIMINGCHECK and those header lines. Any
+       line of a run that is not the bench's or the wrapper's fails it, and
+       annotation is shown by timed edges.
+     - ``make gls``. ``tests/test_gls.py`` on SDF messages and unknown
+       lines in a run's log.
+   * - S4 A datasheet check that reads signoff's report fails on a clean
+       copy
+     - signoff empties its report folder when a run starts, and a fault's
+       copy holds no report, so the doubled-tau fault would not count as
+       caught.
+     - high
+     - Areas come from each cell's LEF SIZE, and neither the datasheet nor
+       its check reads ``build/signoff/``.
+     - signoff's faults check on datasheet_tau_doubled (not built yet).
+   * - S5 The shared energy definition cannot match Liberty's
+     - At 0.0966 ns and 0.0234 pF our Liberty gives INV_X1 4.09 fJ rising
+       and -0.28 fJ falling. The energy bench's definition adds the load's
+       C V^2 and the source charge, nine times as much.
+     - medium
+     - The datasheet states each column's definition and gives gates
+       Liberty's definition and the cycle's energy.
+     - The datasheet's second-simulation test (not built yet).

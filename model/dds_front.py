@@ -37,7 +37,7 @@ def word(state):
 # A load at cycle k is a cfg_clk edge that takes cfg_load between clk edges
 # k - 1 and k, and cfg_clk edges fall only where k is a multiple of the
 # cfg_clk period. A reset asserted at cycle a and released at cycle r has
-# rst_n fall and rise in the middle of those cycles.
+# rst_n fall just after clk edge a and rise in the middle of cycle r.
 #
 # A stopped reset has clk stop after edge r for whole cfg_clk periods. rst_n
 # rises while clk is stopped, the configuration domain leaves reset, and a

@@ -13,6 +13,7 @@ module dds_front_tb;
   localparam int STEADY_PHASE = 25;
   localparam int DEPTH = 8192;
   localparam real SAMPLE = 0.8;         // clk periods after the rising edge
+  localparam real ASSERT = 0.05;        // rst_n falls this many clk periods after the rising edge
   localparam logic [9:0] UNREAD = 10'h3ff;
 
   logic       clk;
@@ -165,9 +166,11 @@ module dds_front_tb;
   endtask
 
   // The cfg_clk phase changes while rst_n is low, and the cfg_clk edge after it takes the new phase.
+  // rst_n falls just after the clk edge, because with the routed delays the clear takes about 0.74 ns from
+  // rst_n through RSTSYNC_X1, the reset tree and a flop's RN to the outputs.
   task automatic drive_reset();
     foreach (reset_asserted[i]) begin
-      #(edge_time(reset_asserted[i]) + period / 2 - $realtime);
+      #(edge_time(reset_asserted[i]) + ASSERT * period - $realtime);
       rst_n = 1'b0;
       cfg_phase = reset_phase[i] / 100.0;
       #(edge_time(reset_released[i]) + period / 2 - $realtime);
