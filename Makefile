@@ -29,7 +29,7 @@ CORNER := typ_1p20V_25C
 .PHONY: all library characterisation rules gds lef tracks extract lib verilog ring access sizing adder flops gates test pytest signoff views clean \
     platform sdc block gls
 
-all: library characterisation block
+all: library characterisation block gls
 
 library: gds lef tracks
 

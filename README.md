@@ -289,18 +289,72 @@ signoff/dds_front.toml includes the locked signoff/dds_front.limits.toml and add
 
 The figures but the stage times are from `signoff run signoff/dds_front.toml --record` on 2026-12-20 (runs/signoff.csv), on the block of `make block` from the same day. The stage times are from .ci/run on a fresh clone with an empty HOME, on 8 cores and confined to 2 by taskset. signoff's drc ran the kit's main and extra rules on the GDS with no marker, and lvs compared every cell at transistor level against our CDL.
 
+### Gate-level test with SDF
+
+`make gls` runs the bench of signoff's gatesim on the routed netlist in Icarus, with the routed delays, at the spec's clock of 1.25 ns. It takes what `make block` left in build/block/ and writes build/gls/.
+
+- **Parasitics.** block/gls/extract.tcl extracts the routed database in OpenROAD with the platform's OpenRCX rules.
+- **SDF.** block/gls/sdf.tcl reads our typical Liberty, the final netlist, the SDC and the parasitics in OpenSTA, removes the SDC's derates, and writes SDF with `write_sdf -include_typ -digits 4`. Icarus takes the typical value of each triple, and OpenSTA's plain triples have none. OpenSTA also leaves out preset and clear arcs unless `sta_preset_clear_arcs_enabled` is set, and then writes RN to Q as zero, so the script sets it.
+- **Copy for Icarus.** block/gls/sdf_icarus.py collapses each COND group of a pin pair into one IOPATH with the worst value of each edge, and leaves out TIMINGCHECK and the header's VOLTAGE and TEMPERATURE. The COND groups are XOR2_X1's arcs, FA_X1's S arcs and MUX2_X1's S arcs.
+- **Simulation.** block/gls/run.py compiles the final netlist, verilog/*.v, block/tb/dds_front_tb.sv and the wrapper block/tb/dds_front_sdf.sv with -gspecify -ginterconnect. The wrapper calls $sdf_annotate on the design. Each run of block/design.json's plusargs list runs with -sdf-warn. A run passes when it ends BENCH PASS and prints no other line than the bench's and the wrapper's own, so any SDF message fails it.
+
+The wrapper times edges of six arcs during every run and fails the run when one is more than 1 ps off the copy's value. The instances are picked from the SDF and the path report by their role, and build/gls/timed_arcs.svh, written by block/gls/run.py, gives their pins and values. An output edge counts only when one input moved the cell's function and the function had been still for the cell's longest delay before. Icarus takes the delay of the latest input, and each scheduled output event sends the value of its own time, so other edges do not show one arc's delay.
+
+| arc | instance | edges timed over the five runs | off by more than 1 ps |
+| --- | --- | --- | --- |
+| CLK to Q of the worst path's launching flop | acc_low[0]$_DFF_PN0_ (DFFRN_X1) | 5048 | 0 |
+| CI to CO of an adder fed by another adder | _87_ (FA_X1) | 758 | 0 |
+| A to Y and B to Y of the XOR2_X1 whose COND values differ most | _59_ | 608 and 555 | 0 |
+| the routed clock net into that flop's CLK | clkbuf_3_0__f_clk/Y | 17177 | 0 |
+| the routed net with the longest delay (42.8 to 43.2 ps) | place27/Y to triangle[5]$_DFF_PN0_/RN | 34 | 0 |
+
+| run | result |
+| --- | --- |
+| increments | BENCH PASS, increments 1 to 16 with the increment-1 triangle |
+| words | BENCH PASS, 32, 64, 128, 256, 511 and fifteen mixed words loaded without reset |
+| reset | BENCH PASS |
+| phases | BENCH PASS, the load after 7 clk edges at cfg_clk phases 0.05 to 0.85 and after 8 at 0.95 |
+| clock_stop | BENCH PASS |
+
+The tables are from `make gls` on 2026-12-21 on the block of `make block` from 2026-12-20.
+
+With the routed delays rst_n takes 0.738 ns through RSTSYNC_X1, the reset tree and a flop's clear to triangle[5], by OpenSTA with the clear arcs on. The bench sampled the cycle in which rst_n fell only 0.3 clk periods after it fell, and so failed the reset, phases and clock_stop runs with the clear arcs in the SDF. rst_n now falls 0.05 clk periods after the clk edge, and the model's words are unchanged. The SDC's bound of 1.25 ns from rst_n, with the port budgets of 0.3 ns at each end, would miss by 0.288 ns on this path if OpenSTA timed clear arcs. OpenSTA leaves them out by default, and the flow and signoff's slack item time the block that way.
+
+**Planted cases.** tests/test_gls.py runs four cases on copies of the build's files, and each must fail:
+
+- the SDF with every IOPATH of the worst clk path's five cells doubled, so that the path takes 1.876 ns from the launching CLK pin, fails every run with BENCH FAIL;
+- the unchanged SDF at a clock of 0.798 ns, 15% shorter than the path's 0.939 ns, fails every run with BENCH FAIL, the words off by 8 (bit 3, the path's endpoint);
+- OpenSTA's SDF given to Icarus unconverted fails with COND and TIMINGCHECK messages;
+- the copy with its typical values taken out raises no SDF message, and every timed arc is off.
+
+The path and its arrival come from OpenSTA's report in the session that wrote the SDF.
+
+**Critical path against ngspice.** block/gls/critical_path.py runs OpenSTA's worst clk path in one ngspice deck and compares the two delays, from the launching flop's CLK at 50% to the capture flop's D at 50%. The deck holds the extracted netlist of each cell on the path, every other sink of each path net from its own extracted netlist, and each net's total routed capacitance from the parasitics, lumped at the driver. Side inputs take the condition that OpenSTA used for an arc with COND entries and the characteriser's slowest state otherwise. The clock ramp has OpenSTA's slew at the launching CLK pin. The two agree when the larger is at most 1.10 times the smaller.
+
+| stage | arc | side inputs | wire (pF) | OpenSTA (ns) | ngspice (ns) |
+| --- | --- | --- | --- | --- | --- |
+| acc_low[0]$_DFF_PN0_ (DFFRN_X1) | CLK to Q falling | RN high | 0.00225 | 0.2329 | 0.2384 |
+| _92_ (FA_X1) | B to CO falling | A high, CI low | 0.00192 | 0.4091 | 0.4256 |
+| _90_ (FA_X1) | CI to CO falling | A high, B low | 0.00057 | 0.5687 | 0.5923 |
+| _89_ (FA_X1) | CI to CO falling | A high, B low | 0.00125 | 0.7288 | 0.7596 |
+| _88_ (FA_X1) | CI to S rising, to acc_low[3]$_DFF_PN0_/D | A low, B high | 0.00052 | 0.9390 | 0.9752 |
+
+The times run from the launching CLK pin, and each net is named by its driver. ngspice is 3.9% slower than OpenSTA (ratio 1.0385), 2 to 6% at every stage. The Liberty tables are coarse at the low end (slews 0.0186 and 0.0966 ns, loads 0.001 and 0.0234 pF), and the characteriser's own deck at the stage's slew and load gives 0.1832 ns for _92_'s B to CO where the table interpolates 0.1756 ns. The figures are from `make gls` on 2026-12-21 (build/gls/critical_path.txt, deck in build/gls/critical_path/). tests/test_critical_path.py holds the comparison at 9% and 11% apart in both orders, refuses a missing or garbled report, SPEF or deck output, and runs the real path.
+
+`make gls` took 16 CPU-seconds on 2026-12-21 against the plan's 3 CPU-minutes: the extraction, the SDF and Icarus's five runs 3 s, and the path deck with its six side-state runs 13 s.
+
 ## Build and test
 
-    make          # venv, GDS, LEF, tracks, extraction, Liberty and Verilog, then the front end's place and route
+    make          # venv, GDS, LEF, tracks, extraction, Liberty and Verilog, the front end's place and route, its gate-level test
     make test     # pytest, our ring and pin-access checks, the flop sizing bench, then signoff on both configurations
 
-`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks), `make characterisation` (extraction, Liberty, Verilog) and `make block` (the platform, the SDC and the flow), and .ci/run times the three as separate stages. `make test` ends with `signoff run signoff/dds11t.toml` and then `signoff run signoff/dds_front.toml`. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, `make flops` DFFRN_X1 with the kit's flop, and `make gates` the gates and the tie with their kit neighbours. `make rules` regenerates tech/rules.toml from the kit. On 2026-12-20 .ci/run took 510 s on a fresh clone with 8 cores (library 24 s, characterisation 200 s, test 286 s) and 1211 s with its processes confined to 2 cores by taskset (24, 744 and 443 s). After the LEF gained its antenna areas it took 584 s on 8 cores (30, 225 and 329 s) and 1483 s on 2 cores (36, 864 and 583 s). After the ring rule gained its implant categories it took 747 s on 8 cores (39, 298 and 410 s) and 1888 s on 2 cores (43, 1111 and 734 s). With the front end it took 1019 s on 8 cores (library 46 s, characterisation 323 s, block 83 s, test 567 s) and 2572 s on 2 cores (47, 1322, 115 and 1088 s), and 77 CPU-minutes on either. The plan allows 60 minutes.
+`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks), `make characterisation` (extraction, Liberty, Verilog), `make block` (the platform, the SDC and the flow) and `make gls` (the gate-level test with SDF and the critical path in ngspice), and .ci/run times the four as separate stages. `make test` ends with `signoff run signoff/dds11t.toml` and then `signoff run signoff/dds_front.toml`. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, `make flops` DFFRN_X1 with the kit's flop, and `make gates` the gates and the tie with their kit neighbours. `make rules` regenerates tech/rules.toml from the kit. On 2026-12-20 .ci/run took 510 s on a fresh clone with 8 cores (library 24 s, characterisation 200 s, test 286 s) and 1211 s with its processes confined to 2 cores by taskset (24, 744 and 443 s). After the LEF gained its antenna areas it took 584 s on 8 cores (30, 225 and 329 s) and 1483 s on 2 cores (36, 864 and 583 s). After the ring rule gained its implant categories it took 747 s on 8 cores (39, 298 and 410 s) and 1888 s on 2 cores (43, 1111 and 734 s). With the front end it took 1019 s on 8 cores (library 46 s, characterisation 323 s, block 83 s, test 567 s) and 2572 s on 2 cores (47, 1322, 115 and 1088 s), and 77 CPU-minutes on either. The plan allows 60 minutes.
 
 The sign-off tool is `signoff`, which this project needs on the machine. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every item not met yet and every cell, figure and fault of the request not built yet. No release is cut while signoff/pending holds a row.
 
 signoff/dds11t.limits.toml and signoff/dds_front.limits.toml are the specification's part and are locked. They are copied from the shared lock and never edited.
 
-Other tools used: KLayout (the kit's DRC and our ring check rules/ring.drc), OpenROAD (our pin-access check) with the technology LEF of the ORFS ihp-sg13g2 platform in $FLOW_HOME, Magic, Netgen and ngspice through signoff, ngspice for the characteriser, OpenSTA (sta), Yosys, Icarus Verilog and Verilator in the Liberty and Verilog tests and `make adder`, Python 3.11 with gdstk, numpy, pytest and liberty-parser in build/venv. .ci/run installs the Debian packages that are missing and runs `make library`, `make characterisation`, `make block` and `make test`. The flow is OpenROAD-flow-scripts in $FLOW_HOME.
+Other tools used: KLayout (the kit's DRC and our ring check rules/ring.drc), OpenROAD (our pin-access check) with the technology LEF of the ORFS ihp-sg13g2 platform in $FLOW_HOME, Magic, Netgen and ngspice through signoff, ngspice for the characteriser, OpenSTA (sta), Yosys, Icarus Verilog and Verilator in the Liberty and Verilog tests and `make adder`, Python 3.11 with gdstk, numpy, pytest and liberty-parser in build/venv. .ci/run installs the Debian packages that are missing and runs `make library`, `make characterisation`, `make block`, `make gls` and `make test`. The flow is OpenROAD-flow-scripts in $FLOW_HOME.
 
 ## Views
 
