@@ -236,3 +236,25 @@ def test_sdf_without_typical_values_is_caught_by_the_timed_edges(tmp_path):
     assert all(result.timed[arc][2] > 0 for arc in (0, 1, 2, 3)), result.timed
     with pytest.raises(gls.GlsError):
         gls.simulate(tmp_path / "again", files["netlist"], tmp_path / "plain.sdf", files["report"], DESIGN, spec=SPEC)
+
+
+@pytest.mark.parametrize("shift, passes", [(0.0009, True), (-0.0009, True), (0.0011, False), (-0.0011, False)])
+def test_timed_edge_tolerance_is_one_picosecond(tmp_path, shift, passes):
+    """Icarus rounds the SDF's value to 1 ps, so the expected CLK to Q is moved from the rounded value."""
+    files = copy_build(tmp_path)
+    work = tmp_path / "work"
+    gls.simulate(work, files["netlist"], files["sdf"], files["report"], DESIGN, spec=SPEC, jobs=1)
+    include = work / gls.INCLUDE
+    text = include.read_text()
+    rise = float(re.search(r"`define FLOP_RISE (\S+)", text)[1])
+    fall = float(re.search(r"`define FLOP_FALL (\S+)", text)[1])
+    text = re.sub(r"`define FLOP_RISE \S+", f"`define FLOP_RISE {round(rise, 3) + shift:.4f}", text)
+    text = re.sub(r"`define FLOP_FALL \S+", f"`define FLOP_FALL {round(fall, 3) + shift:.4f}", text)
+    include.write_text(text)
+    _, bench_top, bench_files, _ = gls.bench_settings(DESIGN)
+    sim = gls.compile_bench(work, files["netlist"], sorted((ROOT / "verilog").glob("*.v")), bench_files, bench_top,
+                            ROOT / "block/tb/dds_front_sdf.sv")
+    result = gls.run_one(sim, work / "dds_front_icarus.sdf", "+test=words", SPEC_PERIOD, tmp_path / "words.log")
+    edges, off = result.timed[0][1:]
+    assert edges > 0
+    assert result.passed is passes and (off == 0) is passes, result.problems
