@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from liberty.parser import parse_liberty  # noqa: E402
 
+from block.gls import sdf_icarus  # noqa: E402
 from block.netlist import NetlistError, yosys_json  # noqa: E402
 from char import sequential  # noqa: E402
 from char.characterise import (CELLS_FILE, CORNERS, LEF_DIR, NETLIST_DIR, Cell, Sensitisation,  # noqa: E402
@@ -295,28 +296,6 @@ def read_spef(path):
 
 
 # SDF
-def sdf_tree(text, path):
-    token = re.compile(r'\s*(?:(\()|(\))|("[^"]*")|((?:\\.|[^\s()"\\])+))')
-    stack, position = [[]], 0
-    while text[position:].strip():
-        match = token.match(text, position)
-        if not match:
-            raise PathError(f"{path}: unreadable text at offset {position}")
-        position = match.end()
-        if match.group(1):
-            stack.append([])
-        elif match.group(2):
-            if len(stack) == 1:
-                raise PathError(f"{path}: unbalanced ')' before offset {position}")
-            group = stack.pop()
-            stack[-1].append(group)
-        else:
-            stack[-1].append(match.group(3) or match.group(4))
-    if len(stack) != 1:
-        raise PathError(f"{path} ends inside an open group")
-    return stack[0]
-
-
 def sdf_levels(words, where):
     levels = {}
     for term in " ".join(words).split("&&"):
@@ -341,11 +320,12 @@ def sdf_value(group, where):
 
 def read_sdf(path, instances):
     """IOPATHs of the named instances: (levels or None, input, output, rise ns, fall ns)."""
-    tree = sdf_tree(read_text(path, "SDF"), path)
-    if len(tree) != 1 or not tree[0] or tree[0][0] != "DELAYFILE":
-        raise PathError(f"{path} is not a DELAYFILE")
+    try:
+        delayfile = sdf_icarus.parse(read_text(path, "SDF"))
+    except sdf_icarus.SdfError as error:
+        raise PathError(f"{path}: {error}") from None
     found = {}
-    for cell in tree[0][1:]:
+    for cell in delayfile[1:]:
         if not (isinstance(cell, list) and cell and cell[0] == "CELL"):
             continue
         names = [item for item in cell if isinstance(item, list) and item and item[0] == "INSTANCE"]
