@@ -9,7 +9,7 @@ reason for none, and the test or run that covers it. Later changes to the
 architecture get the same review by one reviewer, and their cases join the
 second table.
 
-We are in the fourth stage of the plan's order of work. Built now are the
+We are in the fifth stage of the plan's order of work. Built now are the
 rule table (``tech/rules.py`` writing ``tech/rules.toml`` from the kit's JSON
 rule table and the extra-rules deck ``sg13g2_maximal.drc``), the template,
 the gdstk generator, every cell of the library (XOR2_X1, FA_X1, DFFRN_X1,
