@@ -341,14 +341,14 @@ The path and its arrival come from OpenSTA's report in the session that wrote th
 
 The times run from the launching CLK pin, and each net is named by its driver. ngspice is 3.9% slower than OpenSTA (ratio 1.0385), 2 to 6% at every stage. The Liberty tables are coarse at the low end (slews 0.0186 and 0.0966 ns, loads 0.001 and 0.0234 pF), and the characteriser's own deck at the stage's slew and load gives 0.1832 ns for _92_'s B to CO where the table interpolates 0.1756 ns. The figures are from `make gls` on 2026-12-21 (build/gls/critical_path.txt, deck in build/gls/critical_path/). tests/test_critical_path.py holds the comparison at 9% and 11% apart in both orders, refuses a missing or garbled report, SPEF or deck output, and runs the real path.
 
-`make gls` took 16 CPU-seconds on 2026-12-21 against the plan's 3 CPU-minutes: the extraction, the SDF and Icarus's five runs 3 s, and the path deck with its six side-state runs 13 s.
+`make gls` took 16 CPU-seconds on 2026-12-21 against the plan's 3 CPU-minutes: the extraction, the SDF and Icarus's five runs 3 s, and the path deck with its six side-state runs 13 s. The stage took 10 s in .ci/run on 8 cores and 12 s on 2 cores.
 
 ## Build and test
 
     make          # venv, GDS, LEF, tracks, extraction, Liberty and Verilog, the front end's place and route, its gate-level test
     make test     # pytest, our ring and pin-access checks, the flop sizing bench, then signoff on both configurations
 
-`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks), `make characterisation` (extraction, Liberty, Verilog), `make block` (the platform, the SDC and the flow) and `make gls` (the gate-level test with SDF and the critical path in ngspice), and .ci/run times the four as separate stages. `make test` ends with `signoff run signoff/dds11t.toml` and then `signoff run signoff/dds_front.toml`. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, `make flops` DFFRN_X1 with the kit's flop, and `make gates` the gates and the tie with their kit neighbours. `make rules` regenerates tech/rules.toml from the kit. On 2026-12-20 .ci/run took 510 s on a fresh clone with 8 cores (library 24 s, characterisation 200 s, test 286 s) and 1211 s with its processes confined to 2 cores by taskset (24, 744 and 443 s). After the LEF gained its antenna areas it took 584 s on 8 cores (30, 225 and 329 s) and 1483 s on 2 cores (36, 864 and 583 s). After the ring rule gained its implant categories it took 747 s on 8 cores (39, 298 and 410 s) and 1888 s on 2 cores (43, 1111 and 734 s). With the front end it took 1019 s on 8 cores (library 46 s, characterisation 323 s, block 83 s, test 567 s) and 2572 s on 2 cores (47, 1322, 115 and 1088 s), and 77 CPU-minutes on either. The plan allows 60 minutes.
+`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks), `make characterisation` (extraction, Liberty, Verilog), `make block` (the platform, the SDC and the flow) and `make gls` (the gate-level test with SDF and the critical path in ngspice), and .ci/run times the four as separate stages. `make test` ends with `signoff run signoff/dds11t.toml` and then `signoff run signoff/dds_front.toml`. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, `make flops` DFFRN_X1 with the kit's flop, and `make gates` the gates and the tie with their kit neighbours. `make rules` regenerates tech/rules.toml from the kit. On 2026-12-20 .ci/run took 510 s on a fresh clone with 8 cores (library 24 s, characterisation 200 s, test 286 s) and 1211 s with its processes confined to 2 cores by taskset (24, 744 and 443 s). After the LEF gained its antenna areas it took 584 s on 8 cores (30, 225 and 329 s) and 1483 s on 2 cores (36, 864 and 583 s). After the ring rule gained its implant categories it took 747 s on 8 cores (39, 298 and 410 s) and 1888 s on 2 cores (43, 1111 and 734 s). With the front end it took 1019 s on 8 cores (library 46 s, characterisation 323 s, block 83 s, test 567 s) and 2572 s on 2 cores (47, 1322, 115 and 1088 s), and 77 CPU-minutes on either. With the gate-level test it took 1018 s on 8 cores (library 48 s, characterisation 347 s, block 78 s, gls 10 s, test 535 s) and 2474 s on 2 cores (41, 1313, 98, 12 and 1010 s) on 2026-12-21. The plan allows 60 minutes.
 
 The sign-off tool is `signoff`, which this project needs on the machine. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every item not met yet and every cell, figure and fault of the request not built yet. No release is cut while signoff/pending holds a row.
 
