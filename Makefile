@@ -132,14 +132,14 @@ block: platform sdc
 	cp $(BLOCK_RESULTS)/1_2_yosys.v $(BLOCK_WORK)/dds_front_synth.v
 	cp $(BLOCK_RESULTS)/6_final.v $(BLOCK_WORK)/dds_front_final.v
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_WORK)/
+	cp $(BLOCK_RESULTS)/6_final.spef $(BLOCK_WORK)/dds_front.spef
 
 # The routed block in Icarus with the routed delays, and its worst clk path in ngspice
 GLS_WORK := build/gls
 gls: $(SETUP)
 	rm -rf $(GLS_WORK)
 	mkdir -p $(GLS_WORK)
-	ODB=build/block/6_final.odb RCX_RULES=build/platform/dds11t/IHP_rcx_patterns.rules SPEF=$(GLS_WORK)/dds_front.spef \
-	    openroad -no_init -no_splash -exit -threads 1 block/gls/extract.tcl > $(GLS_WORK)/extract.log
+	cp build/block/dds_front.spef $(GLS_WORK)/
 	LIBERTY=lib/dds11t_$(CORNER).lib NETLIST=build/block/dds_front_final.v SPEF=$(GLS_WORK)/dds_front.spef \
 	    SDC=build/block/dds_front.sdc SDF=$(GLS_WORK)/dds_front.sdf REPORT=$(GLS_WORK)/path \
 	    sta -no_init -no_splash -exit block/gls/sdf.tcl > $(GLS_WORK)/sta.log

@@ -119,3 +119,22 @@ def test_command_writes_the_copy(tmp_path):
     out = tmp_path / "icarus.sdf"
     assert sdf_icarus.main([str(CASE), "-o", str(out)]) == 0
     assert out.read_text() == sdf_icarus.convert_text(CASE.read_text())
+
+
+# ENTRIES
+
+def test_entries_keep_each_cond_and_unescape_names():
+    iopaths, interconnects = sdf_icarus.read_entries(CASE.read_text())
+    gate = [entry for entry in iopaths if entry.instance == "gate" and entry.source == "A"]
+    assert [(entry.cond, entry.edges[0][1]) for entry in gate] == [(("B", "==", "1'b1"), 0.086),
+                                                                 (("B", "==", "1'b0"), 0.102)]
+    flop = [entry for entry in iopaths if entry.instance == "flop[0]"]
+    assert [(entry.celltype, entry.cond, entry.source, entry.sink) for entry in flop] == [
+        ("DFFRN_X1", (), "CLK", "Q"), ("DFFRN_X1", (), "RN", "Q")]
+    assert flop[1].edges[0] is None
+    assert [(entry.source, entry.sink) for entry in interconnects] == [("a", "gate/A"), ("gate/Y", "flop[0]/D")]
+
+
+def test_entries_of_a_garbled_cell_fail():
+    with pytest.raises(sdf_icarus.SdfError):
+        sdf_icarus.read_entries(CASE.read_text().replace('(CELLTYPE "XOR2_X1")', "(CELLTYPE)"))

@@ -89,10 +89,6 @@ class CriticalPath:
         return self.arrival - self.clock_arrival
 
 
-def unescape(name):
-    return re.sub(r"\\(.)", r"\1", name)
-
-
 def spice_name(text):
     return re.sub(r"[^a-z0-9_]", "_", text.lower())
 
@@ -258,7 +254,7 @@ def read_spef(path):
             section = key
             continue
         if key == "*D_NET" and net is None and len(words) == 3:
-            net = names.get(words[1]) if re.fullmatch(r"\*\d+", words[1]) else unescape(words[1])
+            net = names.get(words[1]) if re.fullmatch(r"\*\d+", words[1]) else sdf_icarus.unescape(words[1])
             if net is None:
                 raise PathError(f"{where}: {words[1]} is not in the name map")
             section, total, summed = key, value(words[2], where), 0.0
@@ -274,7 +270,7 @@ def read_spef(path):
             section, net = "nets", None
             continue
         if section == "*NAME_MAP" and re.fullmatch(r"\*\d+", key) and len(words) == 2:
-            names[key] = unescape(words[1])
+            names[key] = sdf_icarus.unescape(words[1])
         elif section == "*PORTS" and len(words) >= 2 and words[1] in ("I", "O", "B"):
             pass
         elif section == "*CONN" and key in ("*I", "*P") and len(words) >= 3:
@@ -306,52 +302,24 @@ def sdf_levels(words, where):
     return levels
 
 
-def sdf_value(group, where):
-    """The largest of a (min:typ:max) triple in ns, None for an empty one."""
-    if not isinstance(group, list) or len(group) > 1 or (group and not isinstance(group[0], str)):
-        raise PathError(f"{where}: delay {group!r} not understood")
-    if not group:
-        return None
-    try:
-        return max(float(part) for part in group[0].split(":") if part)
-    except ValueError:
-        raise PathError(f"{where}: delay {group[0]} not understood") from None
-
-
 def read_sdf(path, instances):
-    """IOPATHs of the named instances: (levels or None, input, output, rise ns, fall ns)."""
+    """IOPATHs of the named instances: (levels or None, input, output, rise ns, fall ns), the largest of each
+    triple."""
     try:
-        delayfile = sdf_icarus.parse(read_text(path, "SDF"))
+        iopaths, _ = sdf_icarus.read_entries(read_text(path, "SDF"))
     except sdf_icarus.SdfError as error:
         raise PathError(f"{path}: {error}") from None
     found = {}
-    for cell in delayfile[1:]:
-        if not (isinstance(cell, list) and cell and cell[0] == "CELL"):
+    for entry in iopaths:
+        if entry.instance not in instances:
             continue
-        names = [item for item in cell if isinstance(item, list) and item and item[0] == "INSTANCE"]
-        if len(names) != 1 or len(names[0]) > 2:
-            raise PathError(f"{path}: a CELL without one INSTANCE")
-        instance = unescape(names[0][1]) if len(names[0]) == 2 else ""
-        if instance not in instances:
-            continue
-        paths = found.setdefault(instance, [])
-        for delay in (item for item in cell if isinstance(item, list) and item and item[0] == "DELAY"):
-            for absolute in (item for item in delay[1:] if isinstance(item, list) and item[:1] == ["ABSOLUTE"]):
-                for item in absolute[1:]:
-                    where = f"{path}: {instance}"
-                    levels = None
-                    if isinstance(item, list) and item and item[0] == "COND":
-                        words = item[1:-1]
-                        if not all(isinstance(word, str) for word in words):
-                            raise PathError(f"{where}: COND {words!r} not understood")
-                        words = [word for word in words if not word.startswith('"')]
-                        levels = sdf_levels(words, where)
-                        item = item[-1]
-                    if not (isinstance(item, list) and len(item) == 5 and item[0] == "IOPATH"):
-                        raise PathError(f"{where}: entry {item!r} not understood")
-                    if isinstance(item[1], str):
-                        paths.append((levels, item[1], item[2], sdf_value(item[3], where),
-                                      sdf_value(item[4], where)))
+        where = f"{path}: {entry.instance}"
+        if len(entry.edges) != 2:
+            raise PathError(f"{where}: IOPATH {entry.source} {entry.sink} does not give a rise and a fall")
+        words = [word for word in entry.cond if not word.startswith('"')]
+        levels = sdf_levels(words, where) if entry.cond else None
+        rise, fall = (None if value is None else max(value) for value in entry.edges)
+        found.setdefault(entry.instance, []).append((levels, entry.source, entry.sink, rise, fall))
     missing = sorted(set(instances) - set(found))
     if missing:
         raise PathError(f"{path} has no CELL for {', '.join(missing)}")

@@ -39,10 +39,6 @@ class GlsError(Exception):
 
 # TIMED ARCS
 
-def unescape(name):
-    return re.sub(r"\\(.)", r"\1", name)
-
-
 def verilog_name(name):
     if re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*", name):
         return name
@@ -56,7 +52,7 @@ def pin_path(instance, pin):
 @dataclass
 class Sdf:
     celltype: dict = field(default_factory=dict)       # instance: cell
-    iopaths: dict = field(default_factory=dict)        # (instance, from, to): [rise, fall] typical values
+    iopaths: dict = field(default_factory=dict)        # (instance, from, to): [rise, fall] of plain IOPATHs
     conds: set = field(default_factory=set)            # (instance, from, to) with COND entries
     cond_values: dict = field(default_factory=dict)    # instance: typical values of its COND entries
     nets: list = field(default_factory=list)           # (driver instance, pin, sink instance, pin, rise, fall)
@@ -71,47 +67,26 @@ def typical(value):
 def split_pin(text):
     if "/" not in text:
         return None, text
-    instance, pin = text.rsplit("/", 1)
-    return unescape(instance), pin
+    return tuple(text.rsplit("/", 1))
 
 
 def read_sdf(text):
     """Cells, IOPATH values and INTERCONNECT entries of an SDF; COND pairs are marked."""
     sdf = Sdf()
-    tree = sdf_icarus.parse(text)
-    for cell in tree[1:]:
-        if sdf_icarus.keyword(cell) != "CELL":
-            continue
-        parts = {sdf_icarus.keyword(part): part for part in cell[1:]}
-        celltype = parts["CELLTYPE"][1].strip('"')
-        instance = unescape(parts["INSTANCE"][1]) if len(parts["INSTANCE"]) > 1 else ""
-        sdf.celltype[instance] = celltype
-        for delay in (part for part in cell[1:] if sdf_icarus.keyword(part) == "DELAY"):
-            for block in delay[1:]:
-                for entry in block[1:]:
-                    read_entry(sdf, instance, entry)
+    iopaths, interconnects = sdf_icarus.read_entries(text)
+    for entry in iopaths:
+        sdf.celltype[entry.instance] = entry.celltype
+        key = (entry.instance, entry.source, entry.sink)
+        values = [typical(value) for value in entry.edges]
+        if entry.cond:
+            sdf.conds.add(key)
+            sdf.cond_values.setdefault(entry.instance, []).extend(value for value in values if value is not None)
+        else:
+            sdf.iopaths[key] = [values[0], values[-1]]
+    for entry in interconnects:
+        values = [typical(value) for value in entry.edges]
+        sdf.nets.append((*split_pin(entry.source), *split_pin(entry.sink), values[0], values[-1]))
     return sdf
-
-
-def read_entry(sdf, instance, entry):
-    kind = sdf_icarus.keyword(entry)
-    if kind == "INTERCONNECT":
-        values = [typical(sdf_icarus.triple(value, "INTERCONNECT")) for value in entry[3:]]
-        driver, sink = split_pin(entry[1]), split_pin(entry[2])
-        sdf.nets.append((*driver, *sink, values[0], values[-1]))
-        return
-    cond = kind == "COND"
-    if cond:
-        entry = entry[-1]
-    if sdf_icarus.keyword(entry) != "IOPATH":
-        return
-    source, sink, values = sdf_icarus.iopath_parts(entry, instance)
-    key = (instance, sdf_icarus.port_text(source), sink)
-    values = [typical(value) for value in values]
-    if cond:
-        sdf.conds.add(key)
-        sdf.cond_values.setdefault(instance, []).extend(value for value in values if value is not None)
-    sdf.iopaths[key] = [values[0], values[-1]]
 
 
 def launching_flop(report):
@@ -341,7 +316,7 @@ def simulate(work, netlist, raw_sdf, report, design, period=None, spec=None, mod
     try:
         converted_text = sdf_icarus.convert_text(raw_text)
         raw, converted = read_sdf(raw_text), read_sdf(converted_text)
-    except (sdf_icarus.SdfError, KeyError, IndexError) as error:
+    except sdf_icarus.SdfError as error:
         raise GlsError(f"{raw_sdf}: {error}")
     sdf = work / "dds_front_icarus.sdf"
     sdf.write_text(converted_text)

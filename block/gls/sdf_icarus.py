@@ -3,6 +3,7 @@
 import argparse
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 # Icarus reports these header entries and has no use for TIMINGCHECK.
@@ -59,6 +60,10 @@ def parse(text):
     return top[0]
 
 
+def unescape(name):
+    return re.sub(r"\\(.)", r"\1", name)
+
+
 def keyword(group):
     return group[0] if isinstance(group, list) and group and isinstance(group[0], str) else None
 
@@ -100,6 +105,60 @@ def iopath_parts(group, where):
 
 def port_text(port):
     return port if isinstance(port, str) else "(" + " ".join(port_text(part) for part in port) + ")"
+
+
+# ENTRIES
+
+@dataclass(frozen=True)
+class Iopath:
+    instance: str
+    celltype: str
+    cond: tuple                    # words of the COND expression, empty for a plain IOPATH
+    source: str                    # port text, (posedge CLK) for an edge
+    sink: str
+    edges: tuple                   # per edge a [min, typ, max] list, or None for ()
+
+
+@dataclass(frozen=True)
+class Interconnect:
+    source: str                    # instance/pin or a port, unescaped
+    sink: str
+    edges: tuple
+
+
+def read_entries(text):
+    """Every IOPATH and INTERCONNECT of an SDF, with instance names unescaped."""
+    iopaths, interconnects = [], []
+    for cell in parse(text)[1:]:
+        if keyword(cell) != "CELL":
+            continue
+        where = cell_name(cell)
+        parts = {keyword(part): part for part in cell[1:]}
+        celltype = parts["CELLTYPE"][1].strip('"')
+        instance = unescape(parts["INSTANCE"][1]) if len(parts["INSTANCE"]) > 1 else ""
+        for delay in (part for part in cell[1:] if keyword(part) == "DELAY"):
+            for block in delay[1:]:
+                if keyword(block) not in ("ABSOLUTE", "INCREMENT"):
+                    raise SdfError(f"{where}: unexpected {keyword(block) or block!r} in DELAY")
+                for entry in block[1:]:
+                    kind = keyword(entry)
+                    if kind == "INTERCONNECT":
+                        if len(entry) < 4 or not all(isinstance(port, str) for port in entry[1:3]):
+                            raise SdfError(f"{where}: garbled INTERCONNECT")
+                        edges = tuple(triple(value, where) for value in entry[3:])
+                        interconnects.append(Interconnect(unescape(entry[1]), unescape(entry[2]), edges))
+                        continue
+                    cond = ()
+                    if kind == "COND":
+                        cond = tuple(entry[1:-1])
+                        if not cond or not all(isinstance(word, str) for word in cond):
+                            raise SdfError(f"{where}: garbled COND")
+                        entry = entry[-1]
+                    if keyword(entry) != "IOPATH":
+                        raise SdfError(f"{where}: unexpected {keyword(entry) or entry!r} in {keyword(block)}")
+                    source, sink, edges = iopath_parts(entry, where)
+                    iopaths.append(Iopath(instance, celltype, cond, port_text(source), sink, tuple(edges)))
+    return iopaths, interconnects
 
 
 # COLLAPSE
@@ -188,8 +247,9 @@ def convert_delay(delay, where):
 
 def cell_name(cell):
     names = {keyword(part): part for part in cell[1:] if keyword(part) in ("CELLTYPE", "INSTANCE")}
-    if "CELLTYPE" not in names or "INSTANCE" not in names:
-        raise SdfError("CELL without CELLTYPE or INSTANCE")
+    if "CELLTYPE" not in names or "INSTANCE" not in names or len(names["CELLTYPE"]) != 2 \
+            or len(names["INSTANCE"]) > 2:
+        raise SdfError("CELL without one CELLTYPE and INSTANCE")
     instance = names["INSTANCE"][1] if len(names["INSTANCE"]) > 1 else "(top)"
     return f"{names['CELLTYPE'][1]} {instance}"
 

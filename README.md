@@ -293,7 +293,7 @@ The figures but the stage times are from `signoff run signoff/dds_front.toml --r
 
 `make gls` runs the bench of signoff's gatesim on the routed netlist in Icarus, with the routed delays, at the spec's clock of 1.25 ns. It takes what `make block` left in build/block/ and writes build/gls/.
 
-- **Parasitics.** block/gls/extract.tcl extracts the routed database in OpenROAD with the platform's OpenRCX rules.
+- **Parasitics.** The flow's last step extracts the routed database in OpenROAD with the platform's OpenRCX rules, and `make block` copies the SPEF to build/block/dds_front.spef beside the database.
 - **SDF.** block/gls/sdf.tcl reads our typical Liberty, the final netlist, the SDC and the parasitics in OpenSTA, removes the SDC's derates, and writes SDF with `write_sdf -include_typ -digits 4`. Icarus takes the typical value of each triple, and OpenSTA's plain triples have none. OpenSTA also leaves out preset and clear arcs unless `sta_preset_clear_arcs_enabled` is set, and then writes RN to Q as zero, so the script sets it.
 - **Copy for Icarus.** block/gls/sdf_icarus.py collapses each COND group of a pin pair into one IOPATH with the worst value of each edge, and leaves out TIMINGCHECK and the header's VOLTAGE and TEMPERATURE. The COND groups are XOR2_X1's arcs, FA_X1's S arcs and MUX2_X1's S arcs.
 - **Simulation.** block/gls/run.py compiles the final netlist, verilog/*.v, block/tb/dds_front_tb.sv and the wrapper block/tb/dds_front_sdf.sv with -gspecify -ginterconnect. The wrapper calls $sdf_annotate on the design. Each run of block/design.json's plusargs list runs with -sdf-warn. A run passes when it ends BENCH PASS and prints no other line than the bench's and the wrapper's own, so any SDF message fails it.
@@ -341,7 +341,7 @@ The path and its arrival come from OpenSTA's report in the session that wrote th
 
 The times run from the launching CLK pin, and each net is named by its driver. ngspice is 3.9% slower than OpenSTA (ratio 1.0385), 2 to 6% at every stage. The Liberty tables are coarse at the low end (slews 0.0186 and 0.0966 ns, loads 0.001 and 0.0234 pF), and the characteriser's own deck at the stage's slew and load gives 0.1832 ns for _92_'s B to CO where the table interpolates 0.1756 ns. The figures are from `make gls` on 2026-12-21 (build/gls/critical_path.txt, deck in build/gls/critical_path/). tests/test_critical_path.py holds the comparison at 9% and 11% apart in both orders, refuses a missing or garbled report, SPEF or deck output, and runs the real path.
 
-`make gls` took 16 CPU-seconds on 2026-12-21 against the plan's 3 CPU-minutes: the extraction, the SDF and Icarus's five runs 3 s, and the path deck with its six side-state runs 13 s. The stage took 10 s in .ci/run on 8 cores and 12 s on 2 cores.
+`make gls` took 16 CPU-seconds on 2026-12-21 against the plan's 3 CPU-minutes: the extraction (since moved into `make block`), the SDF and Icarus's five runs 3 s, and the path deck with its six side-state runs 13 s. The stage took 10 s in .ci/run on 8 cores and 12 s on 2 cores.
 
 ## Build and test
 
