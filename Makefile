@@ -61,7 +61,8 @@ extract: gds
 
 lib: extract
 	$(PYTHON) -m char.characterise --corner $(CORNER) --out build/lib/dds11t_$(CORNER).lib \
-	    --json build/char/$(CORNER).json --run-dir build/char $(CHAR_CELLS)
+	    --json build/char/$(CORNER).json --cost build/char/$(CORNER)_cost.json \
+	    --run-dir build/char $(CHAR_CELLS)
 
 verilog: lib
 	$(PYTHON) -m char.verilog --lib build/lib/dds11t_$(CORNER).lib --out build/verilog $(CHAR_CELLS)

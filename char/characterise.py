@@ -3,7 +3,6 @@ import itertools
 import json
 import os
 import re
-import resource
 import sys
 import time
 import tomllib
@@ -12,13 +11,13 @@ from pathlib import Path
 
 from liberty.types import parse_boolean_function
 
-from char import sequential
+from char import cost, sequential
 from char.liberty import LibertyError, write_library
 from char.spice import (DELAY_LEVEL, LEAD, LOAD_MARK, OUTPUT_EDGE, OUTPUT_EDGE_PER_PF, SETTLE_FLOOR, SETTLE_PER_PF,
                         SETTLE_RAMPS, SETTLE_TOLERANCE, SLEW_HIGH, SLEW_LOW, STEPS_PER_EDGE, STOP_OFFSET, CharError,
-                        Corner, Deck, deck_head, find_ngspice, finite, instance, load_value, ngspice_problems, node,
-                        number, positive, prepare_workers, ramp, read_measures, rounded, run_deck, run_tasks,
-                        split_loads)
+                        Corner, Count, Deck, counted, deck_head, find_ngspice, finite, instance, load_value,
+                        ngspice_problems, node, number, positive, prepare_workers, ramp, read_counts, read_measures,
+                        rounded, run_count, run_deck, run_tasks, split_loads, transistors)
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = "dds11t"
@@ -269,8 +268,8 @@ def transition_deck(cell, corner, sensitisation, slew, loads):
     # quit stops batch mode from running the .tran line once more after the loop.
     lines += ["", ".control", "set num_threads=1",
               f"foreach load {' '.join(load_value(load) for load in loads)}",
-              "  alterparam cload = $load", "  reset", f"  echo {LOAD_MARK} $load", "  run", "  destroy all",
-              "end", "quit", ".endc", ".end"]
+              "  alterparam cload = $load", "  reset", f"  echo {LOAD_MARK} $load",
+              *(f"  {line}" for line in counted()), "  destroy all", "end", "quit", ".endc", ".end"]
     side = "".join(f"{name}{level}" for name, level in sensitisation.side) or "none"
     slew_name = number(slew).replace(".", "p")
     name = f"{cell.name}_{sensitisation.output}_{sensitisation.input}_{side}_s{slew_name}"
@@ -288,7 +287,7 @@ def leakage_deck(cell, corner, levels):
     # source counts.
     power = " + ".join([f"i(VVDD) * {number(corner.vdd)}"] +
                        [f"i(VIN_{name}) * {number(corner.vdd)}" for name, level in pairs if level])
-    lines += [instance(cell), "", ".control", "set num_threads=1", "set numdgt=10", "op",
+    lines += [instance(cell), "", ".control", "set num_threads=1", "set numdgt=10", *counted("op"),
               f"let leakage = -({power})", "print leakage", ".endc", ".end"]
     bits = "".join(str(level) for level in levels)
     name = f"{cell.name}_leakage" + (f"_{bits}" if bits else "")
@@ -462,7 +461,7 @@ def cell_result(cell, decks, judged, leakages, slews, loads):
 
 def characterise(names, corner_name, jobs, run_dir, slews=SLEWS, loads=LOADS, cells_file=CELLS_FILE,
                  netlist_dir=NETLIST_DIR, lef_dir=LEF_DIR, report=print,
-                 constraint_slews=sequential.CONSTRAINT_SLEWS):
+                 constraint_slews=sequential.CONSTRAINT_SLEWS, cost_file=None, load_cost=cost.LOAD_COST):
     corner = CORNERS.get(corner_name)
     if corner is None:
         raise CharError(f"unknown corner {corner_name}; known: {', '.join(CORNERS)}")
@@ -476,11 +475,12 @@ def characterise(names, corner_name, jobs, run_dir, slews=SLEWS, loads=LOADS, ce
 
     ngspice = find_ngspice()
     table_entries = load_cells_table(cells_file)
-    cells, netlists = [], {}
+    cells, netlists, devices = [], {}, {}
     for name in names:
         cell, text = load_cell(name, table_entries, netlist_dir, lef_dir)
         cells.append(cell)
         netlists[name] = text
+        devices[name] = transistors(text, f"{name}.spice")
 
     simulated_slews = simulated(slews, CAPACITANCE_POINT[0])
     simulated_loads = simulated(loads, CAPACITANCE_POINT[1])
@@ -500,30 +500,45 @@ def characterise(names, corner_name, jobs, run_dir, slews=SLEWS, loads=LOADS, ce
         kind, cell, item = task
         try:
             if kind == "check":
-                return sequential.run_check(ngspice, cell, corner, item, folder, constraint_slews)
-            return sequential.run_leakage(ngspice, cell, corner, item, folder, nets[cell.name])
+                return sequential.run_check(ngspice, cell, corner, item, folder, devices[cell.name], load_cost,
+                                            constraint_slews)
+            return sequential.run_leakage(ngspice, cell, corner, item, folder, nets[cell.name], devices[cell.name],
+                                          load_cost)
         except CharError as error:
             return error
 
-    started, children = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = time.monotonic()
     done = run_tasks(work, searches + decks, folders)
     wall = time.monotonic() - started
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime - children.ru_utime - children.ru_stime
     found, runs = done[:len(searches)], dict(zip((deck.name for deck in decks), done[len(searches):]))
-    for cell in cells:
-        seconds = sum(runs[deck.name][2] for deck in decks if deck.cell == cell.name)
-        searching = sum(result[1] for (kind, owner, _), result in zip(searches, found)
-                        if kind == "check" and owner is cell and not isinstance(result, CharError))
-        seconds += searching + sum(result[1] for (kind, owner, _), result in zip(searches, found)
-                                   if kind == "leakage" and owner is cell and not isinstance(result, CharError))
-        report(f"{cell.name}: ngspice CPU time {seconds:.1f} s ({seconds / 60:.2f} CPU-minutes)" +
-               (f", of which constraint searches {searching:.1f} s" if searching else ""))
-    report(f"wall time {wall:.1f} s, ngspice CPU time {cpu:.1f} s ({cpu / 60:.2f} CPU-minutes), "
-           f"{len(decks)} decks and {len(searches)} searches and leakage states on {jobs} workers")
+
+    # COUNTS
+    failures, counts = [], {cell.name: {"decks": Count(), "searches": Count(), "leakage": Count()} for cell in cells}
+    for deck in decks:
+        text, _, seconds = runs[deck.name]
+        try:
+            measured = read_counts(text, deck.label)
+            if len(measured) != max(1, len(deck.loads)):
+                raise CharError(f"{deck.label}: counts of {len(measured)} runs, expected {max(1, len(deck.loads))}")
+            counts[deck.cell]["decks"].add(run_count(measured, 1 + len(deck.loads), devices[deck.cell], load_cost,
+                                                     seconds))
+        except CharError as error:
+            failures.append(str(error))
+    for (kind, cell, _), result in zip(searches, found):
+        if isinstance(result, CharError):
+            failures.append(str(result))
+            continue
+        counts[cell.name]["searches" if kind == "check" else "leakage"].add(result[1])
+    summary = cost.summary(corner.name, load_cost, [cell.name for cell in cells], devices, counts, len(decks),
+                           len(searches), jobs, wall)
+    for line in cost.report_lines(summary):
+        report(line)
+    if cost_file:
+        Path(cost_file).parent.mkdir(parents=True, exist_ok=True)
+        Path(cost_file).write_text(json.dumps(summary, indent=1) + "\n")
 
     # Leakage first, since the energies take it off over each charge window.
-    failures, leakages, judged = [str(result) for result in found if isinstance(result, CharError)], {}, {}
+    leakages, judged = {}, {}
     gate_decks = [deck for deck in decks if any(deck.cell == cell.name for cell in gates)]
     for deck in gate_decks:
         if deck.state is not None:
@@ -590,6 +605,7 @@ def arguments(argv):
     parser.add_argument("--corner", required=True)
     parser.add_argument("--out", type=Path, help="Liberty file")
     parser.add_argument("--json", type=Path, help="results as JSON")
+    parser.add_argument("--cost", type=Path, help="counts of the runs as JSON")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--run-dir", type=Path, default=RUN_DIR)
     parser.add_argument("--slews", type=axis, default=SLEWS, help="input slews in ns, comma separated")
@@ -611,7 +627,7 @@ def main(argv=None):
     try:
         results = characterise(options.cells, options.corner, options.jobs, options.run_dir, options.slews,
                                options.loads, options.cells_file, options.netlists, options.lefs,
-                               constraint_slews=options.constraint_slews)
+                               constraint_slews=options.constraint_slews, cost_file=options.cost)
         if options.json:
             options.json.parent.mkdir(parents=True, exist_ok=True)
             options.json.write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")

@@ -6,8 +6,9 @@ from dataclasses import dataclass
 
 from char.spice import (DELAY_LEVEL, LEAD, LOAD_MARK, OUTPUT_EDGE, OUTPUT_EDGE_PER_PF, PDK, SETTLE_FLOOR,
                         SETTLE_PER_PF, SETTLE_RAMPS, SETTLE_TOLERANCE, SLEW_HIGH, SLEW_LOW, STEPS_PER_EDGE, STOP_OFFSET,
-                        CharError, Deck, deck_head, finite, instance, load_value, ngspice_problems, node, number,
-                        pdk_root, positive, ramp, read_measures, rounded, run_deck, split_loads)
+                        CharError, Count, Deck, counted, deck_head, finite, instance, load_value, ngspice_problems,
+                        node, number, pdk_root, positive, ramp, read_counts, read_measures, rounded, run_count,
+                        run_deck, split_loads)
 
 # GRID
 CONSTRAINT_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)    # ns, the kit's constraint index on both axes
@@ -160,8 +161,8 @@ def timed_deck(cell, corner, timeline, slew, loads, measures, label, name, info)
         names.append(measure)
     lines += ["", ".control", "set num_threads=1",
               f"foreach load {' '.join(load_value(load) for load in loads)}",
-              "  alterparam cload = $load", "  reset", f"  echo {LOAD_MARK} $load", "  run", "  destroy all",
-              "end", "quit", ".endc", ".end"]
+              "  alterparam cload = $load", "  reset", f"  echo {LOAD_MARK} $load",
+              *(f"  {line}" for line in counted()), "  destroy all", "end", "quit", ".endc", ".end"]
     return Deck(name, cell.name, label, "\n".join(lines) + "\n", tuple(names), tuple(loads), slew=slew, info=info)
 
 
@@ -332,7 +333,7 @@ def leakage_decks(cell, corner, state, nets):
               f"{number(CONSTRAINT_STEP * 1e-9)}", ""]
     names = [f"net{index}" for index in range(len(watched))]
     lines += [f".meas tran {name} find v({net}) at={{{last}}}" for name, net in zip(names, watched)]
-    lines += ["", ".control", "set num_threads=1", "run", "quit", ".endc", ".end"]
+    lines += ["", ".control", "set num_threads=1", *counted(), "quit", ".endc", ".end"]
     set_up = Deck(f"{cell.name}_leakage_{bits}_set_up", cell.name, label, "\n".join(lines) + "\n", tuple(names),
                   state=tuple(state.items()), info={"kind": "leakage", "nets": watched})
 
@@ -344,7 +345,7 @@ def leakage_decks(cell, corner, state, nets):
         lines += [f".nodeset v({net})={number(level)}" for net, level in zip(watched, levels)]
         power = " + ".join([f"i(VVDD) * {number(vdd)}"] +
                            [f"i(VIN_{pin}) * {number(vdd)}" for pin in cell.inputs if state[pin]])
-        lines += ["", ".control", "set num_threads=1", "set numdgt=10", "op", f"let leakage = -({power})",
+        lines += ["", ".control", "set num_threads=1", "set numdgt=10", *counted("op"), f"let leakage = -({power})",
                   f"let stored = v({node(cell.output)})", "print leakage", "print stored", ".endc", ".end"]
         return Deck(f"{cell.name}_leakage_{bits}", cell.name, label, "\n".join(lines) + "\n",
                     ("leakage", "stored"), state=tuple(state.items()), info={"kind": "leakage"})
@@ -352,16 +353,25 @@ def leakage_decks(cell, corner, state, nets):
     return set_up, operating_point
 
 
-def run_leakage(ngspice, cell, corner, state, folder, nets):
-    """Leakage power of one state in pW and the ngspice CPU seconds of its two runs."""
+def run_leakage(ngspice, cell, corner, state, folder, nets, devices, load_cost):
+    """Leakage power of one state in pW and the Count of its two runs."""
     vdd = corner.vdd
     level = dict(state)[cell.output] * vdd
     set_up, operating_point = leakage_decks(cell, corner, state, nets)
     text, returncode, cpu = run_deck(ngspice, set_up, folder)
+    count = run_count(one_run(text, set_up.label), 1, devices, load_cost, cpu)
     levels = judge_set_up(set_up, text, returncode, level, vdd)
     deck = operating_point(levels)
     text, returncode, seconds = run_deck(ngspice, deck, folder)
-    return judge_leakage(deck, text, returncode, level, vdd), cpu + seconds
+    count.add(run_count(one_run(text, deck.label), 1, devices, load_cost, seconds))
+    return judge_leakage(deck, text, returncode, level, vdd), count
+
+
+def one_run(text, where):
+    runs = read_counts(text, where)
+    if len(runs) != 1:
+        raise CharError(f"{where}: counts of {len(runs)} runs, expected one")
+    return runs
 
 
 # JUDGING ARC AND POWER DECKS
@@ -617,11 +627,13 @@ class Session:
 
     MARK = "dds11t run"
 
-    def __init__(self, ngspice, deck, folder):
+    def __init__(self, ngspice, deck, folder, devices, load_cost):
         (folder / f"{deck.name}.sp").write_text(deck.text)
         environment = dict(os.environ, PDK=PDK, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1")
         self.deck = deck
         self.count = 0
+        self.devices, self.load_cost = devices, load_cost
+        self.runs, self.loads = [], 1
         self.process = subprocess.Popen([ngspice, "-p", f"{deck.name}.sp"], cwd=folder, env=environment,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         text=True)
@@ -638,16 +650,19 @@ class Session:
         self.count += 1
         marker = f"{self.MARK} {self.count}"
         self.send([f"alterparam {name}={number(value)}" for name, value in parameters.items()] +
-                  ["reset", "run", "destroy all", f"echo {marker}"])
+                  ["reset", *counted(), "destroy all", f"echo {marker}"])
+        self.loads += 1
         lines = []
         for line in self.process.stdout:
             if line.strip() == marker:
-                return "".join(lines)
+                text = "".join(lines)
+                self.runs += one_run(text, f"{self.deck.label}, run {self.count}")
+                return text
             lines.append(line)
         raise CharError(f"{self.deck.label}: ngspice stopped before run {self.count} ended")
 
     def close(self):
-        """Stops ngspice and returns its CPU seconds."""
+        """Stops ngspice and returns the Count of its runs."""
         try:
             self.send(["quit"])
             self.process.stdin.close()
@@ -656,7 +671,7 @@ class Session:
         self.process.stdout.read()
         _, status, usage = os.wait4(self.process.pid, 0)
         self.process.returncode = os.waitstatus_to_exitcode(status)
-        return usage.ru_utime + usage.ru_stime
+        return run_count(self.runs, self.loads, self.devices, self.load_cost, usage.ru_utime + usage.ru_stime)
 
 
 def judge_trial(deck, text, returncode, vdd):
@@ -752,13 +767,13 @@ def first_guess(values, rows, columns, row, column):
     return None
 
 
-def run_check(ngspice, cell, corner, check, folder, slews=CONSTRAINT_SLEWS):
+def run_check(ngspice, cell, corner, check, folder, devices, load_cost, slews=CONSTRAINT_SLEWS):
     """One constraint table: a relaxed run at each related slew sets the window, then a search at each
-    grid point started from its neighbours. Returns the table and the ngspice CPU seconds."""
+    grid point started from its neighbours. Returns the table and the Count of its runs."""
     sessions = []
 
     def session(which):
-        sessions.append(Session(ngspice, trial_deck(cell, corner, which), folder))
+        sessions.append(Session(ngspice, trial_deck(cell, corner, which), folder, devices, load_cost))
         return sessions[-1]
 
     def simulate(runner, constrained_slew, related_slew, offset, window):
@@ -795,7 +810,9 @@ def run_check(ngspice, cell, corner, check, folder, slews=CONSTRAINT_SLEWS):
 
                 values[(row, column)] = search(trial, start, step, where)
     finally:
-        cpu = sum(runner.close() for runner in sessions)
+        count = Count()
+        for runner in sessions:
+            count.add(runner.close())
     # A search ends on a sum of binary fractions; 0.01 ps keeps its resolution and drops the float dust.
     def figure(value):
         return round(value, 5) + 0.0
@@ -804,7 +821,7 @@ def run_check(ngspice, cell, corner, check, folder, slews=CONSTRAINT_SLEWS):
         table = [figure(values[(row, 0)]) for row in range(len(rows))]
     else:
         table = [[figure(values[(row, column)]) for column in range(len(columns))] for row in range(len(rows))]
-    return table, cpu
+    return table, count
 
 
 # CELL

@@ -10,6 +10,9 @@ from pathlib import Path
 
 PDK = "ihp-sg13g2"
 LOAD_MARK = "dds11t load"
+COUNT_MARK = "dds11t count"
+COUNTERS = (("traniter", "Transient iterations"), ("accept", "Accepted timepoints"),
+            ("rejected", "Rejected timepoints"))
 
 # THRESHOLDS
 DELAY_LEVEL = 0.5
@@ -53,6 +56,28 @@ class Deck:
     slew: float = None
     state: tuple = None            # input levels of a leakage deck
     info: dict = None              # what a sequential deck measures
+
+
+@dataclass
+class Count:
+    """What a group of runs cost: netlist loads, analyses and ngspice's transient counts. cost is
+    transistors times (iterations + load_cost a load), summed run by run."""
+    runs: int = 0
+    loads: int = 0
+    iterations: int = 0
+    accepted: int = 0
+    rejected: int = 0
+    cost: int = 0
+    seconds: float = 0.0           # CPU, information only
+
+    def add(self, other):
+        for name in ("runs", "loads", "iterations", "accepted", "rejected", "cost", "seconds"):
+            setattr(self, name, getattr(self, name) + getattr(other, name))
+        return self
+
+    def as_dict(self):
+        return {"runs": self.runs, "loads": self.loads, "iterations": self.iterations, "accepted": self.accepted,
+                "rejected": self.rejected, "cost": self.cost, "seconds": round(self.seconds, 3)}
 
 
 def pdk_root():
@@ -219,3 +244,69 @@ def finite(quantity, value, unit):
 def rounded(value):
     return float(f"{value:.6g}")
 
+
+
+# COUNTS
+def counted(command="run"):
+    """Control lines that run one analysis between two prints of ngspice's counts."""
+    prints = [f"rusage {key}" for key, _ in COUNTERS]
+    return [f"echo {COUNT_MARK} before", *prints, command, f"echo {COUNT_MARK} after", *prints]
+
+
+def read_counts(text, where):
+    """(iterations, accepted, rejected) of each counted run, as the differences of the counts printed
+    just after and just before it. Without a reset between runs ngspice's counts add up, and after one
+    they start from zero; the difference is right either way. A block with a count missing, garbled or
+    printed twice, or a count line outside a block, fails."""
+    runs, block, before = [], None, None
+    for number, line in enumerate(re.split(r"\r\n|\r|\n", text), 1):
+        stripped = line.strip()
+        if stripped in (f"{COUNT_MARK} before", f"{COUNT_MARK} after"):
+            side = stripped.rsplit(" ", 1)[1]
+            if block is not None:
+                raise CharError(f"{where}: line {number}: counts before {side} are incomplete")
+            if (side == "after") != (before is not None):
+                raise CharError(f"{where}: line {number}: counts {side} a run without counts "
+                                f"{'before' if side == 'after' else 'after'} the last one")
+            block = (side, [])
+            continue
+        label = next((label for _, label in COUNTERS if stripped.startswith(label)), None)
+        if label is None:
+            continue
+        if block is None:
+            raise CharError(f"{where}: line {number}: {stripped!r} outside the counts of a run")
+        side, values = block
+        expected = COUNTERS[len(values)][1]
+        match = re.fullmatch(rf"{re.escape(expected)} = (\d+)", stripped)
+        if not match:
+            raise CharError(f"{where}: line {number}: {stripped!r} where {expected} = N belongs")
+        values.append(int(match.group(1)))
+        if len(values) < len(COUNTERS):
+            continue
+        block = None
+        if side == "before":
+            before = tuple(values)
+            continue
+        differences = tuple(after - first for after, first in zip(values, before))
+        if min(differences) < 0:
+            raise CharError(f"{where}: line {number}: counts fell during a run, {before} to {tuple(values)}")
+        runs.append(differences)
+        before = None
+    if block is not None or before is not None:
+        raise CharError(f"{where}: the output ends inside the counts of a run")
+    return runs
+
+
+def transistors(text, where):
+    """MOSFETs of a netlist, the unit that a run's iterations are weighed by."""
+    found = len(re.findall(r"^[ \t]*[xm]\S*[ \t].*\bsg13_\w*mos\b", text, re.I | re.M))
+    if not found:
+        raise CharError(f"{where}: no MOSFET in the netlist")
+    return found
+
+
+def run_count(runs, loads, devices, load_cost, seconds=0.0):
+    """The Count of counted runs with this many netlist loads on a deck of this many transistors."""
+    iterations = sum(run[0] for run in runs)
+    return Count(len(runs), loads, iterations, sum(run[1] for run in runs), sum(run[2] for run in runs),
+                 devices * (iterations + load_cost * loads), seconds)

@@ -109,7 +109,7 @@ def pulse_crossings(tmp_path, check_edge, width, slew):
     deck.text = deck.text.replace(".end\n", "\n".join(measures) + "\n.end\n")
     shutil.copy(ROOT / "build/extracted/DFFRN_X1.spice", tmp_path)
     shutil.copy(spiceinit(), tmp_path / ".spiceinit")
-    session = seq.Session(char.find_ngspice(), deck, tmp_path)
+    session = seq.Session(char.find_ngspice(), deck, tmp_path, 26, 0)
     try:
         text = session.run({"offset": width, "rc": seq.ramp(slew), "rr": seq.ramp(slew), "window": 0.5})
     finally:
