@@ -26,10 +26,10 @@ LEF_CLASS_FILL2 := CORE SPACER
 CHAR_CELLS := XOR2_X1 FA_X1 DFFRN_X1 SYNC2RN_X1 RSTSYNC_X1 NAND2_X1 MUX2_X1 INV_X1 INV_X4 BUF_X4 TIEHILO
 CORNER := typ_1p20V_25C
 
-.PHONY: all library characterisation rules gds lef tracks extract lib verilog ring access sizing adder flops gates test pytest signoff views clean \
+.PHONY: all library characterisation cost rules gds lef tracks extract lib verilog ring access sizing adder flops gates test pytest signoff views clean \
     platform sdc block gls
 
-all: library characterisation block gls
+all: library characterisation cost block gls
 
 library: gds lef tracks
 
@@ -63,6 +63,13 @@ lib: extract
 	$(PYTHON) -m char.characterise --corner $(CORNER) --out build/lib/dds11t_$(CORNER).lib \
 	    --json build/char/$(CORNER).json --cost build/char/$(CORNER)_cost.json \
 	    --run-dir build/char $(CHAR_CELLS)
+
+# The other two corners with the same characteriser, for their counts; their Liberty is not written.
+COST_CORNERS := slow_1p08V_125C fast_1p32V_m40C
+cost: extract
+	$(foreach corner,$(COST_CORNERS),$(PYTHON) -m char.characterise --corner $(corner) \
+	    --json build/char/$(corner).json --cost build/char/$(corner)_cost.json --run-dir build/char $(CHAR_CELLS) &&) true
+	$(PYTHON) -m char.cost build/char/$(CORNER)_cost.json $(addprefix build/char/,$(addsuffix _cost.json,$(COST_CORNERS)))
 
 verilog: lib
 	$(PYTHON) -m char.verilog --lib build/lib/dds11t_$(CORNER).lib --out build/verilog $(CHAR_CELLS)

@@ -13,11 +13,12 @@ from liberty.types import parse_boolean_function
 
 from char import cost, sequential
 from char.liberty import LibertyError, write_library
-from char.spice import (DELAY_LEVEL, LEAD, LOAD_MARK, OUTPUT_EDGE, OUTPUT_EDGE_PER_PF, SETTLE_FLOOR, SETTLE_PER_PF,
-                        SETTLE_RAMPS, SETTLE_TOLERANCE, SLEW_HIGH, SLEW_LOW, STEPS_PER_EDGE, STOP_OFFSET, CharError,
-                        Corner, Count, Deck, counted, deck_head, find_ngspice, finite, instance, load_value,
-                        ngspice_problems, node, number, positive, prepare_workers, ramp, read_counts, read_measures,
-                        rounded, run_count, run_deck, run_tasks, split_loads, transistors)
+from char.spice import (DELAY_LEVEL, LEAD, OUTPUT_EDGE, OUTPUT_EDGE_PER_PF, SETTLE_FLOOR, SETTLE_PER_PF, SETTLE_RAMPS,
+                        SETTLE_TOLERANCE, SLEW_HIGH, SLEW_LOW, STEPS_PER_EDGE, STOP_OFFSET, CharError, Corner, Count,
+                        Deck, counted, counted_runs, deck_head, find_ngspice, finite, instance, load_value,
+                        ngspice_problems, node, number, output_edge, positive, prepare_workers, pwl, ramp,
+                        read_measures, rounded, run_count, run_deck, run_sweep, run_tasks, split_loads, timed,
+                        transistors)
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = "dds11t"
@@ -30,6 +31,8 @@ RUN_DIR = ROOT / "build/char"
 
 CORNERS = {corner.name: corner for corner in (
     Corner("typ_1p20V_25C", "tt", "mos_tt", 1.2, 25),
+    Corner("slow_1p08V_125C", "ss", "mos_ss", 1.08, 125),
+    Corner("fast_1p32V_m40C", "ff", "mos_ff", 1.32, -40),
 )}
 
 # GRID
@@ -208,73 +211,72 @@ def slowest_state(points):
 
 
 def transition_deck(cell, corner, sensitisation, slew, loads):
-    vdd = number(corner.vdd)
+    vdd = corner.vdd
     pin, output = node(sensitisation.input), node(sensitisation.output)
     rising_output = {"rise": sensitisation.sense == "positive_unate",
                      "fall": sensitisation.sense == "negative_unate"}
     starts = {"rise": "t0", "fall": "t1"}
     ends = {"rise": "t1", "fall": "t2"}
     label = f"{arc_label(cell.name, sensitisation)}, slew {slew:g} ns"
+    source = f"VIN_{sensitisation.input}"
 
+    # The input's corners and the load are altered before each run.
     lines = deck_head(cell, corner, label)
-    lines += [f"VIN_{sensitisation.input} {pin} 0 pwl(0 0 {{t0}} 0 {{t0 + ramp}} {vdd} {{t1}} {vdd} "
-              f"{{t1 + ramp}} 0)"]
-    lines += [f"VIN_{name} {node(name)} 0 {vdd if level else 0}" for name, level in sensitisation.side]
-    lines += [instance(cell), f"VLOAD {output} {output}_load 0", f"CLOAD {output}_load 0 {{cload}}", ""]
+    lines += [f"{source} {pin} 0 pwl(0 0 1e-9 0 2e-9 {number(vdd)} 3e-9 {number(vdd)} 4e-9 0)"]
+    lines += [f"VIN_{name} {node(name)} 0 {number(vdd) if level else 0}" for name, level in sensitisation.side]
+    lines += [instance(cell), f"VLOAD {output} {output}_load 0", f"CLOAD {output}_load 0 {load_value(loads[0])}",
+              ".end"]
 
-    # Each edge is followed by a fixed number of ramps and a settling time that grows with the
-    # load, so the output reaches its rail before the charge window closes. The step limit follows
-    # the output edge, since ngspice's error control lets a fast output edge inside a slow input
-    # ramp pass in one or two steps.
-    lines += [
-        f".param cload={load_value(loads[0])}",
-        f".param ramp={number(ramp(slew) * 1e-9)}",
-        f".param settle={{{SETTLE_RAMPS}*ramp + {number(SETTLE_PER_PF * 1e3)}*cload + "
-        f"{number(SETTLE_FLOOR * 1e-9)}}}",
-        f".param tmax={{({number(OUTPUT_EDGE * 1e-9)} + {number(OUTPUT_EDGE_PER_PF / cell.drive * 1e3)}*cload)/"
-        f"{STEPS_PER_EDGE}}}",
-        f".param t0={number(LEAD * 1e-9)}",
-        ".param t1={t0 + ramp + settle}",
-        ".param t2={t1 + ramp + settle}",
-    ]
-
-    # The stop time is kept off the grid of whole steps after the last input corner. ngspice-45
-    # aborts with "Timestep too small" when a full step lands a rounding error short of the stop
-    # time, which these round decimal times otherwise give for some loads.
-    lines += [f".param tstop={{t2 + ramp + {STOP_OFFSET}*tmax}}", ".tran {tmax} {tstop} 0 {tmax}", ""]
-
-    measures = []
+    measures, bodies = [], []
 
     def measure(name, body):
-        lines.append(f".meas tran {name} {body}")
+        bodies.append(f"meas tran {name} {body}")
         measures.append(name)
 
-    levels = {name: number(fraction * corner.vdd) for name, fraction in
+    levels = {name: number(fraction * vdd) for name, fraction in
               (("delay", DELAY_LEVEL), ("low", SLEW_LOW), ("high", SLEW_HIGH))}
+    finals = []
     for edge in EDGES:
-        start, end = starts[edge], ends[edge]
+        start, end = f"{{{starts[edge]}}}", f"{{{ends[edge]}}}"
         direction = "rise" if rising_output[edge] else "fall"
         first, second = ("low", "high") if rising_output[edge] else ("high", "low")
-        measure(f"delay_{edge}", f"trig v({pin}) val={levels['delay']} td={{{start}}} {edge}=1 "
-                                 f"targ v({output}) val={levels['delay']} td={{{start}}} {direction}=1")
-        measure(f"transition_{edge}", f"trig v({output}) val={levels[first]} td={{{start}}} {direction}=1 "
-                                      f"targ v({output}) val={levels[second]} td={{{start}}} {direction}=1")
-        measure(f"supply_{edge}", f"integ i(VVDD) from={{{start}}} to={{{end}}}")
-        measure(f"load_{edge}", f"integ i(VLOAD) from={{{start}}} to={{{end}}}")
-        measure(f"source_{edge}", f"integ i(VIN_{sensitisation.input}) from={{{start}}} to={{{end}}}")
-        measure(f"final_{edge}", f"find v({output}) at={{{end}}}")
+        measure(f"delay_{edge}", f"trig v({pin}) val={levels['delay']} td={start} {edge}=1 "
+                                 f"targ v({output}) val={levels['delay']} td={start} {direction}=1")
+        measure(f"transition_{edge}", f"trig v({output}) val={levels[first]} td={start} {direction}=1 "
+                                      f"targ v({output}) val={levels[second]} td={start} {direction}=1")
+        measure(f"supply_{edge}", f"integ i(VVDD) from={start} to={end}")
+        measure(f"load_{edge}", f"integ i(VLOAD) from={start} to={end}")
+        measure(f"source_{edge}", f"integ i({source}) from={start} to={end}")
+        measure(f"final_{edge}", f"find v({output}) at={end}")
+        finals.append((f"final_{edge}", vdd if rising_output[edge] else 0.0))
 
-    # LOAD SWEEP
-    # quit stops batch mode from running the .tran line once more after the loop.
-    lines += ["", ".control", "set num_threads=1",
-              f"foreach load {' '.join(load_value(load) for load in loads)}",
-              "  alterparam cload = $load", "  reset", f"  echo {LOAD_MARK} $load",
-              *(f"  {line}" for line in counted()), "  destroy all", "end", "quit", ".endc", ".end"]
+    # Each edge is followed by a share of its ramp and a settling time that grows with the load over
+    # the drive, doubled on each run again of a load whose output has not settled. The step limit is a
+    # tenth of the output edge: the edge expected from the load, or the least that the load before
+    # gave if that is longer, since an edge only slows with more load. ngspice's error control lets a
+    # fast output edge inside a slow input ramp pass in one or two steps, so the limit holds throughout.
+    def sweep(load, stretch, previous):
+        rise_time = ramp(slew) * 1e-9
+        settle = (SETTLE_RAMPS * ramp(slew) + stretch * (SETTLE_PER_PF * load / cell.drive + SETTLE_FLOOR)) * 1e-9
+        edge = (OUTPUT_EDGE + OUTPUT_EDGE_PER_PF / cell.drive * load) * 1e-9
+        step = max(edge, output_edge(previous)) / STEPS_PER_EDGE
+        times = [LEAD * 1e-9]
+        times += [times[0] + rise_time + settle, times[0] + 2 * (rise_time + settle)]
+        points = [(0, 0), (times[0], 0), (times[0] + rise_time, vdd), (times[1], vdd), (times[1] + rise_time, 0)]
+
+        # The run stops one step and a fraction past the fall's window, off the grid of whole steps after
+        # the last input corner. ngspice-45 aborts with "Timestep too small" when a full step lands a
+        # rounding error short of the stop time, which round decimal times otherwise give for some loads.
+        stop = times[2] + (1 + STOP_OFFSET) * step
+        before = [f"alter CLOAD = {load_value(load)}", pwl(source, points)]
+        return (before, f"tran {number(step)} {number(stop)} 0 {number(step)}",
+                [timed(body, times) for body in bodies], finals)
+
     side = "".join(f"{name}{level}" for name, level in sensitisation.side) or "none"
     slew_name = number(slew).replace(".", "p")
     name = f"{cell.name}_{sensitisation.output}_{sensitisation.input}_{side}_s{slew_name}"
     return Deck(name, cell.name, label, "\n".join(lines) + "\n", tuple(measures), tuple(loads),
-                sensitisation, slew)
+                sensitisation, slew, sweep=sweep)
 
 
 def leakage_deck(cell, corner, levels):
@@ -292,6 +294,14 @@ def leakage_deck(cell, corner, levels):
     bits = "".join(str(level) for level in levels)
     name = f"{cell.name}_leakage" + (f"_{bits}" if bits else "")
     return Deck(name, cell.name, label, "\n".join(lines) + "\n", ("leakage",), state=tuple(levels))
+
+
+def run_one(ngspice, deck, folder, devices, load_cost, vdd):
+    """A swept deck in a session, or a deck of one counted run in batch mode; output, exit code and Count."""
+    if deck.sweep:
+        return run_sweep(ngspice, deck, folder, devices, load_cost, vdd)
+    text, returncode, seconds = run_deck(ngspice, deck, folder)
+    return text, returncode, run_count(counted_runs(text, deck.label, 1, returncode), 1, devices, load_cost, seconds)
 
 
 def simulated(axis, point):
@@ -495,10 +505,10 @@ def characterise(names, corner_name, jobs, run_dir, slews=SLEWS, loads=LOADS, ce
 
     # The constraint searches are long chains of short runs, so they go to the pool first.
     def work(task, folder):
-        if isinstance(task, Deck):
-            return run_deck(ngspice, task, folder)
-        kind, cell, item = task
         try:
+            if isinstance(task, Deck):
+                return run_one(ngspice, task, folder, devices[task.cell], load_cost, corner.vdd)
+            kind, cell, item = task
             if kind == "check":
                 return sequential.run_check(ngspice, cell, corner, item, folder, devices[cell.name], load_cost,
                                             constraint_slews)
@@ -515,15 +525,10 @@ def characterise(names, corner_name, jobs, run_dir, slews=SLEWS, loads=LOADS, ce
     # COUNTS
     failures, counts = [], {cell.name: {"decks": Count(), "searches": Count(), "leakage": Count()} for cell in cells}
     for deck in decks:
-        text, _, seconds = runs[deck.name]
-        try:
-            measured = read_counts(text, deck.label)
-            if len(measured) != max(1, len(deck.loads)):
-                raise CharError(f"{deck.label}: counts of {len(measured)} runs, expected {max(1, len(deck.loads))}")
-            counts[deck.cell]["decks"].add(run_count(measured, 1 + len(deck.loads), devices[deck.cell], load_cost,
-                                                     seconds))
-        except CharError as error:
-            failures.append(str(error))
+        if isinstance(runs[deck.name], CharError):
+            failures.append(str(runs[deck.name]))
+            continue
+        counts[deck.cell]["decks"].add(runs[deck.name][2])
     for (kind, cell, _), result in zip(searches, found):
         if isinstance(result, CharError):
             failures.append(str(result))
@@ -536,6 +541,8 @@ def characterise(names, corner_name, jobs, run_dir, slews=SLEWS, loads=LOADS, ce
     if cost_file:
         Path(cost_file).parent.mkdir(parents=True, exist_ok=True)
         Path(cost_file).write_text(json.dumps(summary, indent=1) + "\n")
+    if failures:
+        raise CharError("\n".join(failures))
 
     # Leakage first, since the energies take it off over each charge window.
     leakages, judged = {}, {}

@@ -10,8 +10,9 @@ from char.spice import CharError, Count
 # DFFRN_X1 setup table (README, Cost of characterisation).
 LOAD_COST = 330
 
-# The count of typ_1p20V_25C before the cut, which the three corners together may not exceed.
-BASELINE = 0
+# The count of typ_1p20V_25C before the cut (make lib at commit 6b1c30e, 2026-12-21, twice), which
+# the three corners together may not exceed.
+BASELINE = 207791967
 
 FIELDS = ("runs", "loads", "iterations", "accepted", "rejected", "cost", "seconds")
 PARTS = ("decks", "searches", "leakage")

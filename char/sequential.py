@@ -1,18 +1,17 @@
 import itertools
 import math
-import os
-import subprocess
 from dataclasses import dataclass
 
-from char.spice import (DELAY_LEVEL, LEAD, LOAD_MARK, OUTPUT_EDGE, OUTPUT_EDGE_PER_PF, PDK, SETTLE_FLOOR,
-                        SETTLE_PER_PF, SETTLE_RAMPS, SETTLE_TOLERANCE, SLEW_HIGH, SLEW_LOW, STEPS_PER_EDGE, STOP_OFFSET,
-                        CharError, Count, Deck, counted, deck_head, finite, instance, load_value, ngspice_problems,
-                        node, number, pdk_root, positive, ramp, read_counts, read_measures, rounded, run_count,
-                        run_deck, split_loads)
+from char.spice import (DELAY_LEVEL, LEAD, OUTPUT_EDGE, OUTPUT_EDGE_PER_PF, SETTLE_FLOOR, SETTLE_PER_PF,
+                        SETTLE_RAMPS, SETTLE_TOLERANCE, SLEW_HIGH, SLEW_LOW, STEPS_PER_EDGE, STOP_OFFSET, CharError,
+                        Count, Deck, Session, counted, counted_runs, deck_head, finite, instance, load_value,
+                        ngspice_problems, node, number, output_edge, positive, pwl, ramp, read_measures, rounded,
+                        run_count, run_deck, split_loads, timed)
 
 # GRID
 CONSTRAINT_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)    # ns, the kit's constraint index on both axes
 PRIME_SLEW = 0.0186                # ns, edges that only set up a state
+CONSTRAINT_SET_UP = 0.25           # ns between set-up edges
 
 # THRESHOLDS
 STORED_LEVEL = 0.9                 # of the swing, reached by a stored value that passes
@@ -21,17 +20,17 @@ PASSIVE_FLOOR = 0.0005             # pJ below zero allowed for a whole cycle of 
 
 # CONSTRAINTS
 CONSTRAINT_STEP = 0.01             # ns, step limit of a trial
-CONSTRAINT_SET_UP = 0.25           # ns between set-up edges
 # The output inverter kicks back into the slave node through its gate-drain capacitance, most with
 # the least load, and can undo a short clock pulse; so the trials load the output with the least load
 # of the tables.
 CONSTRAINT_LOAD = 0.001            # pF
 POWER_LOAD = 0.0234                # pF on the output of an input-power deck
 WINDOW_FACTOR = 1.5                # window over the clock-to-stored time with relaxed timing
-RELAXED = 1.0                      # ns of margin for the relaxed run
+RELAXED = 0.5                      # ns of margin for the relaxed run
 RESOLUTION = 0.001                 # ns, width of the final bracket
-FIRST_STEP = 0.256                 # ns, first step of a point with no neighbour
+FIRST_STEP = 0.032                 # ns, first step of a point with no neighbour
 LINE_STEP = 0.016                  # ns, first step from a neighbour or a line through two
+SHAPE_STEP = 0.008                 # ns, first step from the change of the clock-to-stored time
 PLANE_STEP = 0.004                 # ns, first step from the plane through three neighbours
 EXPANSIONS = 5                     # steps away from the start beyond the first
 
@@ -100,13 +99,46 @@ class Timeline:
         self.initial = dict(levels)
         self.levels = dict(levels)
         self.slots = []            # (pin, level, ramp parameter, gap parameter)
+        self.stages = [0] * cell.stages if not levels[cell.clear] else None
 
     def edge(self, pin, level, measured=False):
         if self.levels[pin] == level:
             raise CharError(f"{self.cell.name}: {pin} is already at {level}")
         self.levels[pin] = level
-        self.slots.append((pin, level, "ramp" if measured else "prime", "settle" if measured else "pause"))
+        moves = self.store(pin, level)
+        gap = "settle" if measured else "pause" if moves else "rest"
+        self.slots.append((pin, level, "ramp" if measured else "prime", gap))
         return len(self.slots) - 1
+
+    def store(self, pin, level):
+        """Whether the edge moves the output, from the stored stages; unknown stages count as moving."""
+        cell = self.cell
+        if self.stages is None:
+            return True
+        before = self.stages[-1]
+        if pin == cell.clear and not level:
+            self.stages = [0] * cell.stages
+        elif pin == cell.clock and level and self.levels[cell.clear]:
+            first = self.levels[cell.data] if cell.data else 1
+            self.stages = [first] + self.stages[:-1]
+        return self.stages[-1] != before
+
+    def times(self, spans):
+        """Slot times in seconds, from the spans in seconds of the ramp and gap names."""
+        found = [LEAD * 1e-9]
+        for _, _, ramp_name, gap in self.slots:
+            found.append(found[-1] + spans[ramp_name] + spans[gap])
+        return found
+
+    def corners(self, pin, vdd, times, spans):
+        """The (seconds, volts) corners of one input's source."""
+        level = self.initial[pin]
+        points = [(0, level * vdd)]
+        for index, (edge_pin, new, ramp_name, _) in enumerate(self.slots):
+            if edge_pin == pin:
+                points += [(times[index], level * vdd), (times[index] + spans[ramp_name], new * vdd)]
+                level = new
+        return points
 
     def clock_cycles(self, count, keep_high=False):
         for index in range(count):
@@ -135,35 +167,37 @@ class Timeline:
 
 
 def timed_deck(cell, corner, timeline, slew, loads, measures, label, name, info):
-    """A deck of set-up and measured edges with the output load swept inside one ngspice process."""
+    """A deck of set-up and measured edges with the output load swept in one ngspice session."""
     vdd = corner.vdd
     output = node(cell.output)
     lines = deck_head(cell, corner, label)
-    lines += timeline.sources(vdd)
-    lines += [instance(cell), f"VLOAD {output} {output}_load 0", f"CLOAD {output}_load 0 {{cload}}", ""]
-    last = len(timeline.slots)
-    lines += [
-        f".param cload={load_value(loads[0])}",
-        f".param ramp={number(ramp(slew) * 1e-9)}",
-        f".param prime={number(ramp(PRIME_SLEW) * 1e-9)}",
-        f".param pause={{{number(SETTLE_PER_PF * 1e3)}*cload + {number(SETTLE_FLOOR * 1e-9)}}}",
-        f".param settle={{{SETTLE_RAMPS}*ramp + pause}}",
-        f".param tmax={{({number(OUTPUT_EDGE * 1e-9)} + {number(OUTPUT_EDGE_PER_PF * 1e3)}*cload)/"
-        f"{STEPS_PER_EDGE}}}",
-        *timeline.parameters(),
-        f".param tstop={{t{last} + {STOP_OFFSET}*tmax}}",
-        ".tran {tmax} {tstop} 0 {tmax}",
-        "",
-    ]
-    names = []
-    for measure, body in measures:
-        lines.append(f".meas tran {measure} {body}")
-        names.append(measure)
-    lines += ["", ".control", "set num_threads=1",
-              f"foreach load {' '.join(load_value(load) for load in loads)}",
-              "  alterparam cload = $load", "  reset", f"  echo {LOAD_MARK} $load",
-              *(f"  {line}" for line in counted()), "  destroy all", "end", "quit", ".endc", ".end"]
-    return Deck(name, cell.name, label, "\n".join(lines) + "\n", tuple(names), tuple(loads), slew=slew, info=info)
+    lines += [f"VIN_{pin} {node(pin)} 0 pwl(0 0 1e-9 0)" for pin in cell.inputs]
+    lines += [instance(cell), f"VLOAD {output} {output}_load 0", f"CLOAD {output}_load 0 {load_value(loads[0])}",
+              ".end"]
+    names = [measure for measure, _ in measures]
+    bodies = [f"meas tran {measure} {body}" for measure, body in measures]
+    finals = [(f"final_{tag}", vdd if tag == "rise" else 0.0) for tag, _ in info["events"]
+              if info["kind"] != "pin_power"]
+
+    # A set-up edge that moves the output waits as a measured edge does after its ramp, and one that
+    # moves only nodes inside the cell waits the floor alone. The step limit follows the output edge as
+    # in the gates' decks.
+    def sweep(load, stretch, previous):
+        pause = stretch * (SETTLE_PER_PF * load + SETTLE_FLOOR)
+        spans = {"ramp": ramp(slew), "prime": ramp(PRIME_SLEW), "pause": pause, "rest": SETTLE_FLOOR,
+                 "settle": SETTLE_RAMPS * ramp(slew) + pause}
+        spans = {key: value * 1e-9 for key, value in spans.items()}
+        edge = max((OUTPUT_EDGE + OUTPUT_EDGE_PER_PF * load) * 1e-9, output_edge(previous))
+        step = edge / STEPS_PER_EDGE
+        times = timeline.times(spans)
+        before = [f"alter CLOAD = {load_value(load)}"]
+        before += [pwl(f"VIN_{pin}", timeline.corners(pin, vdd, times, spans)) for pin in cell.inputs]
+        stop = times[-1] + STOP_OFFSET * step
+        return (before, f"tran {number(step)} {number(stop)} 0 {number(step)}", [timed(body, times) for body in bodies],
+                finals)
+
+    return Deck(name, cell.name, label, "\n".join(lines) + "\n", tuple(names), tuple(loads), slew=slew, info=info,
+                sweep=sweep)
 
 
 def slot_measures(cell, vdd, slot, pin, tag):
@@ -327,7 +361,7 @@ def leakage_decks(cell, corner, state, nets):
     lines += [instance(cell), "",
               f".param prime={number(ramp(PRIME_SLEW) * 1e-9)}",
               f".param pause={number(SETTLE_FLOOR * 1e-9)}",
-              ".param ramp={prime}", ".param settle={pause}",
+              ".param ramp={prime}", ".param settle={pause}", ".param rest={pause}",
               *timeline.parameters(),
               f".tran {number(CONSTRAINT_STEP * 1e-9)} {{{last} + {number(SETTLE_FLOOR * 1e-9)}}} 0 "
               f"{number(CONSTRAINT_STEP * 1e-9)}", ""]
@@ -368,10 +402,7 @@ def run_leakage(ngspice, cell, corner, state, folder, nets, devices, load_cost):
 
 
 def one_run(text, where):
-    runs = read_counts(text, where)
-    if len(runs) != 1:
-        raise CharError(f"{where}: counts of {len(runs)} runs, expected one")
-    return runs
+    return counted_runs(text, where, 1)
 
 
 # JUDGING ARC AND POWER DECKS
@@ -531,16 +562,19 @@ def trial_deck(cell, corner, check):
     Fast edges set the stored value up, the constrained and the related pin then move with the offset
     between their 50% points, and the stored net is read once the window after the later edge has passed."""
     vdd = corner.vdd
-    prime = ramp(PRIME_SLEW)
     initial = {cell.clear: 0, cell.clock: 0}
     if cell.data:
         initial[cell.data] = 1
+    prime = ramp(PRIME_SLEW)
     points = {pin: [] for pin in cell.inputs}
     cursor = LEAD
 
+    # Every trial repeats the set-up edges. Starting from an operating point instead moved a hold of
+    # DFFRN_X1 by 78 ps, since the floating nodes of the keeper stacks then sit at their DC levels and
+    # not where the edges leave them.
     def set_up(pin, level):
         nonlocal cursor
-        points[pin] += [(number(cursor), 1 - level), (number(cursor + prime), level)]
+        points[pin] += [(cursor, 1 - level), (cursor + prime, level)]
         cursor += prime + CONSTRAINT_SET_UP
 
     expected = 1
@@ -574,104 +608,55 @@ def trial_deck(cell, corner, check):
     if check.width and check.pin == cell.clear and cell.stored != cell.output:
         watched.append(node(cell.output))
 
-    # All test times in ns; offset, rc, rr and window come from .param lines.
-    start = number(cursor)
+    # All test times in ns; each run gives offset, rc, rr (the constrained and related ramps) and window.
+    start = cursor
     level = int(check.edge == "rise")
-    if check.width:
-        # A pulse shorter than its ramps becomes a triangle whose 50% crossings stay at the stated times.
-        parameters = [f".param first={{{start} + rc/2}}", ".param second={first + offset}",
-                      ".param share={min(1, (offset + rc)/(2*rc))}",
-                      f".param reference={{{'second' if check.pin == cell.clock and check.edge == 'fall' else 'first'}}}",
-                      ".param checked={second + window}"]
-        peak = "share" if level else "1 - share"
-        points[check.pin] += [("first - rc/2", 1 - level), ("first - rc/2 + rc*share", peak),
-                              ("second + rc/2 - rc*share + 1e-6", peak), ("second + rc/2", 1 - level)]
-    else:
-        sign = "-" if check.after else "+"
-        other = "+" if check.after else "-"
-        parameters = [f".param related={{{start} + max(rr/2, rc/2 {sign} offset)}}",
-                      f".param constrained={{related {other} offset}}",
-                      ".param reference={related}", ".param checked={max(related, constrained) + window}"]
-        points[check.related] += [("related - rr/2", 0), ("related + rr/2", 1)]
-        points[check.pin] += [("constrained - rc/2", 1 - level), ("constrained + rc/2", level)]
+    clock_low_pulse = check.pin == cell.clock and check.edge == "fall"
+
+    def times(offset, rc, rr, window):
+        """The test corners of each pin as (ns, level) and the reference and checked times."""
+        moving = {pin: [] for pin in cell.inputs}
+        if check.width:
+            # A pulse shorter than its ramps becomes a triangle whose 50% crossings stay at the stated times.
+            first = start + rc / 2
+            second = first + offset
+            share = min(1, (offset + rc) / (2 * rc))
+            peak = share if level else 1 - share
+            moving[check.pin] = [(first - rc / 2, 1 - level), (first - rc / 2 + rc * share, peak),
+                                 (second + rc / 2 - rc * share + 1e-6, peak), (second + rc / 2, 1 - level)]
+            return moving, second if clock_low_pulse else first, second + window
+        related = start + max(rr / 2, rc / 2 - offset if check.after else rc / 2 + offset)
+        constrained = related + offset if check.after else related - offset
+        moving[check.related] = [(related - rr / 2, 0), (related + rr / 2, 1)]
+        moving[check.pin] = [(constrained - rc / 2, 1 - level), (constrained + rc / 2, level)]
+        return moving, related, max(related, constrained) + window
+
+    output = node(cell.output)
+    target = number(STORED_LEVEL * vdd if expected else (1 - STORED_LEVEL) * vdd)
+    step = number(CONSTRAINT_STEP * 1e-9)
+
+    def plan(parameters):
+        moving, reference, checked = times(**parameters)
+        before = []
+        for pin in cell.inputs:
+            corners = [(0, initial.get(pin, 0))] + points[pin] + moving[pin]
+            before.append(pwl(f"VIN_{pin}", [(time * 1e-9, value * vdd) for time, value in corners]))
+        after = [f"meas tran before{index} find v({net}) at={number(cursor * 1e-9)}"
+                 for index, net in enumerate(watched)]
+        after += [f"meas tran stored{index} find v({net}) at={number(checked * 1e-9)}"
+                  for index, net in enumerate(watched)]
+        after += [f"meas tran crossing when v({watched[-1]})={target} td={number(reference * 1e-9)} "
+                  f"{'rise' if expected else 'fall'}=1", f"echo reference = {number(reference)}"]
+        return before, f"tran {step} {number((checked + 2 * CONSTRAINT_STEP) * 1e-9)} 0 {step}", after
 
     label = f"{cell.name} {check.type} {check.edge} of {check.pin} against {check.related}"
     lines = deck_head(cell, corner, label)
-    for pin in cell.inputs:
-        pairs = [f"0 {number(initial[pin] * vdd) if pin in initial else 0}"]
-        for time, value in points[pin]:
-            volts = number(value * vdd) if isinstance(value, int) else f"{{({value})*{number(vdd)}}}"
-            pairs.append(f"{{({time})*1e-9}} {volts}")
-        lines.append(f"VIN_{pin} {node(pin)} 0 pwl({' '.join(pairs)})")
-    output = node(cell.output)
-    target = number(STORED_LEVEL * vdd if expected else (1 - STORED_LEVEL) * vdd)
-    lines += [instance(cell), f"CLOAD {output} 0 {load_value(CONSTRAINT_LOAD)}", "",
-              ".param offset=0.1 rc=0.1 rr=0.1 window=1", *parameters,
-              f".param tstop={{(checked + {2 * CONSTRAINT_STEP})*1e-9}}",
-              f".tran {number(CONSTRAINT_STEP * 1e-9)} {{tstop}} 0 {number(CONSTRAINT_STEP * 1e-9)}",
-              *(f".meas tran before{index} find v({net}) at={number(cursor * 1e-9)}"
-                for index, net in enumerate(watched)),
-              *(f".meas tran stored{index} find v({net}) at={{checked*1e-9}}" for index, net in enumerate(watched)),
-              f".meas tran crossing when v({watched[-1]})={target} td={{reference*1e-9}} "
-              f"{'rise' if expected else 'fall'}=1",
-              ".meas tran reference param='reference'", ".end"]
+    lines += [f"VIN_{pin} {node(pin)} 0 pwl(0 0 1e-9 0)" for pin in cell.inputs]
+    lines += [instance(cell), f"CLOAD {output} 0 {load_value(CONSTRAINT_LOAD)}", ".end"]
     name = f"{cell.name}_{check.type}_{check.pin}_{check.edge}"
     measures = tuple(f"{kind}{index}" for kind in ("before", "stored") for index in range(len(watched)))
     return Deck(name, cell.name, label, "\n".join(lines) + "\n", measures + ("crossing", "reference"),
-                info={"expected": expected, "initial": initial_stored, "watched": len(watched)})
-
-
-class Session:
-    """One ngspice in pipe mode holding a deck; each run alters its parameters and runs it again, so the
-    models are read once for a whole search."""
-
-    MARK = "dds11t run"
-
-    def __init__(self, ngspice, deck, folder, devices, load_cost):
-        (folder / f"{deck.name}.sp").write_text(deck.text)
-        environment = dict(os.environ, PDK=PDK, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1")
-        self.deck = deck
-        self.count = 0
-        self.devices, self.load_cost = devices, load_cost
-        self.runs, self.loads = [], 1
-        self.process = subprocess.Popen([ngspice, "-p", f"{deck.name}.sp"], cwd=folder, env=environment,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                        text=True)
-        self.send(["set num_threads=1"])
-
-    def send(self, commands):
-        try:
-            self.process.stdin.write("\n".join(commands) + "\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise CharError(f"{self.deck.label}: ngspice has stopped") from None
-
-    def run(self, parameters):
-        self.count += 1
-        marker = f"{self.MARK} {self.count}"
-        self.send([f"alterparam {name}={number(value)}" for name, value in parameters.items()] +
-                  ["reset", *counted(), "destroy all", f"echo {marker}"])
-        self.loads += 1
-        lines = []
-        for line in self.process.stdout:
-            if line.strip() == marker:
-                text = "".join(lines)
-                self.runs += one_run(text, f"{self.deck.label}, run {self.count}")
-                return text
-            lines.append(line)
-        raise CharError(f"{self.deck.label}: ngspice stopped before run {self.count} ended")
-
-    def close(self):
-        """Stops ngspice and returns the Count of its runs."""
-        try:
-            self.send(["quit"])
-            self.process.stdin.close()
-        except (CharError, OSError):
-            pass
-        self.process.stdout.read()
-        _, status, usage = os.wait4(self.process.pid, 0)
-        self.process.returncode = os.waitstatus_to_exitcode(status)
-        return run_count(self.runs, self.loads, self.devices, self.load_cost, usage.ru_utime + usage.ru_stime)
+                info={"expected": expected, "initial": initial_stored, "watched": len(watched)}, sweep=plan)
 
 
 def judge_trial(deck, text, returncode, vdd):
@@ -746,31 +731,51 @@ def relaxed_check(cell, check):
     return Check(cell.clear, cell.clock, "recovery_rising", "rise", "rise")
 
 
-def first_guess(values, rows, columns, row, column):
+def first_guess(values, rows, columns, row, column, shape=None, senses=(0, 0)):
     """A start and a first step from the neighbours already found, or None for the first point. Inside
-    the grid the plane through three neighbours predicts the point closely; along the first row and
-    column a line through the two points before it."""
+    the grid the plane through three neighbours predicts the point closely. Along the first row and
+    column the constraint follows the relaxed clock-to-stored time at each slew (shape): its change from
+    the two points before, scaled to the change of that time, or from one point that change with the
+    sense given for the axis (senses, columns then rows, 0 where it is not known), else a line or the
+    point before."""
     def known(*points):
         return all(point in values for point in points)
 
     if known((row, column - 1), (row - 1, column), (row - 1, column - 1)):
         guess = values[(row, column - 1)] + values[(row - 1, column)] - values[(row - 1, column - 1)]
         return guess, PLANE_STEP
-    for axis, index, step in ((columns, column, (0, -1)), (rows, row, (-1, 0))):
+    for axis, index, step, sense in ((columns, column, (0, -1), senses[0]), (rows, row, (-1, 0), senses[1])):
         near = (row + step[0], column + step[1])
         far = (row + 2 * step[0], column + 2 * step[1])
         if index >= 2 and known(near, far):
+            if shape and abs(shape[index - 1] - shape[index - 2]) > RESOLUTION:
+                ratio = (values[near] - values[far]) / (shape[index - 1] - shape[index - 2])
+                return values[near] + ratio * (shape[index] - shape[index - 1]), SHAPE_STEP
             slope = (values[near] - values[far]) / (axis[index - 1] - axis[index - 2])
             return values[near] + slope * (axis[index] - axis[index - 1]), LINE_STEP
         if index >= 1 and known(near):
+            if shape and sense:
+                return values[near] + sense * (shape[index] - shape[index - 1]), LINE_STEP
             return values[near], LINE_STEP
     return None
+
+
+def senses(check):
+    """How a constraint moves with the clock-to-stored time along the related and the constrained slew.
+    A later internal clock shortens a setup or recovery and lengthens a hold or removal. A slower
+    constrained edge reaches the latch later, which lengthens a setup or recovery and shortens a
+    removal about as much; a hold moves little either way, so it starts from the point before. A pulse
+    width grows with its own slew."""
+    if check.width:
+        return 0, 1
+    return {"setup_rising": (-1, 1), "recovery_rising": (-1, 1), "hold_rising": (1, 0),
+            "removal_rising": (1, -1)}[check.type]
 
 
 def run_check(ngspice, cell, corner, check, folder, devices, load_cost, slews=CONSTRAINT_SLEWS):
     """One constraint table: a relaxed run at each related slew sets the window, then a search at each
     grid point started from its neighbours. Returns the table and the Count of its runs."""
-    sessions = []
+    sessions, count = [], Count()
 
     def session(which):
         sessions.append(Session(ngspice, trial_deck(cell, corner, which), folder, devices, load_cost))
@@ -778,17 +783,18 @@ def run_check(ngspice, cell, corner, check, folder, devices, load_cost, slews=CO
 
     def simulate(runner, constrained_slew, related_slew, offset, window):
         parameters = {"offset": offset, "rc": ramp(constrained_slew), "rr": ramp(related_slew), "window": window}
-        return judge_trial(runner.deck, runner.run(parameters), 0, corner.vdd)
+        return judge_trial(runner.deck, runner.run(*runner.deck.sweep(parameters)), 0, corner.vdd)
 
     try:
-        windows = {}
+        windows, shape = {}, []
         relaxed = session(relaxed_check(cell, check))
         for slew in slews:
             passed, time = simulate(relaxed, slew, slew, ramp(slew) + RELAXED, 2 * RELAXED + ramp(slew))
             if not passed or time is None:
                 raise CharError(f"{cell.name} {check.type} {check.edge} of {check.pin}: the stored net does "
                                 f"not switch with relaxed timing at slew {slew:g} ns")
-            windows[slew] = WINDOW_FACTOR * positive("relaxed clock-to-stored time", time, "ns")
+            shape.append(positive("relaxed clock-to-stored time", time, "ns"))
+            windows[slew] = WINDOW_FACTOR * shape[-1]
 
         runner = session(check)
         values = {}
@@ -798,8 +804,8 @@ def run_check(ngspice, cell, corner, check, folder, devices, load_cost, slews=CO
             for column, related_slew in enumerate(columns):
                 related_slew = related_slew or constrained_slew
                 window = windows[related_slew]
-                guess = first_guess(values, rows, columns, row, column)
-                start, step = guess or (FIRST_STEP, FIRST_STEP)
+                guess = first_guess(values, rows, columns, row, column, shape, senses(check))
+                start, step = guess or (shape[0] / 2 if check.width else 0.0, FIRST_STEP)
                 where = (f"{cell.name} pin {check.pin} {check.type} {check.edge}, slews {constrained_slew:g} ns "
                          f"(constrained) and {related_slew:g} ns (related)")
 
@@ -810,7 +816,6 @@ def run_check(ngspice, cell, corner, check, folder, devices, load_cost, slews=CO
 
                 values[(row, column)] = search(trial, start, step, where)
     finally:
-        count = Count()
         for runner in sessions:
             count.add(runner.close())
     # A search ends on a sum of binary fractions; 0.01 ps keeps its resolution and drops the float dust.

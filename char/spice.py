@@ -25,6 +25,7 @@ LEAD = 0.1                         # ns of quiet input before the first edge
 SETTLE_RAMPS = 0.5                 # full input ramps after each measured edge
 SETTLE_PER_PF = 40                 # ns after each edge per pF of load
 SETTLE_FLOOR = 0.5                 # ns after each edge
+SETTLE_TRIES = 3                   # runs of a load, each with twice the settling time of the one before
 OUTPUT_EDGE = 0.05                 # ns, shortest output edge expected
 OUTPUT_EDGE_PER_PF = 5             # ns of output edge per pF of load
 STEPS_PER_EDGE = 10
@@ -56,6 +57,7 @@ class Deck:
     slew: float = None
     state: tuple = None            # input levels of a leakage deck
     info: dict = None              # what a sequential deck measures
+    sweep: object = None           # (load, stretch, previous output) to the commands of one run
 
 
 @dataclass
@@ -160,6 +162,115 @@ def run_deck(ngspice, deck, folder):
     return log.read_text(errors="replace"), process.returncode, usage.ru_utime + usage.ru_stime
 
 
+class Session:
+    """One ngspice in pipe mode holding a circuit. Each run alters sources and loads and starts a new
+    transient, so the netlist is expanded once for a whole sweep or search."""
+
+    MARK = "dds11t run"
+
+    def __init__(self, ngspice, deck, folder, devices, load_cost):
+        (folder / f"{deck.name}.sp").write_text(deck.text)
+        environment = dict(os.environ, PDK=PDK, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1")
+        self.deck = deck
+        self.count = 0
+        self.devices, self.load_cost = devices, load_cost
+        self.runs = []
+        self.process = subprocess.Popen([ngspice, "-p", f"{deck.name}.sp"], cwd=folder, env=environment,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        text=True)
+        self.send(["set num_threads=1"])
+
+    def send(self, commands):
+        try:
+            self.process.stdin.write("\n".join(commands) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise CharError(f"{self.deck.label}: ngspice has stopped") from None
+
+    def run(self, before, analysis, after):
+        """The output of one counted analysis: before alters the circuit, after measures."""
+        self.count += 1
+        marker = f"{self.MARK} {self.count}"
+        self.send([*before, *counted(analysis), *after, "destroy all", f"echo {marker}"])
+        lines = []
+        for line in self.process.stdout:
+            if line.strip() == marker:
+                text = "".join(lines)
+                self.runs += counted_runs(text, f"{self.deck.label}, run {self.count}", 1)
+                return text
+            lines.append(line)
+        raise CharError(f"{self.deck.label}: ngspice stopped before run {self.count} ended")
+
+    def close(self):
+        """Stops ngspice and returns the Count of its runs and its one netlist load."""
+        try:
+            self.send(["quit"])
+            self.process.stdin.close()
+        except (CharError, OSError):
+            pass
+        self.process.stdout.read()
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        return run_count(self.runs, 1, self.devices, self.load_cost, usage.ru_utime + usage.ru_stime)
+
+
+def settled(text, finals, vdd):
+    """Whether every named output level lies within the settle tolerance of its rail."""
+    try:
+        values, _ = read_measures(text, [name for name, _ in finals])
+    except CharError:
+        return False
+    return all(values[name] is not None and abs(values[name] - rail) <= SETTLE_TOLERANCE * vdd
+               for name, rail in finals)
+
+
+def run_sweep(ngspice, deck, folder, devices, load_cost, vdd):
+    """Each load of a swept deck in one session, in rising order, each output joined after its load
+    mark as a batch sweep prints it. A load whose output has not settled when a window closes runs
+    again with the settling time doubled, a counted number of times; the last try is judged. Returns
+    the output, ngspice's exit code and the Count."""
+    session = Session(ngspice, deck, folder, devices, load_cost)
+    pieces, previous = [], None
+    try:
+        for load in deck.loads:
+            for attempt in range(SETTLE_TRIES):
+                before, analysis, after, finals = deck.sweep(load, 2 ** attempt, previous)
+                text = session.run(before, analysis, after)
+                if not ngspice_problems(text, 0) and settled(text, finals, vdd):
+                    break
+            previous = text
+            pieces.append(f"{LOAD_MARK} {load_value(load)}\n{text}")
+    finally:
+        count = session.close()
+    output = "".join(pieces)
+    (folder / f"{deck.name}.log").write_text(output)
+    return output, session.process.returncode, count
+
+
+def output_edge(previous):
+    """The full-swing output edge in seconds that the shorter measured transition of a run gives, or 0."""
+    if previous is None:
+        return 0.0
+    found = []
+    for value in re.findall(r"^\s*transition_\w+\s*=\s*(\S+)", previous, re.M):
+        try:
+            found.append(float(value))
+        except ValueError:
+            continue
+    found = [value for value in found if math.isfinite(value) and value > 0]
+    return min(found) / (SLEW_HIGH - SLEW_LOW) if found else 0.0
+
+
+def pwl(name, points):
+    """The alter command that gives a PWL source these (seconds, volts) corners."""
+    return f"alter @{name}[pwl] = [ {' '.join(f'{number(time)} {number(level)}' for time, level in points)} ]"
+
+
+def timed(body, times):
+    """A measure body whose {tN} marks take the slot times, in seconds."""
+    return re.sub(r"\{t(\d+)\}", lambda match: number(times[int(match.group(1))]), body)
+
+
 def run_tasks(work, tasks, folders):
     """work(task, folder) for each task on a pool of one thread a folder, results in task order."""
     local = threading.local()
@@ -199,7 +310,7 @@ def read_measures(text, names):
                            text, re.I | re.M)
         # Take a statement marked failed as a failed measure, since ngspice-45 prints no value line
         # for it.
-        failed = rf"^\s*\.meas\w*\s+tran\s+{re.escape(name)}\s.*\bfailed!"
+        failed = rf"^\s*\.?meas\w*\s+tran\s+{re.escape(name)}\s.*\bfailed!"
         if not found and re.search(failed, text, re.I | re.M):
             values[name] = None
             continue
@@ -294,6 +405,22 @@ def read_counts(text, where):
         before = None
     if block is not None or before is not None:
         raise CharError(f"{where}: the output ends inside the counts of a run")
+    return runs
+
+
+def counted_runs(text, where, expected, returncode=0):
+    """The counts of a run's output that must hold this many counted runs. Where they can't be read,
+    ngspice's own errors come first in the message, since they are the likelier cause."""
+    try:
+        runs = read_counts(text, where)
+        if len(runs) != expected:
+            raise CharError(f"{where}: counts of {len(runs)} runs, expected {expected}")
+    except CharError as error:
+        problems = ngspice_problems(text, returncode)
+        if problems:
+            detail = str(error).removeprefix(f"{where}: ")
+            raise CharError(f"{where}: " + "; ".join(problems + [detail])) from None
+        raise
     return runs
 
 

@@ -312,8 +312,9 @@ block's RTL synthesised and timed in OpenSTA.
      - The allowances add to 98 CPU-minutes, and CI must end within 60
        minutes on 2 cores too.
      - The stage times that ``.ci/run`` prints, with the block's stage.
-       Characterisation is over its row (``signoff/pending``,
-       ``request:figure:characterisation_cpu``).
+       The characteriser's cost is counted and its three corners stand
+       over the baseline (``signoff/pending``,
+       ``request:figure:characterisation_cost``).
 
 Findings of the review of the gate-level test, the energy bench, the datasheet and the study
 --------------------------------------------------------------------------------------------
@@ -383,3 +384,70 @@ Icarus 13.
      - The datasheet states each column's definition and gives gates
        Liberty's definition and the cycle's energy.
      - The datasheet's second-simulation test (not built yet).
+
+Findings of the review of the characteriser's cost and the corners
+------------------------------------------------------------------
+
+The plan gained a counted cost for the characteriser, cut to a third, and
+the corners. The review ran the landed characteriser's decks with ngspice's
+``rusage`` counts at all three corners and at reduced step limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 30 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1 The count leaves out the netlist load that every run repeats
+     - Each run of a sweep or a search began with ``reset``, which expands
+       the netlist again outside the transient, about 300 iterations of the
+       same devices a load.
+     - high
+     - A run's cost is its transistors times (transient iterations + L a
+       netlist load), with L = 330. The runs now alter the circuit and start
+       a new transient without ``reset``, so a deck or a search table loads
+       its netlist once.
+     - ``char/split.py`` and the README's cost section, which give L, the
+       time split and the count and CPU of the same runs with and without
+       resets.
+   * - C2 The counts change meaning when a run has no ``reset``
+     - Without ``reset`` ngspice's counts add up across runs, so summing the
+       printed values counts an n-run session about n/2 times too often.
+     - medium
+     - The runner prints ``rusage traniter``, ``accept`` and ``rejected``
+       just before and just after each run and counts the differences. A
+       count missing, garbled or printed twice fails the characterisation.
+     - ``tests/test_cost.py`` on a recorded sweep with resets and a recorded
+       session without.
+   * - C3 The accuracy bar measured agreement with the baseline's own step
+       error
+     - At a quarter of the step limit INV_X1's delay at 0.18 pF moves by
+       1.2% and an energy at 0.3 pF by 2.8%.
+     - high
+     - The baseline and the cut are both compared with a reference at a
+       quarter of the baseline's step limit on a fixed sample. A point
+       passes when the cut is no further from the reference than the
+       baseline is, plus the bar.
+     - ``char/accuracy.py`` with ``tests/test_accuracy.py``, the sample's
+       generator and results in ``tests/cases/char_accuracy/``, and the
+       README's accuracy table with its listed misses.
+   * - C4 The cut was accepted at typ alone
+     - The DFFRN_X1 setup table took 17% more iterations at slow than at
+       typ, and the landed characteriser failed its settle check at slow.
+     - medium
+     - ``make cost`` runs the cut characteriser at slow_1p08V_125C and
+       fast_1p32V_m40C too, without their Liberty, and the settling runs
+       again with twice the time where an output has not settled.
+     - The three counts that ``make cost`` prints in CI's log beside the
+       baseline, and ``tests/test_cost.py`` on the build's cost files.
+   * - C5 At slow and fast nothing judges the two-stage constraints or the
+       energies that signoff cannot simulate
+     - signoff's arcs notes say that no constraint of SYNC2RN_X1 or
+       RSTSYNC_X1 and five of their energies were simulated, and the
+       stand-ins run at typ only.
+     - medium
+     - The corners issue runs both stand-ins at every corner with Liberty.
+     - Not built yet.

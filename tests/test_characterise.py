@@ -10,7 +10,7 @@ import pytest
 
 from char import characterise as char
 from char.liberty import write_library
-from char.spice import run_decks
+from char.spice import run_decks, run_tasks
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/char_cells"
@@ -339,7 +339,8 @@ def xor2_decks(xor2, tmp_path_factory):
     runs = {}
     for jobs in (1, 2):
         folders = char.prepare_workers(tmp_path_factory.mktemp(f"workers{jobs}"), jobs, {cell.name: text})
-        runs[jobs] = run_decks(ngspice, decks, folders)
+        done = run_tasks(lambda deck, folder: char.run_one(ngspice, deck, folder, 10, 0, VDD), decks, folders)
+        runs[jobs] = dict(zip((deck.name for deck in decks), done))
     return decks, runs
 
 
@@ -496,9 +497,13 @@ def drive_table(tmp_path, drive):
 def step_per_farad(cell):
     deck = next(deck for deck in char.cell_decks(cell, char.CORNERS[CORNER], (SLEW,), (LOAD,))
                 if deck.sensitisation is not None)
-    found = re.search(r"^\.param tmax=\{\(\S+ \+ (\S+)\*cload\)/(\d+)\}", deck.text, re.M)
-    assert found, deck.text
-    return float(found.group(1)) / int(found.group(2))
+    steps = []
+    for load in (0.1, 0.3):
+        _, analysis, _, _ = deck.sweep(load, 1, None)
+        found = re.fullmatch(r"tran (\S+) \S+ 0 (\S+)", analysis)
+        assert found and found.group(1) == found.group(2), analysis
+        steps.append(float(found.group(1)))
+    return (steps[1] - steps[0]) / 0.2e-12
 
 
 def test_drive_shortens_the_step_limit_in_proportion(tmp_path):

@@ -91,6 +91,69 @@ def test_first_guess_takes_the_one_neighbour_and_none_at_the_start():
     assert seq.first_guess({}, SLEWS, SLEWS, 0, 0) is None
 
 
+# The relaxed clock-to-stored time of DFFRN_X1 at the four slews and the first row and column of its
+# setup of D rising (Liberty of 2026-12-21): the row falls by about the time's rise, the column rises.
+SHAPE = (0.22, 0.384, 0.507, 0.635)
+SETUP_ROW = (-0.017, -0.161, -0.266, -0.376)
+SETUP_COLUMN = (-0.017, 0.171, 0.308, 0.46033)
+
+
+def test_first_guess_follows_the_clock_to_stored_time_from_one_point():
+    senses = seq.senses(seq.Check("D", "CLK", "setup_rising", "rise", "rise"))
+    assert senses == (-1, 1)
+    guess, step = seq.first_guess({(0, 0): SETUP_ROW[0]}, SLEWS, SLEWS, 0, 1, SHAPE, senses)
+    assert guess == pytest.approx(SETUP_ROW[0] - (SHAPE[1] - SHAPE[0]))
+    assert step == seq.LINE_STEP
+    assert abs(guess - SETUP_ROW[1]) < 0.02
+    guess, _ = seq.first_guess({(0, 0): SETUP_COLUMN[0]}, SLEWS, SLEWS, 1, 0, SHAPE, senses)
+    assert guess == pytest.approx(SETUP_COLUMN[0] + (SHAPE[1] - SHAPE[0]))
+
+
+def test_first_guess_scales_the_change_of_the_two_points_before():
+    values = {(0, 0): SETUP_ROW[0], (0, 1): SETUP_ROW[1]}
+    guess, step = seq.first_guess(values, SLEWS, SLEWS, 0, 2, SHAPE, (-1, 1))
+    ratio = (SETUP_ROW[1] - SETUP_ROW[0]) / (SHAPE[1] - SHAPE[0])
+    assert guess == pytest.approx(SETUP_ROW[1] + ratio * (SHAPE[2] - SHAPE[1]))
+    assert step == seq.SHAPE_STEP
+    assert abs(guess - SETUP_ROW[2]) < 0.005
+
+
+def test_first_guess_takes_a_line_where_the_time_does_not_move():
+    values = {(0, 0): 0.1, (0, 1): 0.05}
+    guess, step = seq.first_guess(values, SLEWS, SLEWS, 0, 2, (0.2, 0.2, 0.3, 0.4), (-1, 1))
+    assert step == seq.LINE_STEP
+    assert guess == pytest.approx(0.05 - 0.05 / (SLEWS[1] - SLEWS[0]) * (SLEWS[2] - SLEWS[1]))
+
+
+def test_a_hold_starts_a_new_row_from_the_point_before():
+    senses = seq.senses(seq.Check("D", "CLK", "hold_rising", "rise", "fall"))
+    assert senses == (1, 0)
+    assert seq.first_guess({(0, 0): 0.038}, SLEWS, SLEWS, 1, 0, SHAPE, senses) == (0.038, seq.LINE_STEP)
+    guess, _ = seq.first_guess({(0, 0): 0.038}, SLEWS, SLEWS, 0, 1, SHAPE, senses)
+    assert guess == pytest.approx(0.038 + SHAPE[1] - SHAPE[0])
+
+
+# SET-UP EDGES
+def test_the_timeline_tells_which_set_up_edges_move_the_output():
+    cell = flop("SYNC2RN_X1")
+    timeline = seq.Timeline(cell, {"RN": 0, "CLK": 0, "D": 1})
+    timeline.edge("RN", 1)
+    timeline.clock_cycles(1)
+    timeline.edge("CLK", 1)
+    timeline.edge("CLK", 0)
+    timeline.edge("D", 0)
+    timeline.edge("RN", 0)
+    gaps = [gap for _, _, _, gap in timeline.slots]
+    # the first clock edge fills q1 only, the second moves Q, and the clear takes Q down again
+    assert gaps == ["rest", "rest", "rest", "pause", "rest", "rest", "pause"]
+
+
+def test_a_timeline_that_starts_released_counts_every_edge_as_moving():
+    timeline = seq.Timeline(flop(), {"RN": 1, "CLK": 0, "D": 1})
+    timeline.edge("D", 0)
+    assert timeline.slots[-1][3] == "pause"
+
+
 # SIDE STATES
 def test_slowest_clear_takes_the_larger_cell_fall_in_both_orders():
     slow = {"cell_fall": 0.30, "fall_transition": 0.1, "fall_power": 0.02}
@@ -105,13 +168,14 @@ def pulse_crossings(tmp_path, check_edge, width, slew):
     cell = flop()
     check = next(item for item in seq.checks(cell) if item.pin == "CLK" and item.width and item.edge == check_edge)
     deck = seq.trial_deck(cell, char.CORNERS["typ_1p20V_25C"], check)
-    measures = [f".meas tran cross{index} when v(clk)=0.6 cross={index}" for index in (1, 2)]
-    deck.text = deck.text.replace(".end\n", "\n".join(measures) + "\n.end\n")
+    measures = [f"meas tran cross{index} when v(clk)=0.6 cross={index}" for index in (1, 2)]
     shutil.copy(ROOT / "build/extracted/DFFRN_X1.spice", tmp_path)
     shutil.copy(spiceinit(), tmp_path / ".spiceinit")
     session = seq.Session(char.find_ngspice(), deck, tmp_path, 26, 0)
     try:
-        text = session.run({"offset": width, "rc": seq.ramp(slew), "rr": seq.ramp(slew), "window": 0.5})
+        before, analysis, after = deck.sweep({"offset": width, "rc": seq.ramp(slew), "rr": seq.ramp(slew),
+                                              "window": 0.5})
+        text = session.run(before, analysis, after + measures)
     finally:
         session.close()
     values, _ = read_measures(text, ("cross1", "cross2", "reference"))

@@ -19,7 +19,7 @@ module DFFRN_X1 (D, CLK, RN, Q);
   /* verilator lint_off SPECIFYIGN */
   specify
     (posedge CLK => (Q +: D)) = (0.540, 0.476);
-    (negedge RN => (Q +: 1'b0)) = (0.382, 0.382);
+    (negedge RN => (Q +: 1'b0)) = (0.381, 0.381);
 `ifndef __ICARUS__
     $setuphold(posedge CLK, posedge D, 0.006, 0.082);
     $setuphold(posedge CLK, negedge D, 0.048, 0.003);

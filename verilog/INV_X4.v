@@ -9,7 +9,7 @@ module INV_X4 (A, Y);
 
   /* verilator lint_off SPECIFYIGN */
   specify
-    (A => Y) = (0.172, 0.165);
+    (A => Y) = (0.172, 0.164);
   endspecify
   /* verilator lint_on SPECIFYIGN */
 endmodule

@@ -22,11 +22,11 @@ module RSTSYNC_X1 (CLK, RN, Q);
   /* verilator lint_off SPECIFYIGN */
   specify
     (posedge CLK => (Q +: IQ1)) = (0.600, 0.600);
-    (negedge RN => (Q +: 1'b0)) = (0.366, 0.366);
+    (negedge RN => (Q +: 1'b0)) = (0.365, 0.365);
 `ifndef __ICARUS__
     $recrem(posedge RN, posedge CLK, -0.156, 0.158);
 `ifndef YOSYS
-    $width(posedge CLK, 0.285);
+    $width(posedge CLK, 0.284);
     $width(negedge CLK, 0.285);
     $width(negedge RN, 0.214);
 `endif

@@ -27,10 +27,10 @@ module SYNC2RN_X1 (D, CLK, RN, Q);
 `ifndef __ICARUS__
     $setuphold(posedge CLK, posedge D, -0.077, 0.129);
     $setuphold(posedge CLK, negedge D, 0.006, 0.020);
-    $recrem(posedge RN, posedge CLK, -0.162, 0.164);
+    $recrem(posedge RN, posedge CLK, -0.162, 0.165);
 `ifndef YOSYS
     $width(posedge CLK, 0.291);
-    $width(negedge CLK, 0.289);
+    $width(negedge CLK, 0.288);
     $width(negedge RN, 0.214);
 `endif
 `endif

@@ -94,12 +94,12 @@ char/characterise.py characterises exactly the netlist that `signoff extract sig
 
 The index values are the kit's, so our tables and the kit's compare point by point.
 
-- **Decks.** One deck covers one arc in one side state at one input slew. The input rises and falls once, so each transient gives both output edges, and ngspice sweeps the seven loads with alterparam inside one process. Each edge is followed by half an input ramp, 0.5 ns and 40 ns per pF of load. The step limit is a tenth of the expected output edge, 0.05 ns plus 5 ns per pF of load, where the share per pF is divided by the cell's drive (4 for INV_X4 and BUF_X4 in char/cells.toml). With the X1 step at 0.18 pF (95 ps), signoff's arcs check found BUF_X4's rise transition at 0.3294 ns 5.1% above its own ngspice run. The output must lie within 0.1% of VDD of its rail when each charge window closes, or the run fails.
+- **Decks.** One deck covers one arc in one side state at one input slew. The input rises and falls once, so each transient gives both output edges. One ngspice in pipe mode holds the deck and runs the seven loads in rising order: each run alters the load and the input's corners and starts a new transient, so the netlist is expanded once a deck. Each edge is followed by half an input ramp, 0.5 ns and 40 ns per pF of load over the drive (4 for INV_X4 and BUF_X4 in char/cells.toml). The output must lie within 0.1% of VDD of its rail when each charge window closes. A load where it does not runs again with the 0.5 ns and the load's share doubled, at most three runs, and the last run is judged. The step limit is a tenth of the output edge, 0.05 ns plus 5 ns per pF of load over the drive, or of the shorter full-swing output edge that the load before gave where that is longer, since an edge only slows with more load. With the X1 step at 0.18 pF (95 ps), signoff's arcs check found BUF_X4's rise transition at 0.3294 ns 5.1% above its own ngspice run.
 - **Side states.** A pair of pins whose side states all give the same sense is one timing group with no `when`. At each grid point it takes the slowest side state: the state with the larger cell_rise gives cell_rise, rise_transition and rise_power, and likewise for the fall. FA_X1's CO arcs are written this way. A non-unate pair (XOR2_X1, FA_X1's S) has one timing group per side state, with its `when` and `sdf_cond`.
 - **Internal energy.** An edge's energy is VDD times the charge from VDD less the charge into the load where the output rises, less leakage over the window. On the edge where the output falls as the input rises, VDD takes charge back through the input's gate and wiring capacitance, so that edge alone comes out negative at many points (as some of the kit's own entries do). Each edge's energy must be finite, and rise_power plus fall_power, the energy of a whole input cycle, must be positive.
 - **Step settings.** At the largest loads the internal energy is a small difference of two large charges. We compared two full runs on 2026-12-20, one with three input ramps, 100 ns per pF and 20 steps an output edge after each edge and one with the settings above (a scratch comparison whose script is not kept). Delays and transitions moved by at most 2.2%, except one fall transition of a CO arc of FA_X1 that moved 7.0%, which we have not traced. Energies moved by up to 4.4% of the cycle energy at loads up to 0.0648 pF, 7.7% at 0.108 and 0.18 pF and 15.7% at 0.3 pF, so we take the energies at the two largest loads as good to about that much.
 - **Failures.** The run stops, naming cell, arc, slew and load, on an ngspice error or non-zero exit, a `.meas` that fails, an output that does not switch or does not settle, and a delay, transition, capacitance, leakage or cycle energy that is not a finite positive number. A missing or garbled netlist or LEF, a port list that differs from char/cells.toml and an unknown corner stop it too.
-- **Runs.** A pool as wide as the machine runs one single-threaded ngspice a deck, each worker in its own folder build/char/CORNER/wN. The script prints the ngspice CPU time of each cell and of the whole run, and .ci/run prints the stage's wall time.
+- **Runs.** A pool as wide as the machine runs one single-threaded ngspice a deck or a constraint table, each worker in its own folder build/char/CORNER/wN. Every run is counted (section Cost of characterisation), and the script prints the runs, loads, iterations and count of each cell and of the corner, with the ngspice CPU time as information. build/char/CORNER_cost.json holds them.
 
 ### Sequential cells
 
@@ -108,7 +108,7 @@ DFFRN_X1, SYNC2RN_X1 and RSTSYNC_X1 are described in char/cells.toml by their da
 | group | what the Liberty gives | how it is measured |
 | --- | --- | --- |
 | ff | one `ff` group a stage; the second stage of SYNC2RN_X1 and RSTSYNC_X1 loads IQ1, and RSTSYNC_X1's first stage loads "1" | from the cell table |
-| CLK to Q | rising_edge, non_unate, 7 x 7 delay, transition and energy tables; RSTSYNC_X1 has the rising tables only | clock edges at the table's slew after set-up edges; the second edge for the two-stage cells |
+| CLK to Q | rising_edge, non_unate, 7 x 7 delay, transition and energy tables; RSTSYNC_X1 has the rising tables only | clock edges at the table's slew after set-up edges; the second edge for the two-stage cells. A set-up edge that moves Q waits as a measured edge does, one that moves only nodes inside the cell waits 0.5 ns |
 | RN to Q | clear, positive_unate, cell_fall, fall_transition and fall_power | Q falls from 1 in each state of CLK and D; the slowest state gives each grid point |
 | setup, hold | setup_rising and hold_rising of D, rise and fall constraint, 4 x 4 | bisection |
 | recovery, removal | recovery_rising and removal_rising of RN, 4 x 4 | bisection |
@@ -118,7 +118,7 @@ DFFRN_X1, SYNC2RN_X1 and RSTSYNC_X1 are described in char/cells.toml by their da
 
 - **Constraint grid.** The 4 x 4 grid is the kit's, 0.0186, 0.51636, 1.263 and 2.5074 ns on both axes. Rows are the constrained pin's slew and columns the related pin's. Offsets run between the 50% points of the two edges.
 - **Pass.** A trial passes when the stored net reaches 90% of its swing towards the value the cell should hold, and is still there, one window after the later of the two edges. A clear pulse must clear Q as well as q1. The window is 1.5 times the time from CLK's 50% point to the stored net's 90% point with relaxed timing, measured at each related slew. Q carries 0.001 pF, the tables' least load, during the trials. In scratch runs a CLK pulse of 120.8 ps at 0.0186 ns left DFFRN_X1's Q low again after it had risen halfway with 0.001 pF on Q, while a 115 ps pulse latched with 0.0234 pF, and signoff's arcs check had failed the 115 ps that a characterisation with 0.0234 pF gave. We take the difference to be the output inverter's kick back into the slave node through its gate-drain capacitance, which we have not measured.
-- **Search.** Each table is one ngspice process in pipe mode, which alters the offset and the slews and runs again, so the models are read once a table. A point inside the grid starts from the plane through three found neighbours with a first step of 4 ps, a point on the first row or column from the line through the two before it with 16 ps, and the first point from 256 ps with 256 ps. From the start the search steps away in the direction the first trial shows, each step twice the last plus the first, up to six steps (63 first steps away), until the outcome changes; past that the run fails, naming cell, pin, check and slews. The bisection then takes a counted number of steps to a bracket of 1 ps and keeps its passing end. The step limit is 10 ps. In scratch runs on 2026-12-20, whose scripts are not kept, 5 ps gave the same values for DFFRN_X1's setup of D rising at two slews, and 15 ps moved SYNC2RN_X1's holds at the slowest slews by up to 8 ps.
+- **Search.** Each table is one ngspice process in pipe mode, which alters the sources and runs a new transient, so the netlist is expanded once a table. Every trial repeats the set-up edges. Starting the trials from an operating point with the set-up's levels as `.nodeset` moved DFFRN_X1's hold of D rising by up to 78 ps at the slowest D, because the floating nodes of the keeper stacks then sit at their DC levels (master_keep_p at 1.16 V against the 1.35 V that the edges leave). The relaxed run at each slew also gives the shape of the first row and column: a later internal clock shortens a setup or recovery and lengthens a hold or removal by about the change of the relaxed clock-to-stored time, a slower constrained edge lengthens a setup or recovery and shortens a removal about as much, and a pulse width grows with its own slew. So a point on the first row or column starts from the point before moved by that change, with a first step of 16 ps, or, with two points before, from their change scaled to the change of that time, with 8 ps; a hold down the first column starts from the point before. A point inside the grid starts from the plane through three found neighbours with 4 ps, and the first point from 0 (half the relaxed time for a pulse width) with 32 ps. From the start the search steps away in the direction the first trial shows, each step twice the last plus the first, up to six steps, until the outcome changes; past that the run fails, naming cell, pin, check and slews. The bisection then takes a counted number of steps to a bracket of 1 ps and keeps its passing end. The step limit is 10 ps. In scratch runs on 2026-12-20, whose scripts are not kept, 5 ps gave the same values for DFFRN_X1's setup of D rising at two slews, and 15 ps moved SYNC2RN_X1's holds at the slowest slews by up to 8 ps.
 - **Energy.** An edge's energy is VDD times the charge from VDD over its window, less the load's charge where Q rises, less leakage. An input that moves no node of the cell only trades charge with VDD through junction and coupling capacitance, so its cycle energy is zero but for the integration; the characteriser allows it 0.0005 pJ below zero and no more.
 - **Leakage.** A floating node between two off transistors settles through leakage alone, over microseconds, so a transient would have to run that long. Each state is set up with fast edges in a short transient that prints every net of the cell at its end, and an operating point then starts from those levels with `.nodeset`. It keeps the latches in the state set up, which the run checks on Q, and lets the floating nodes find their DC level.
 - **Two-stage cells.** signoff does not simulate the constraints of SYNC2RN_X1 and RSTSYNC_X1, which have `vectors` for their logic. tests/test_two_stage_constraints.py runs each of them again through Q after the second clock edge at one grid point (constrained slew 0.51636 ns, CLK 0.0186 ns), with its own decks in tests/cases/two_stage/. It requires Q to be right at the Liberty value and wrong 30% shorter. Ten of its fourteen cases pass. Four are listed misses (strict xfail) and stand in signoff/pending: SYNC2RN_X1's hold of D rising (9 ps) and recovery (2 ps), and RSTSYNC_X1's recovery (6 ps) and removal (0 ps) still work 30% shorter. Through Q these limits lie a few ps lower than the Liberty gives. In a scratch probe of the hold, q1 stood at 0.41 to 0.74 V 0.3 ns after the edge for holds of 0 to 9 ps and had settled by 0.5 ns, after the window closed and long before the second stage samples it.
@@ -130,21 +130,73 @@ char/liberty.py writes the Liberty through the liberty-parser package. The packa
 
 For a cell with `ff` groups the module holds one register a group, loaded in one `always @(posedge CLK or negedge RN)` block with nonblocking assignments, so SYNC2RN_X1 and RSTSYNC_X1 show their two-cycle latency. The specify block has the edge paths `(posedge CLK => (Q +: ...))` and `(negedge RN => (Q +: 1'b0))`, `$setuphold`, `$recrem` and `$width`, each constraint interpolated from its table at 0.3294 ns on both axes. Icarus prints a warning for every timing check and acts on none, so the checks sit inside `ifndef __ICARUS__`. Yosys's `read_verilog -specify` refuses `$width`, so the widths also sit inside `ifndef YOSYS`.
 
-| cell | decks | constraint searches | leakage states | ngspice CPU (min) | of which searches (min) |
-| --- | --- | --- | --- | --- | --- |
-| XOR2_X1 | 32 | | | 0.49 | |
-| FA_X1 | 134 | | | 4.94 | |
-| DFFRN_X1 | 98 | 9 | 12 | 5.44 | 3.68 |
-| SYNC2RN_X1 | 98 | 9 | 12 | 10.31 | 6.57 |
-| RSTSYNC_X1 | 42 | 5 | 6 | 4.30 | 2.63 |
-| NAND2_X1 | 18 | | | 0.13 | |
-| MUX2_X1 | 50 | | | 0.84 | |
-| INV_X1 | 9 | | | 0.04 | |
-| INV_X4 | 9 | | | 0.15 | |
-| BUF_X4 | 9 | | | 0.22 | |
-| TIEHILO | 1 | | | 0.00 | |
+### Cost of characterisation
 
-The CPU times are from `make characterisation` on 2026-12-20 on 8 workers (204 s wall, 26.88 CPU-minutes in all). The six support cells take 1.38 CPU-minutes of it. The plan's CI table allows 25 CPU-minutes for the library's characterisation at one corner, which this run exceeds by 1.9. On the same day .ci/run took 25.82 CPU-minutes (196 s) for the stage on 8 workers, 29.06 (220 s) in a later run with the same decks, 38.10 (290 s) in a third and 39.85 (315 s) in a fourth, and 24.55 (739 s), 28.40 (855 s), 36.54 (1099 s) and 43.46 (1310 s, the latest run) with its 8 workers confined to 2 cores by taskset, so the row stands in signoff/pending. CPU times on this machine move by up to a third between runs of the same decks: the five older cells took 21.98 CPU-minutes in a run earlier the same day and 25.48 in this one.
+The characteriser's cost is a count, not a time, since the CPU time of the same runs moves by up to half on these machines (30.6 and 44.1 CPU-minutes for the same commit). Around each run, a transient of a load sweep or a trial of a search, the runner prints ngspice's `rusage traniter`, `rusage accept` and `rusage rejected` just before and just after it and takes the differences. ngspice starts its counts again after a `reset` and adds them up without one, and the differences hold either way. A block with a count missing, garbled or printed twice, or a count line outside a block, fails the characterisation (char/spice.py, `read_counts`).
+
+A run costs its netlist's transistors times its transient iterations, and each netlist load costs the transistors times L, 330 iterations of the same devices. L comes from twenty runs of DFFRN_X1's setup trial deck with a `reset` before each and without: on 2026-12-21 one reset took 58 ms of CPU against 0.176 ms for one transient iteration by ngspice's own transient time and count, which is 330 (a scratch comparison, whose script became char/split.py). ngspice's own expansion and parsing times for the same runs gave 338 in that run and up to 577 in later ones. A leakage operating point counts its load and no iterations. The characteriser prints the runs, loads, iterations and count of each cell and of the corner, with the ngspice CPU time as information, and writes them to build/char/CORNER_cost.json. `make cost` runs the same characteriser at slow_1p08V_125C and fast_1p32V_m40C without writing their Liberty, and `python -m char.cost` prints the three counts beside the baseline. tests/test_cost.py holds the build's three counts together to the baseline, and stands as a listed miss (strict xfail) while signoff/pending holds `request:figure:characterisation_cost`.
+
+| cell | transistors | baseline runs | baseline loads | baseline count | cut runs | cut loads | cut count | cut over baseline | slow_1p08V_125C | fast_1p32V_m40C |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| XOR2_X1 | 10 | 200 | 228 | 2802000 | 200 | 32 | 1792570 | 0.640 | 2116500 | 1810550 |
+| FA_X1 | 28 | 890 | 1016 | 34909504 | 890 | 134 | 23889488 | 0.684 | 22829856 | 23874200 |
+| DFFRN_X1 | 26 | 1273 | 1389 | 42467178 | 1095 | 140 | 26089050 | 0.614 | 28973568 | 24175658 |
+| SYNC2RN_X1 | 46 | 1283 | 1399 | 84312342 | 1097 | 140 | 50016490 | 0.593 | 56569742 | 45992824 |
+| RSTSYNC_X1 | 45 | 575 | 627 | 34522245 | 489 | 64 | 19529010 | 0.566 | 21091410 | 18035280 |
+| NAND2_X1 | 4 | 102 | 116 | 552580 | 102 | 18 | 330060 | 0.597 | 311416 | 337984 |
+| MUX2_X1 | 14 | 302 | 344 | 5751788 | 302 | 50 | 3918250 | 0.681 | 3707536 | 3912566 |
+| INV_X1 | 2 | 51 | 58 | 135546 | 51 | 9 | 81484 | 0.601 | 78966 | 83626 |
+| INV_X4 | 8 | 51 | 58 | 936824 | 51 | 9 | 360856 | 0.385 | 340368 | 377968 |
+| BUF_X4 | 12 | 51 | 58 | 1399320 | 51 | 9 | 716280 | 0.512 | 675084 | 742008 |
+| TIEHILO | 8 | 1 | 1 | 2640 | 1 | 1 | 2640 | 1.000 | 2640 | 2640 |
+| all | | 4779 | 5294 | 207791967 | 4329 | 606 | 126726178 | 0.610 | 136697086 | 119345304 |
+
+- **Baseline.** The characteriser of commit 6b1c30e, which counts but has not been cut, at typ_1p20V_25C: 207791967 in two `make lib` runs on 2026-12-21, with the same runs, loads and iterations in both, and 26.60 and 24.21 CPU-minutes (202 and 201 s on 8 workers).
+- **Cut.** typ_1p20V_25C costs 126726178, 0.610 of the baseline, and the three corners together 382768568, 1.842 of it, in `make lib` and `make cost` on 2026-12-21 (17.14, 20.60 and 15.76 CPU-minutes). The budget asks for at most 1.0, so `request:figure:characterisation_cost` stands. All three corners pass the characteriser's own checks. At slow_1p08V_125C 92 loads of the decks ran again with the settling doubled.
+- **Where the cut came from.** Netlist loads went from 5294 to 606: a sweep or a search runs in one ngspice, which alters the load and the sources and starts a new transient, in place of `alterparam` and `reset` before every run. Set-up edges of the flops that move only nodes inside the cell wait 0.5 ns in place of 0.5 ns and 40 ns a pF, the gates' settling follows the drive, and the gates' decks stop one step after the fall's window in place of one input ramp after it. The step limit of a load follows the output edge that the load before gave (section Characterisation). A search's first row and column start from the relaxed clock-to-stored time, which took DFFRN_X1's searched trials from 908 to 725, and the relaxed runs leave 0.5 ns in place of 1 ns on either side, which moved their clock-to-stored times by at most 1 fs.
+- **Where it goes now.** The decks cost 66727128 at typ_1p20V_25C and the searches 58613973. In the decks at 0.001 pF, which are a third of the decks' iterations, a step limit of 5 ps holds through input ramps of up to 4.18 ns and the settling after them, where only the charge integral is measured. In the searches a point takes 6.7 trials and each trial repeats its set-up edges.
+- **Tried and not kept.** Each was run on the whole library at typ_1p20V_25C on 2026-12-21, and none of their scripts is kept.
+  - Trials started from an operating point with the set-up's levels as `.nodeset`: DFFRN_X1's hold of D rising moved by up to 78 ps (section Sequential cells). Started from those levels with `.ic` and `uic`, one trial's clock-to-stored time moved from 0.350 to 0.416 ns.
+  - Settling after a gate's edge of a tenth of its ramp and 0.2 ns: 5% fewer, and 28 points past the accuracy bar, among them FA_X1's CO energy at 2.5074 ns and 0.18 pF 7% from the reference.
+  - Fine steps only around the output edges that the two larger loads predict, set by breakpoints of a separate source, with a longer step limit elsewhere: the gates took 14% more iterations than with the limit throughout, and 54% more with a check that each edge lay inside its stretch, since many loads then ran again.
+  - Measured edges of the input-power decks that move no output waiting without the load's share: 1% fewer and 34 points past the bar, all input energies.
+
+**Count against CPU.** char/split.py runs, for each flop, one clock-arc deck (the seven loads five times) and one search table's trial deck (40 trials), with a `reset` before each run and without, and prints ngspice's time split, the count and the least CPU time of three sessions. On 2026-12-21 (`python -m char.split`, a quiet machine):
+
+| runs of | runs | reset | CPU (s) | expansion and parsing (s) | transient (s) | iterations | count |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| DFFRN_X1 CLK->Q, slew 0.3294 ns | 35 | each run | 6.62 | 2.372 | 4.509 | 35065 | 1220570 |
+| DFFRN_X1 CLK->Q, slew 0.3294 ns | 35 | none | 5.05 | 0.068 | 4.415 | 35065 | 920270 |
+| DFFRN_X1 setup_rising rise of D against CLK | 40 | each run | 5.14 | 3.091 | 2.595 | 17981 | 819286 |
+| DFFRN_X1 setup_rising rise of D against CLK | 40 | none | 3.02 | 0.074 | 2.407 | 17981 | 476086 |
+| SYNC2RN_X1 CLK->Q, slew 0.3294 ns | 35 | each run | 14.90 | 4.249 | 11.327 | 50075 | 2849930 |
+| SYNC2RN_X1 CLK->Q, slew 0.3294 ns | 35 | none | 11.78 | 0.120 | 10.887 | 50075 | 2318630 |
+| SYNC2RN_X1 setup_rising rise of D against CLK | 40 | each run | 7.59 | 4.794 | 3.869 | 17803 | 1441318 |
+| SYNC2RN_X1 setup_rising rise of D against CLK | 40 | none | 4.51 | 0.126 | 3.750 | 17803 | 834118 |
+| RSTSYNC_X1 CLK->Q, slew 0.3294 ns | 35 | each run | 8.58 | 4.267 | 5.140 | 23865 | 1608525 |
+| RSTSYNC_X1 CLK->Q, slew 0.3294 ns | 35 | none | 5.95 | 0.163 | 5.077 | 23865 | 1088775 |
+| RSTSYNC_X1 recovery_rising rise of RN against CLK | 40 | each run | 7.19 | 5.025 | 3.283 | 14223 | 1248885 |
+| RSTSYNC_X1 recovery_rising rise of RN against CLK | 40 | none | 3.96 | 0.200 | 3.036 | 14223 | 654885 |
+
+Without the resets the count of each pair falls by 0.754, 0.581, 0.814, 0.579, 0.677 and 0.524 and its CPU by 0.764, 0.587, 0.791, 0.594, 0.693 and 0.551, so the two move by the same factor within 5%. Over the whole corner, from the baseline to the cut, the count moved by 0.610 and the CPU by 0.644 and 0.708 against the two baseline runs; the decks by 0.639 in count and 0.772 in CPU, and the searches by 0.575 and 0.511 (baseline's first run against the cut's `make lib`).
+
+**Accuracy.** A fixed sample runs at a quarter of the baseline's step limit as a reference: every cell with logic at the three largest slews and the two largest loads, and one constraint table of each flop (DFFRN_X1's setup of D rising, SYNC2RN_X1's hold of D falling, RSTSYNC_X1's recovery). tests/cases/char_accuracy/reference.py runs it with the characteriser of the tree it is given, and the reference there was run with the baseline's tree (commit 6b1c30e); the reference's and the baseline's results are committed beside it. `python -m char.accuracy` compares a cut's results with both. A point passes when the cut is no further from the reference than the baseline is, plus 1% or 1 ps for delays and transitions, 2 ps for constraints and 2% of the point's cycle energy (rise plus fall) for energies; pin capacitance and leakage must lie within 1% of the reference. The largest distances of the cut of 2026-12-21 (`make lib`):
+
+| figure | baseline to reference | cut to reference |
+| --- | --- | --- |
+| delay | 48.35 ps | 49.40 ps |
+| transition | 8.00 ps | 11.78 ps |
+| energy, of the cycle energy | 389.47% | 164.77% |
+| pin capacitance | 0.92% | 0.94% |
+| leakage | 0.00% | 0.00% |
+| constraint | 2.00 ps | 2.00 ps |
+
+The largest delay distances are at 0.3 pF, where the baseline's step limit of 155 ps is itself 4% from the reference. The energy column's largest figures come from inputs that move no node of the cell, whose cycle energy is nearly zero. Four points are past the bar and are listed misses:
+
+- SYNC2RN_X1 RN to Q at 1.263 ns and 0.3 pF, fall_power 0.0544 pJ against the reference's 0.0392 and the baseline's 0.0459. The clear arc takes the side state with the larger cell_fall, and CLK low with D high and with D low differ by 5 fs in the cut and by 145 fs the other way in the baseline, so the two take the energies of different states, 8.4 fJ apart.
+- DFFRN_X1's D energy with CLK high at 2.5074 ns (rise), and SYNC2RN_X1's D energy with CLK high at 0.6408 ns (rise) and 2.5074 ns (fall): each within 1.5e-6 pJ of the reference, against bars of 2e-7 to 7e-7 pJ, 2% of cycle energies near zero.
+
+signoff's arcs check re-simulates every arc at 5% or 2 ps.
 
 ## Flip-flops
 
@@ -348,13 +400,13 @@ The times run from the launching CLK pin, and each net is named by its driver. n
     make          # venv, GDS, LEF, tracks, extraction, Liberty and Verilog, the front end's place and route, its gate-level test
     make test     # pytest, our ring and pin-access checks, the flop sizing bench, then signoff on both configurations
 
-`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks), `make characterisation` (extraction, Liberty, Verilog), `make block` (the platform, the SDC and the flow) and `make gls` (the gate-level test with SDF and the critical path in ngspice), and .ci/run times the four as separate stages. `make test` ends with `signoff run signoff/dds11t.toml` and then `signoff run signoff/dds_front.toml`. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, `make flops` DFFRN_X1 with the kit's flop, and `make gates` the gates and the tie with their kit neighbours. `make rules` regenerates tech/rules.toml from the kit. On 2026-12-20 .ci/run took 510 s on a fresh clone with 8 cores (library 24 s, characterisation 200 s, test 286 s) and 1211 s with its processes confined to 2 cores by taskset (24, 744 and 443 s). After the LEF gained its antenna areas it took 584 s on 8 cores (30, 225 and 329 s) and 1483 s on 2 cores (36, 864 and 583 s). After the ring rule gained its implant categories it took 747 s on 8 cores (39, 298 and 410 s) and 1888 s on 2 cores (43, 1111 and 734 s). With the front end it took 1019 s on 8 cores (library 46 s, characterisation 323 s, block 83 s, test 567 s) and 2572 s on 2 cores (47, 1322, 115 and 1088 s), and 77 CPU-minutes on either. With the gate-level test it took 1018 s on 8 cores (library 48 s, characterisation 347 s, block 78 s, gls 10 s, test 535 s) and 2474 s on 2 cores (41, 1313, 98, 12 and 1010 s) on 2026-12-21. The plan allows 60 minutes.
+`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks), `make characterisation` (extraction, Liberty, Verilog), `make cost` (the characteriser at slow_1p08V_125C and fast_1p32V_m40C for their counts, without Liberty), `make block` (the platform, the SDC and the flow) and `make gls` (the gate-level test with SDF and the critical path in ngspice), and .ci/run times the five as separate stages. `make test` ends with `signoff run signoff/dds11t.toml` and then `signoff run signoff/dds_front.toml`. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, `make flops` DFFRN_X1 with the kit's flop, and `make gates` the gates and the tie with their kit neighbours. `make rules` regenerates tech/rules.toml from the kit. On 2026-12-20 .ci/run took 510 s on a fresh clone with 8 cores (library 24 s, characterisation 200 s, test 286 s) and 1211 s with its processes confined to 2 cores by taskset (24, 744 and 443 s). After the LEF gained its antenna areas it took 584 s on 8 cores (30, 225 and 329 s) and 1483 s on 2 cores (36, 864 and 583 s). After the ring rule gained its implant categories it took 747 s on 8 cores (39, 298 and 410 s) and 1888 s on 2 cores (43, 1111 and 734 s). With the front end it took 1019 s on 8 cores (library 46 s, characterisation 323 s, block 83 s, test 567 s) and 2572 s on 2 cores (47, 1322, 115 and 1088 s), and 77 CPU-minutes on either. With the gate-level test it took 1018 s on 8 cores (library 48 s, characterisation 347 s, block 78 s, gls 10 s, test 535 s) and 2474 s on 2 cores (41, 1313, 98, 12 and 1010 s) on 2026-12-21. The plan allows 60 minutes.
 
 The sign-off tool is `signoff`, which this project needs on the machine. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every item not met yet and every cell, figure and fault of the request not built yet. No release is cut while signoff/pending holds a row.
 
 signoff/dds11t.limits.toml and signoff/dds_front.limits.toml are the specification's part and are locked. They are copied from the shared lock and never edited.
 
-Other tools used: KLayout (the kit's DRC and our ring check rules/ring.drc), OpenROAD (our pin-access check) with the technology LEF of the ORFS ihp-sg13g2 platform in $FLOW_HOME, Magic, Netgen and ngspice through signoff, ngspice for the characteriser, OpenSTA (sta), Yosys, Icarus Verilog and Verilator in the Liberty and Verilog tests and `make adder`, Python 3.11 with gdstk, numpy, pytest and liberty-parser in build/venv. .ci/run installs the Debian packages that are missing and runs `make library`, `make characterisation`, `make block`, `make gls` and `make test`. The flow is OpenROAD-flow-scripts in $FLOW_HOME.
+Other tools used: KLayout (the kit's DRC and our ring check rules/ring.drc), OpenROAD (our pin-access check) with the technology LEF of the ORFS ihp-sg13g2 platform in $FLOW_HOME, Magic, Netgen and ngspice through signoff, ngspice for the characteriser, OpenSTA (sta), Yosys, Icarus Verilog and Verilator in the Liberty and Verilog tests and `make adder`, Python 3.11 with gdstk, numpy, pytest and liberty-parser in build/venv. .ci/run installs the Debian packages that are missing and runs `make library`, `make characterisation`, `make cost`, `make block`, `make gls` and `make test`. The flow is OpenROAD-flow-scripts in $FLOW_HOME.
 
 ## Views
 
