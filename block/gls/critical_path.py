@@ -16,11 +16,13 @@ from block.gls import sdf_icarus  # noqa: E402
 from block.netlist import NetlistError, yosys_json  # noqa: E402
 from char import sequential  # noqa: E402
 from char.characterise import (CELLS_FILE, CORNERS, LEF_DIR, NETLIST_DIR, Cell, Sensitisation,  # noqa: E402
-                               condition, evaluate, load_cell, load_cells_table, parse_function, sensitisations,
-                               transition_deck)
+                               condition, evaluate, load_cell, load_cells_table, parse_function, run_one,
+                               sensitisations, transition_deck)
+from char.cost import LOAD_COST  # noqa: E402
 from char.spice import (DELAY_LEVEL, LEAD, OUTPUT_EDGE, SETTLE_FLOOR, SLEW_HIGH, SLEW_LOW,  # noqa: E402
                         STEPS_PER_EDGE, STOP_OFFSET, CharError, Deck, deck_head, find_ngspice, ngspice_problems,
-                        node, number, prepare_workers, ramp, read_measures, run_deck, run_tasks, split_loads)
+                        node, number, prepare_workers, ramp, read_measures, run_deck, run_tasks, split_loads,
+                        transistors)
 
 ROOT = Path(__file__).resolve().parents[2]
 GLS = ROOT / "build/gls"
@@ -798,7 +800,11 @@ def run(options, report=print):
         nonlocal folders
         decks = selection_decks(pending, path, cells, corner)
         folders = prepare_workers(options.run_dir, max(1, min(options.jobs, len(decks))), netlists)
-        runs = run_tasks(lambda deck, folder: run_deck(ngspice, deck, folder), decks, folders)
+        def run(deck, folder):
+            devices = transistors(netlists[deck.cell], deck.cell)
+            return run_one(ngspice, deck, folder, devices, LOAD_COST, corner.vdd)
+
+        runs = run_tasks(run, decks, folders)
         owners = [stage for stage, candidates in pending for _ in candidates]
         delays = [selection_delay(deck, stage, output, code)
                   for deck, stage, (output, code, _) in zip(decks, owners, runs)]

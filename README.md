@@ -124,7 +124,7 @@ DFFRN_X1, SYNC2RN_X1 and RSTSYNC_X1 are described in char/cells.toml by their da
 - **Two-stage cells.** signoff does not simulate the constraints of SYNC2RN_X1 and RSTSYNC_X1, which have `vectors` for their logic. tests/test_two_stage_constraints.py runs each of them again through Q after the second clock edge at one grid point (constrained slew 0.51636 ns, CLK 0.0186 ns), with its own decks in tests/cases/two_stage/. It requires Q to be right at the Liberty value and wrong 30% shorter. Ten of its fourteen cases pass. Four are listed misses (strict xfail) and stand in signoff/pending: SYNC2RN_X1's hold of D rising (9 ps) and recovery (2 ps), and RSTSYNC_X1's recovery (6 ps) and removal (0 ps) still work 30% shorter. Through Q these limits lie a few ps lower than the Liberty gives. In a scratch probe of the hold, q1 stood at 0.41 to 0.74 V 0.3 ns after the edge for holds of 0 to 9 ps and had settled by 0.5 ns, after the window closed and long before the second stage samples it.
 - **Energies signoff does not simulate.** signoff finds no input sequence that shows the input energies of the two-stage cells or RSTSYNC_X1's CLK to Q energy. tests/test_flop_energy_second_sim.py simulates nine of them again with its own decks in tests/cases/flop_energy/, at 0.0966 ns and 0.0234 pF, and holds each edge within 10% of the Liberty. On 2026-12-20 they agreed within 0.5%, except the two negative RN release energies, which came out 2.7% and 5.7% smaller in magnitude.
 
-### Views and run time
+### Views
 
 char/liberty.py writes the Liberty through the liberty-parser package. The package writes a float with all its digits, so every number is formatted to five significant digits first and handed over as a string; a rebuild then gives the same file. char/verilog.py reads the Liberty and writes one behavioural module a cell, with an `assign` from each output's function and a specify block whose delays are cell_rise and cell_fall at the middle grid point (0.3294 ns, 0.0648 pF), the largest over the `when` groups of a pin pair.
 
