@@ -6,8 +6,8 @@ from pathlib import Path
 
 from char.spice import CharError, Count
 
-# One netlist load in transient iterations of the same devices, from ngspice's time split of a
-# DFFRN_X1 setup table (README, Cost of characterisation).
+# One netlist load in transient iterations of the same devices: the CPU that a reset added to twenty
+# runs of DFFRN_X1's setup trial deck, over ngspice's own transient time per iteration.
 LOAD_COST = 330
 
 # The count of typ_1p20V_25C before the cut (make lib at commit 6b1c30e, 2026-12-21, twice), which
