@@ -91,8 +91,8 @@ def condition(pairs):
 
 # TIMELINE
 class Timeline:
-    """Input edges one after another. Each slot is an edge and the quiet time after it; slot times
-    are SPICE parameters, so the settling time may follow the load of a sweep."""
+    """Input edges one after another. Each slot is an edge and the quiet time after it, named by its
+    ramp and its gap, so the times can follow the load of each run of a sweep."""
 
     def __init__(self, cell, levels):
         self.cell = cell
