@@ -15,9 +15,9 @@ from char import cost, sequential
 from char.liberty import LibertyError, write_library
 from char.spice import (DELAY_LEVEL, LEAD, OUTPUT_EDGE, OUTPUT_EDGE_PER_PF, SETTLE_FLOOR, SETTLE_PER_PF, SETTLE_RAMPS,
                         SETTLE_TOLERANCE, SLEW_HIGH, SLEW_LOW, STEPS_PER_EDGE, STOP_OFFSET, CharError, Corner, Count,
-                        Deck, counted, counted_runs, deck_head, find_ngspice, finite, instance, load_value,
+                        Deck, counted, deck_head, find_ngspice, finite, instance, load_value,
                         ngspice_problems, node, number, output_edge, positive, prepare_workers, pwl, ramp,
-                        read_measures, rounded, run_count, run_deck, run_sweep, run_tasks, split_loads, timed,
+                        read_measures, rounded, run_counted, run_sweep, run_tasks, split_loads, timed,
                         transistors)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -300,8 +300,7 @@ def run_one(ngspice, deck, folder, devices, load_cost, vdd):
     """A swept deck in a session, or a deck of one counted run in batch mode; output, exit code and Count."""
     if deck.sweep:
         return run_sweep(ngspice, deck, folder, devices, load_cost, vdd)
-    text, returncode, seconds = run_deck(ngspice, deck, folder)
-    return text, returncode, run_count(counted_runs(text, deck.label, 1, returncode), 1, devices, load_cost, seconds)
+    return run_counted(ngspice, deck, folder, devices, load_cost)
 
 
 def simulated(axis, point):

@@ -15,7 +15,6 @@ LOAD_COST = 330
 BASELINE = 207791967
 
 FIELDS = ("runs", "loads", "iterations", "accepted", "rejected", "cost", "seconds")
-PARTS = ("decks", "searches", "leakage")
 
 
 def summary(corner, load_cost, cells, devices, counts, decks, searches, jobs, wall):

@@ -4,9 +4,9 @@ from dataclasses import dataclass
 
 from char.spice import (DELAY_LEVEL, LEAD, OUTPUT_EDGE, OUTPUT_EDGE_PER_PF, SETTLE_FLOOR, SETTLE_PER_PF,
                         SETTLE_RAMPS, SETTLE_TOLERANCE, SLEW_HIGH, SLEW_LOW, STEPS_PER_EDGE, STOP_OFFSET, CharError,
-                        Count, Deck, Session, counted, counted_runs, deck_head, finite, instance, load_value,
+                        Count, Deck, Session, counted, deck_head, finite, instance, load_value,
                         ngspice_problems, node, number, output_edge, positive, pwl, ramp, read_measures, rounded,
-                        run_count, run_deck, split_loads, timed)
+                        run_counted, split_loads, timed)
 
 # GRID
 CONSTRAINT_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)    # ns, the kit's constraint index on both axes
@@ -392,17 +392,11 @@ def run_leakage(ngspice, cell, corner, state, folder, nets, devices, load_cost):
     vdd = corner.vdd
     level = dict(state)[cell.output] * vdd
     set_up, operating_point = leakage_decks(cell, corner, state, nets)
-    text, returncode, cpu = run_deck(ngspice, set_up, folder)
-    count = run_count(one_run(text, set_up.label), 1, devices, load_cost, cpu)
+    text, returncode, count = run_counted(ngspice, set_up, folder, devices, load_cost)
     levels = judge_set_up(set_up, text, returncode, level, vdd)
     deck = operating_point(levels)
-    text, returncode, seconds = run_deck(ngspice, deck, folder)
-    count.add(run_count(one_run(text, deck.label), 1, devices, load_cost, seconds))
-    return judge_leakage(deck, text, returncode, level, vdd), count
-
-
-def one_run(text, where):
-    return counted_runs(text, where, 1)
+    text, returncode, operating = run_counted(ngspice, deck, folder, devices, load_cost)
+    return judge_leakage(deck, text, returncode, level, vdd), count.add(operating)
 
 
 # JUDGING ARC AND POWER DECKS

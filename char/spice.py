@@ -162,6 +162,12 @@ def run_deck(ngspice, deck, folder):
     return log.read_text(errors="replace"), process.returncode, usage.ru_utime + usage.ru_stime
 
 
+def run_counted(ngspice, deck, folder, devices, load_cost):
+    """A batch deck of one counted run: its output, exit code and Count."""
+    text, returncode, seconds = run_deck(ngspice, deck, folder)
+    return text, returncode, run_count(counted_runs(text, deck.label, 1, returncode), 1, devices, load_cost, seconds)
+
+
 class Session:
     """One ngspice in pipe mode holding a circuit. Each run alters sources and loads and starts a new
     transient, so the netlist is expanded once for a whole sweep or search."""
