@@ -26,10 +26,10 @@ LEF_CLASS_FILL2 := CORE SPACER
 CHAR_CELLS := XOR2_X1 FA_X1 DFFRN_X1 SYNC2RN_X1 RSTSYNC_X1 NAND2_X1 MUX2_X1 INV_X1 INV_X4 BUF_X4 TIEHILO
 CORNER := typ_1p20V_25C
 
-.PHONY: all library characterisation cost rules gds lef tracks extract lib verilog ring access sizing adder flops gates test pytest signoff views clean \
+.PHONY: all library characterisation cost rules gds lef tracks extract lib verilog ring access energy adder flops gates test pytest signoff views clean \
     platform sdc block gls
 
-all: library characterisation cost block gls
+all: library characterisation cost energy block gls
 
 library: gds lef tracks
 
@@ -89,9 +89,10 @@ access: $(SETUP)
 	$(PYTHON) rules/pin_access.py --tech $(TECH_LEF) --site lef/dds11t_site.lef --tracks tech/make_tracks.tcl \
 	    $(addprefix lef/,$(addsuffix .lef,$(CELLS)))
 
-# flops against the kit flop, schematic and extracted; writes benches/flop_energy_schematic.md
-sizing: gds
-	$(PYTHON) benches/flop_energy_schematic.py
+# the flops beside the kit flop, all extracted by signoff extract, on one bench; writes
+# build/energy/energy.json and benches/energy.sp, the deck that signoff runs as the bench named energy
+energy: gds
+	$(PYTHON) benches/energy.py
 
 # FA_X1 from the committed Liberty against ABC's mapping of one adder bit onto the kit's cells,
 # CI to CO at one input slew and output load
@@ -160,8 +161,8 @@ signoff: library
 	signoff run signoff/dds11t.toml
 	signoff run signoff/dds_front.toml
 
-test: pytest ring access sizing signoff
+test: pytest ring access signoff
 
 clean:
-	rm -rf build/gds build/lef build/tech build/ring build/pin_access build/bench_sizing build/signoff \
+	rm -rf build/gds build/lef build/tech build/ring build/pin_access build/energy build/signoff \
 	    build/extracted build/char build/lib build/verilog build/platform build/block build/gls

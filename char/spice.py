@@ -1,18 +1,17 @@
+"""The characteriser's decks and sweeps on the shared runner sim.ngspice."""
 import math
-import os
 import re
-import shutil
-import subprocess
-import threading
-import concurrent.futures
 from dataclasses import dataclass
-from pathlib import Path
 
-PDK = "ihp-sg13g2"
+from sim.ngspice import (COUNT_MARK, COUNTERS, PDK, Count, Session, SimError, counted, counted_runs,  # noqa: F401
+                         find_ngspice, model_library, ngspice_problems, number, pdk_root, prepare_workers, pwl,
+                         read_counts, read_measures, run_count, run_counted, run_deck, run_decks, run_tasks,
+                         spiceinit, timed, transistors)
+
 LOAD_MARK = "dds11t load"
-COUNT_MARK = "dds11t count"
-COUNTERS = (("traniter", "Transient iterations"), ("accept", "Accepted timepoints"),
-            ("rejected", "Rejected timepoints"))
+
+# The characteriser's errors are the runner's, so that either stops a characterisation alike.
+CharError = SimError
 
 # THRESHOLDS
 DELAY_LEVEL = 0.5
@@ -41,10 +40,6 @@ class Corner:
     temp: float
 
 
-class CharError(Exception):
-    pass
-
-
 @dataclass
 class Deck:
     name: str
@@ -58,50 +53,6 @@ class Deck:
     state: tuple = None            # input levels of a leakage deck
     info: dict = None              # what a sequential deck measures
     sweep: object = None           # (load, stretch, previous output) to the commands of one run
-
-
-@dataclass
-class Count:
-    """What a group of runs cost: netlist loads, analyses and ngspice's transient counts. cost is
-    transistors times (iterations + load_cost a load), summed run by run."""
-    runs: int = 0
-    loads: int = 0
-    iterations: int = 0
-    accepted: int = 0
-    rejected: int = 0
-    cost: int = 0
-    seconds: float = 0.0           # CPU, information only
-
-    def add(self, other):
-        for name in ("runs", "loads", "iterations", "accepted", "rejected", "cost", "seconds"):
-            setattr(self, name, getattr(self, name) + getattr(other, name))
-        return self
-
-    def as_dict(self):
-        return {"runs": self.runs, "loads": self.loads, "iterations": self.iterations, "accepted": self.accepted,
-                "rejected": self.rejected, "cost": self.cost, "seconds": round(self.seconds, 3)}
-
-
-def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-
-def model_library():
-    path = pdk_root() / PDK / "libs.tech/ngspice/models/cornerMOSlv.lib"
-    if not path.is_file():
-        raise CharError(f"missing model library {path}")
-    return path
-
-
-def spiceinit():
-    path = pdk_root() / PDK / "libs.tech/ngspice/.spiceinit"
-    if not path.is_file():
-        raise CharError(f"missing {path}")
-    return path
-
-
-def number(value):
-    return f"{value:.10g}"
 
 
 def node(port):
@@ -124,100 +75,6 @@ def load_value(load):
 def ramp(slew):
     """Full-swing ramp in ns of a straight input with this 20% to 80% slew."""
     return slew / (SLEW_HIGH - SLEW_LOW)
-
-
-def find_ngspice(which=shutil.which):
-    path = which("ngspice")
-    if not path:
-        raise CharError("ngspice not found on PATH")
-    return path
-
-
-def prepare_workers(corner_dir, jobs, netlists):
-    folders = []
-    for index in range(jobs):
-        folder = Path(corner_dir) / f"w{index}"
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        shutil.copy(spiceinit(), folder / ".spiceinit")
-        for name, text in netlists.items():
-            (folder / f"{name}.spice").write_text(text)
-        folders.append(folder)
-    return folders
-
-
-def run_deck(ngspice, deck, folder):
-    """Run one deck; returns its output, exit code and the CPU seconds of the ngspice process."""
-    (folder / f"{deck.name}.sp").write_text(deck.text)
-    environment = dict(os.environ, PDK=PDK, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1")
-    log = folder / f"{deck.name}.log"
-    with open(log, "w") as stream:
-        process = subprocess.Popen([ngspice, "-b", f"{deck.name}.sp"], cwd=folder, env=environment,
-                                   stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
-
-        # Reap the child here rather than through Popen so that its own rusage is at hand.
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    return log.read_text(errors="replace"), process.returncode, usage.ru_utime + usage.ru_stime
-
-
-def run_counted(ngspice, deck, folder, devices, load_cost):
-    """A batch deck of one counted run: its output, exit code and Count."""
-    text, returncode, seconds = run_deck(ngspice, deck, folder)
-    return text, returncode, run_count(counted_runs(text, deck.label, 1, returncode), 1, devices, load_cost, seconds)
-
-
-class Session:
-    """One ngspice in pipe mode holding a circuit. Each run alters sources and loads and starts a new
-    transient, so the netlist is expanded once for a whole sweep or search."""
-
-    MARK = "dds11t run"
-
-    def __init__(self, ngspice, deck, folder, devices, load_cost):
-        (folder / f"{deck.name}.sp").write_text(deck.text)
-        environment = dict(os.environ, PDK=PDK, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1")
-        self.deck = deck
-        self.count = 0
-        self.devices, self.load_cost = devices, load_cost
-        self.runs = []
-        self.process = subprocess.Popen([ngspice, "-p", f"{deck.name}.sp"], cwd=folder, env=environment,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                        text=True)
-        self.send(["set num_threads=1"])
-
-    def send(self, commands):
-        try:
-            self.process.stdin.write("\n".join(commands) + "\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise CharError(f"{self.deck.label}: ngspice has stopped") from None
-
-    def run(self, before, analysis, after):
-        """The output of one counted analysis: before alters the circuit, after measures."""
-        self.count += 1
-        marker = f"{self.MARK} {self.count}"
-        self.send([*before, *counted(analysis), *after, "destroy all", f"echo {marker}"])
-        lines = []
-        for line in self.process.stdout:
-            if line.strip() == marker:
-                text = "".join(lines)
-                self.runs += counted_runs(text, f"{self.deck.label}, run {self.count}", 1)
-                return text
-            lines.append(line)
-        raise CharError(f"{self.deck.label}: ngspice stopped before run {self.count} ended")
-
-    def close(self):
-        """Stops ngspice and returns the Count of its runs and its one netlist load."""
-        try:
-            self.send(["quit"])
-            self.process.stdin.close()
-        except (CharError, OSError):
-            pass
-        self.process.stdout.read()
-        _, status, usage = os.wait4(self.process.pid, 0)
-        self.process.returncode = os.waitstatus_to_exitcode(status)
-        return run_count(self.runs, 1, self.devices, self.load_cost, usage.ru_utime + usage.ru_stime)
 
 
 def settled(text, finals, vdd):
@@ -267,74 +124,6 @@ def output_edge(previous):
     return min(found) / (SLEW_HIGH - SLEW_LOW) if found else 0.0
 
 
-def pwl(name, points):
-    """The alter command that gives a PWL source these (seconds, volts) corners."""
-    return f"alter @{name}[pwl] = [ {' '.join(f'{number(time)} {number(level)}' for time, level in points)} ]"
-
-
-def timed(body, times):
-    """A measure body whose {tN} marks take the slot times, in seconds."""
-    return re.sub(r"\{t(\d+)\}", lambda match: number(times[int(match.group(1))]), body)
-
-
-def run_tasks(work, tasks, folders):
-    """work(task, folder) for each task on a pool of one thread a folder, results in task order."""
-    local = threading.local()
-    numbers = iter(range(len(folders)))
-    lock = threading.Lock()
-
-    def claim_folder():
-        with lock:
-            local.folder = folders[next(numbers)]
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(folders), initializer=claim_folder) as pool:
-        return list(pool.map(lambda task: work(task, local.folder), tasks))
-
-
-def run_decks(ngspice, decks, folders):
-    runs = run_tasks(lambda deck, folder: run_deck(ngspice, deck, folder), decks, folders)
-    return dict(zip((deck.name for deck in decks), runs))
-
-
-def ngspice_problems(text, returncode):
-    """Errors of the run. A failed .meas is left to read_measures, which names the measure."""
-    problems = [] if returncode == 0 else [f"ngspice exited with {returncode}"]
-    for line in re.split(r"\r\n|\r|\n", text):
-        stripped = line.strip()
-        if re.match(r"error: measure\s", stripped, re.I):
-            continue
-        if re.match(r"error", stripped, re.I) or "timestep too small" in stripped.lower():
-            problems.append(stripped)
-    return problems
-
-
-def read_measures(text, names):
-    """Values of the named measures, None for a failed one, and the windows of the integrals."""
-    values, windows = {}, {}
-    for name in names:
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)(?:\s+from=\s*(\S+)\s+to=\s*(\S+))?",
-                           text, re.I | re.M)
-        # Take a statement marked failed as a failed measure, since ngspice-45 prints no value line
-        # for it.
-        failed = rf"^\s*\.?meas\w*\s+tran\s+{re.escape(name)}\s.*\bfailed!"
-        if not found and re.search(failed, text, re.I | re.M):
-            values[name] = None
-            continue
-        if len(found) != 1:
-            raise CharError(f".meas {name} printed {len(found)} times, expected once")
-        value, start, end = found[0]
-        if value.lower() == "failed":
-            values[name] = None
-            continue
-        try:
-            values[name] = float(value)
-            if start:
-                windows[name] = float(end) - float(start)
-        except ValueError:
-            raise CharError(f".meas {name} printed {value!r}, not a number") from None
-    return values, windows
-
-
 def split_loads(text, loads):
     """The output of each pass of the load sweep, in the order of the loads."""
     parts = re.split(rf"^{re.escape(LOAD_MARK)} (\S+)\s*$", text, flags=re.M)
@@ -362,84 +151,6 @@ def rounded(value):
     return float(f"{value:.6g}")
 
 
-
 # COUNTS
-def counted(command="run"):
-    """Control lines that run one analysis between two prints of ngspice's counts."""
-    prints = [f"rusage {key}" for key, _ in COUNTERS]
-    return [f"echo {COUNT_MARK} before", *prints, command, f"echo {COUNT_MARK} after", *prints]
 
 
-def read_counts(text, where):
-    """(iterations, accepted, rejected) of each counted run, as the differences of the counts printed
-    just after and just before it. Without a reset between runs ngspice's counts add up, and after one
-    they start from zero; the difference is right either way. A block with a count missing, garbled or
-    printed twice, or a count line outside a block, fails."""
-    runs, block, before = [], None, None
-    for number, line in enumerate(re.split(r"\r\n|\r|\n", text), 1):
-        stripped = line.strip()
-        if stripped in (f"{COUNT_MARK} before", f"{COUNT_MARK} after"):
-            side = stripped.rsplit(" ", 1)[1]
-            if block is not None:
-                raise CharError(f"{where}: line {number}: counts before {side} are incomplete")
-            if (side == "after") != (before is not None):
-                raise CharError(f"{where}: line {number}: counts {side} a run without counts "
-                                f"{'before' if side == 'after' else 'after'} the last one")
-            block = (side, [])
-            continue
-        label = next((label for _, label in COUNTERS if stripped.startswith(label)), None)
-        if label is None:
-            continue
-        if block is None:
-            raise CharError(f"{where}: line {number}: {stripped!r} outside the counts of a run")
-        side, values = block
-        expected = COUNTERS[len(values)][1]
-        match = re.fullmatch(rf"{re.escape(expected)} = (\d+)", stripped)
-        if not match:
-            raise CharError(f"{where}: line {number}: {stripped!r} where {expected} = N belongs")
-        values.append(int(match.group(1)))
-        if len(values) < len(COUNTERS):
-            continue
-        block = None
-        if side == "before":
-            before = tuple(values)
-            continue
-        differences = tuple(after - first for after, first in zip(values, before))
-        if min(differences) < 0:
-            raise CharError(f"{where}: line {number}: counts fell during a run, {before} to {tuple(values)}")
-        runs.append(differences)
-        before = None
-    if block is not None or before is not None:
-        raise CharError(f"{where}: the output ends inside the counts of a run")
-    return runs
-
-
-def counted_runs(text, where, expected, returncode=0):
-    """The counts of a run's output that must hold this many counted runs. Where they can't be read,
-    ngspice's own errors come first in the message, since they are the likelier cause."""
-    try:
-        runs = read_counts(text, where)
-        if len(runs) != expected:
-            raise CharError(f"{where}: counts of {len(runs)} runs, expected {expected}")
-    except CharError as error:
-        problems = ngspice_problems(text, returncode)
-        if problems:
-            detail = str(error).removeprefix(f"{where}: ")
-            raise CharError(f"{where}: " + "; ".join(problems + [detail])) from None
-        raise
-    return runs
-
-
-def transistors(text, where):
-    """MOSFETs of a netlist, the unit that a run's iterations are weighed by."""
-    found = len(re.findall(r"^[ \t]*[xm]\S*[ \t].*\bsg13_\w*mos\b", text, re.I | re.M))
-    if not found:
-        raise CharError(f"{where}: no MOSFET in the netlist")
-    return found
-
-
-def run_count(runs, loads, devices, load_cost, seconds=0.0):
-    """The Count of counted runs with this many netlist loads on a deck of this many transistors."""
-    iterations = sum(run[0] for run in runs)
-    return Count(len(runs), loads, iterations, sum(run[1] for run in runs), sum(run[2] for run in runs),
-                 devices * (iterations + load_cost * loads), seconds)

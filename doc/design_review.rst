@@ -15,8 +15,8 @@ rule table and the extra-rules deck ``sg13g2_maximal.drc``), the template,
 the gdstk generator, every cell of the library (XOR2_X1, FA_X1, DFFRN_X1,
 SYNC2RN_X1, RSTSYNC_X1, NAND2_X1, MUX2_X1, INV_X1, INV_X4, BUF_X4, TIEHILO,
 TAP, FILL1 and FILL2) with CDL and LEF, our ring check (``rules/ring.drc``
-with ``tests/test_ring.py``), our pin-access check, the schematic-level
-sizing bench of the flops, the characteriser ``char/`` with typical Liberty
+with ``tests/test_ring.py``), our pin-access check, the characteriser
+``char/`` with typical Liberty
 and Verilog for every cell with logic, and sign-off in CI (``signoff run
 signoff/dds11t.toml`` with drc, abutment, lvs, pex, lef, original, rebuilt,
 logic, liberty, arcs and routed, and the faults ring_opening,
@@ -25,7 +25,8 @@ its RTL, cycle model, testbench, specification and SDC, the generated
 platform and ``make block``, which places and routes it in OpenROAD on our
 cells, its own sign-off (``signoff run signoff/dds_front.toml``), and the
 gate-level test with SDF (``make gls``) with the critical path against
-ngspice. The energy bench, the datasheet and the synchroniser study are not
+ngspice, and the flop energy bench (``benches/energy.py``, ``make energy``)
+with its deck for signoff. The datasheet and the synchroniser study are not
 built yet.
 Where the part that a row needs is not built, the
 row names its test or run as the plan gives it and marks it *not built yet*.
@@ -89,8 +90,14 @@ Findings of the design review
        T_W from the raw sweep, as the distance between the two offsets where
        t_cq crosses t_cq0 + S. The plan's section *Synchroniser study* states
        only the extra transient of L5.
-     - pytest on the synchroniser study (not built yet). The energy bench's
-       test (not built yet).
+     - pytest on the synchroniser study (not built yet). For energy,
+       ``tests/test_energy.py`` holds each edge of DFFRN_X1 and the kit flop
+       against its hand value. Three of the four edges stand beyond the
+       factor of 1.5. A swapped edge is caught on three of four, and a halved
+       capacitance on none, since the hand value runs 1.5 to 1.7 times the
+       simulation and the two edges of each flop lie within 8% of each other.
+       These are listed misses, and ``request:figure:energy_per_edge`` stays
+       in ``signoff/pending``.
    * - O5 The held word is stable just over two periods, not three
      - A flag that meets setup at the first clk edge gives the load at the
        third, 2.1 periods after the word settled. A bound of three periods on
@@ -155,7 +162,11 @@ Findings of the design review
      - medium
      - The hand value adds the gate and junction capacitance of the devices
        on each node.
-     - The energy bench's test (not built yet).
+     - ``tests/test_energy.py`` on ``make energy``. With gate Cox W L and
+       overlap the hand value is now too high, 1.47 to 1.71 times the
+       simulation, since Cox W L counts the whole channel charge at VDD.
+       DFFRN_X1's CLK source delivers 2.29 fF worth of charge against 3.49 fF
+       by hand.
    * - L1 ABC never maps FA_X1
      - Found again on its own. Yosys 0.69 printed the multi-output warning
        and built a 4-bit add from 12 NAND2 and 8 XOR2. TIEHILO reaches a
@@ -240,9 +251,10 @@ each.
      - For DFFRN_X1 and SYNC2RN_X1 and their kit references, the energy in
        the ratio adds VDD times the charge that the CLK and D sources deliver
        on their rising edges.
-     - The energy bench ``benches/energy.py`` and its test (not built yet).
-       Listed in ``signoff/pending`` as
-       ``request:figure:energy_input_charge``.
+     - The energy bench ``benches/energy.py``, whose cycle deck
+       ``benches/energy.sp`` signoff runs for the two rows, and
+       ``tests/test_energy.py``. DFFRN_X1's CLK charge on the bench lies
+       within 0.6% of its Liberty rise_capacitance.
    * - 3 A ptap leg without its pSD passes every check
      - With the pSD over TIEHILO's left ptap leg deleted, from (-0.18, 0.00)
        to (0.18, 1.79), the leg is n+ Activ on the substrate, a diode to VSS

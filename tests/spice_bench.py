@@ -8,9 +8,9 @@ from string import Template
 
 from liberty.parser import parse_liberty
 
+from sim.ngspice import PDK, SimError, model_library, pdk_root, spiceinit
+
 ROOT = Path(__file__).resolve().parents[1]
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-PDK = "ihp-sg13g2"
 LIBERTY = ROOT / "lib/dds11t_typ_1p20V_25C.lib"
 EXTRACTED = ROOT / "build/extracted"
 
@@ -142,9 +142,10 @@ def netlist(cell, folder=EXTRACTED):
 
 def fill(deck, cell, title, sources, measures, **fields):
     """The deck template with the cell, its nodes in port order, the kit's models and the supply."""
-    models = PDK_ROOT / PDK / "libs.tech/ngspice/models/cornerMOSlv.lib"
-    if not models.is_file():
-        raise BenchError(f"missing model library {models}")
+    try:
+        models = model_library()
+    except SimError as error:
+        raise BenchError(str(error)) from None
     return Template(deck.read_text()).substitute(
         title=title, cell=cell, models=models, vdd=VDD, sources="\n".join(sources),
         nodes=" ".join(NODES.get(port, port.lower()) for port in PORTS[cell]), measures="\n".join(measures),
@@ -179,12 +180,12 @@ def run_ngspice(cell, deck, folder, where, names, netlists=EXTRACTED):
     and the kit's .spiceinit."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(netlist(cell, netlists), folder)
-    spiceinit = PDK_ROOT / PDK / "libs.tech/ngspice/.spiceinit"
-    if not spiceinit.is_file():
-        raise BenchError(f"missing {spiceinit}")
-    shutil.copy(spiceinit, folder / ".spiceinit")
+    try:
+        shutil.copy(spiceinit(), folder / ".spiceinit")
+    except SimError as error:
+        raise BenchError(str(error)) from None
     (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, PDK=PDK, PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    environment = dict(os.environ, PDK=PDK, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1")
     try:
         run = subprocess.run(["prlimit", f"--cpu={CPU_SECONDS}", "--", "ngspice", "-b", "deck.sp"],
                              cwd=folder, env=environment, stdin=subprocess.DEVNULL,

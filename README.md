@@ -82,6 +82,8 @@ TIEHILO has no arcs. Its leakage is 40.8 pW in the Liberty, against 58.1 and 57.
 
 char/characterise.py characterises exactly the netlist that `signoff extract signoff/dds11t.toml CELL` writes (build/extracted/CELL.spice), with the kit's models at typ_1p20V_25C (section mos_tt of cornerMOSlv.lib, 1.2 V, 25 C). char/cells.toml gives each cell's ports and output functions, or for a flop its data, clock and clear pins. `make` extracts the cells, characterises them into build/lib/dds11t_typ_1p20V_25C.lib and generates build/verilog/CELL.v. `make views` copies both over the committed lib/ and verilog/, which signoff's rebuilt check compares with the build.
 
+The characteriser and the flop energy bench run ngspice through one module, sim/ngspice.py: the kit's paths, its model library and .spiceinit, the ngspice command, one run folder for each worker and the pool that feeds them, batch and pipe-mode runs with ngspice's own counts of each run, `signoff extract` and the reading of its netlists, and the reading of measures. char/spice.py keeps what is the characteriser's own: its thresholds, decks and load sweeps. tests/spice_bench.py takes the kit's paths from the same module. Liberty is read through liberty-parser.
+
 | item | value |
 | --- | --- |
 | input slews, 20% to 80% (ns) | 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 |
@@ -132,7 +134,7 @@ For a cell with `ff` groups the module holds one register a group, loaded in one
 
 ### Cost of characterisation
 
-The characteriser's cost is a count, not a time, since the CPU time of the same runs moves by up to half on these machines (30.6 and 44.1 CPU-minutes for the same commit). Around each run, a transient of a load sweep or a trial of a search, the runner prints ngspice's `rusage traniter`, `rusage accept` and `rusage rejected` just before and just after it and takes the differences. ngspice starts its counts again after a `reset` and adds them up without one, and the differences hold either way. A block with a count missing, garbled or printed twice, or a count line outside a block, fails the characterisation (char/spice.py, `read_counts`).
+The characteriser's cost is a count, not a time, since the CPU time of the same runs moves by up to half on these machines (30.6 and 44.1 CPU-minutes for the same commit). Around each run, a transient of a load sweep or a trial of a search, the runner prints ngspice's `rusage traniter`, `rusage accept` and `rusage rejected` just before and just after it and takes the differences. ngspice starts its counts again after a `reset` and adds them up without one, and the differences hold either way. A block with a count missing, garbled or printed twice, or a count line outside a block, fails the characterisation (sim/ngspice.py, `read_counts`).
 
 A run costs its netlist's transistors times its transient iterations, and each netlist load costs the transistors times L, 330 iterations of the same devices. L comes from twenty runs of DFFRN_X1's setup trial deck with a `reset` before each and without: on 2026-12-21 one reset took 58 ms of CPU against 0.176 ms for one transient iteration by ngspice's own transient time and count, which is 330 (a scratch comparison, whose script became char/split.py). ngspice's own expansion and parsing times for the same runs gave 338 in that run and up to 577 in later ones. A leakage operating point counts its load and no iterations. The characteriser prints the runs, loads, iterations and count of each cell and of the corner, with the ngspice CPU time as information, and writes them to build/char/CORNER_cost.json. `make cost` runs the same characteriser at slow_1p08V_125C and fast_1p32V_m40C without writing their Liberty, and `python -m char.cost` prints the three counts beside the baseline. tests/test_cost.py holds the build's three counts together to the baseline, and stands as a listed miss (strict xfail) while signoff/pending holds `request:figure:characterisation_cost`.
 
@@ -246,21 +248,55 @@ A track counts as blocked when a 0.20 um Metal2 wire on it would come within M2.
 
 The figures are from `make flops` on 2026-12-20, which reads lib/dds11t_typ_1p20V_25C.lib and the kit's typical Liberty. Delays are the tables' entries at 0.0966 ns and 0.0234 pF. Setup and hold are interpolated in both 4 x 4 tables at 0.0966 ns on both pins, which lies between the first two index points. Our flop's setup is about 130 ps shorter and its hold about 120 ps longer than the kit's, and its CLK to Q is 70 ps longer. The hold of DFFRN_X1 is positive (53 ps for D rising), so a path from one of our flops to the next needs at least that much delay beyond the clock skew. We have not measured which part of the circuit sets that shift. The kit's constraint criterion is not stated in its Liberty, so part of the gap may be in the criterion and not in the circuits.
 
-## Energy on the sizing bench
+## Flop energy beside the kit's flop
 
-benches/flop_energy_schematic.py sized the flops before they were drawn and now runs on both their schematics and their extracted layouts, beside the extracted kit flop sg13g2_dfrbpq_1 on the same testbench (500 MHz clock, 50 ps edges, 5 fF on Q, 16 cycles counted after 4). The energy adds to the supply's the charge that the CLK and D sources deliver on their rising edges, times VDD. Its note benches/flop_energy_schematic.md holds the testbench, every figure and the function checks, and benches/flop_energy_schematic.sp is one of its decks.
+benches/energy.py (`make energy`) runs DFFRN_X1, SYNC2RN_X1 and RSTSYNC_X1 beside the kit flop sg13g2_dfrbpq_1 on one bench: one sg13g2_dfrbpq_1 beside DFFRN_X1, two in series beside SYNC2RN_X1, and two in series with the first D tied high beside RSTSYNC_X1. All four cells are extracted at build time by `signoff extract signoff/dds11t.toml DFFRN_X1 SYNC2RN_X1 RSTSYNC_X1 sg13g2_dfrbpq_1`; no extraction is committed. The bench runs at typ_1p20V_25C (mos_tt, 1.2 V, 25 C) with a 500 MHz clock of 50 ps edges, RN released at 2 ns, 5 fF on Q, and 16 cycles counted after 4 of settling. Each cell and kit arrangement has its own supply and its own CLK, RN and D sources.
 
-| cell | reference | D | energy, schematic (fJ) | energy, extracted (fJ) | kit (fJ) | ratio, extracted |
+- **Energy a cycle.** D changes every other cycle, 0.5 ns after a rising CLK edge, so Q changes on every second edge. The energy is the supply's, plus VDD times the charge that the CLK source delivers from the start of each rising edge to the start of the falling one, plus VDD times the charge that the D source delivers from the start of each rising D edge to the start of its falling one. Both our cells and the kit's are counted this way. The cycle deck is benches/energy.sp, which the script writes (its title line says so) and which signoff runs as the bench named energy. The script runs the same circuit, stimulus and measures with the extracted netlists and adds its own reads of Q.
+- **Energy of each clock edge.** This is the held deck, with D held high and so Q high. The rising edge counts the supply's energy and the CLK source's from the start of the rising edge to the start of the falling one. The falling edge counts the supply's energy from the start of the falling edge to the start of the next rising one. Both are means over the 16 counted cycles.
+- **Leakage.** The leakage deck has one instance for each state of D, Q and RN, with CLK low. Each state is set up with PWL edges: RN released, the stored level clocked through every stage, then D set. The deck runs to 10 us with Gear's method and a 1 us step limit; the trapezoidal rule rang on those long steps and moved the currents by a quarter from point to point. Leakage is the power that the supply and the high inputs deliver at 10 us. It must lie within 2% of its value at 5 us.
+- **Checks that stop the run.** The script stops, naming the cell and the deck, on an ngspice error, a failed or missing measure, a missing or stale netlist, a Q that is off its rail or does not follow D before any counted rising edge (one edge later for DFFRN_X1 and the kit flop, two for SYNC2RN_X1 and the kit pair, and for RSTSYNC_X1 high from the third edge after RN rises), and a state that the leakage deck does not hold.
+
+Figures from `make energy` on 2026-12-21 (ngspice-45, 13 decks):
+
+| cell | energy a cycle (fJ) | supply (fJ) | CLK source (fJ) | D source (fJ) | rising edge, D held (fJ) | falling edge, D held (fJ) | leakage, mean of states (pW) | ratio to the kit |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| DFFRN_X1 | 34.61 | 28.46 | 3.29 | 2.86 | 9.98 | 10.81 | 309.7 | 0.785 |
+| sg13g2_dfrbpq_1 | 44.07 | 38.55 | 4.78 | 0.74 | 13.63 | 13.03 | 458.2 | |
+| SYNC2RN_X1 | 58.12 | 50.55 | 3.33 | 4.24 | 15.14 | 17.63 | 519.0 | 0.673 |
+| two sg13g2_dfrbpq_1 | 86.32 | 76.03 | 9.55 | 0.74 | 27.26 | 26.07 | 892.3 | |
+| RSTSYNC_X1 | 32.88 | 29.59 | 3.30 | | 14.30 | 18.59 | 545.4 | 0.617 |
+| two sg13g2_dfrbpq_1, first D tied high | 53.32 | 43.77 | 9.55 | | 27.26 | 26.07 | 905.7 | |
+
+| cell | D0 Q0 RN0 | D1 Q0 RN0 | D0 Q0 RN1 | D1 Q0 RN1 | D0 Q1 RN1 | D1 Q1 RN1 |
 | --- | --- | --- | --- | --- | --- | --- |
-| DFFRN_X1 | sg13g2_dfrbpq_1 | static | 16.80 | 20.79 | 26.66 | 0.78 |
-| DFFRN_X1 | sg13g2_dfrbpq_1 | toggling | 40.00 | 47.67 | 61.57 | 0.77 |
-| SYNC2RN_X1 | two sg13g2_dfrbpq_1 | static | 26.09 | 32.77 | 53.32 | 0.61 |
-| SYNC2RN_X1 | two sg13g2_dfrbpq_1 | toggling | 69.29 | 82.19 | 119.55 | 0.69 |
-| RSTSYNC_X1 | two sg13g2_dfrbpq_1, D tied high | static | 26.32 | 32.88 | 53.32 | 0.62 |
+| DFFRN_X1 (pW) | 273.4 | 268.0 | 279.2 | 385.3 | 322.0 | 330.1 |
+| sg13g2_dfrbpq_1 (pW) | 395.0 | 395.1 | 423.8 | 535.7 | 516.3 | 483.5 |
+| SYNC2RN_X1 (pW) | 438.0 | 431.3 | 454.7 | 579.7 | 593.9 | 616.4 |
+| two sg13g2_dfrbpq_1 (pW) | 790.0 | 790.1 | 847.6 | 959.5 | 999.8 | 966.9 |
 
-The figures are from `make sizing` on 2026-12-20. The kit flop gives 21.88 and 55.31 fJ from its supply alone against the 21.9 and 55 fJ that the project was given for it, and the script fails beyond 5%. The locked specification rows dffrn_energy_vs_kit and sync2rn_energy_vs_kit (at most 1.0) are judged by the full energy bench benches/energy.py, which is not built yet, so they stand in signoff/pending. The same run gives clock-to-Q of 224 ps (Q rising) and 197 ps (Q falling) for the drawn DFFRN_X1 against 152 and 162 ps for the kit flop. Its clock inverters are 0.42 and 0.64 um wide against the kit flop's 0.74 and 1.12 um, and its transmission gates are no wider than 0.64 um. That saves energy and costs speed, but we have not measured how much of the gap in clock-to-Q each part makes.
+RSTSYNC_X1 leaks 431.4, 588.6 and 616.2 pW with Q low and RN low, Q low and RN high, and Q high; the tied kit pair leaks 790.1, 959.9 and 967.0 pW.
 
-The same script checks function on every netlist: Q follows D one edge later (two for SYNC2RN_X1), RN low clears Q with CLK held high and held low, and RSTSYNC_X1's Q rises on the second CLK edge after RN rises. `make test` runs it beside signoff's logic check, which judges the flops against their Verilog and Liberty.
+What the figures say:
+- **Energy.** Each of our cells stands below the kit's on this bench: 0.785 for DFFRN_X1 and 0.673 for SYNC2RN_X1 against the specification's bound of 1.0, and 0.617 for RSTSYNC_X1, which has no bound. signoff judges the first two as the rows dffrn_energy_vs_kit and sync2rn_energy_vs_kit at typ_1p20V_25C and gave the same figures.
+- **Where ours is above the kit's.** Our D pins take more charge: DFFRN_X1's D source delivers 2.86 fJ a cycle against the kit flop's 0.74 fJ. Its D drives a transmission gate into the master latch, and the source charges the latch node through it, while the kit flop's D drives only gates. SYNC2RN_X1's D source delivers 4.24 fJ against the kit pair's 0.74 fJ, for the same reason. Clock-to-Q is longer too: 223.9 ps (Q rising) and 196.7 ps (Q falling) for DFFRN_X1 against 152.3 and 162.1 ps for the kit flop on the same bench. DFFRN_X1's clock inverters are 0.42 and 0.64 um wide against the kit flop's 0.74 and 1.12 um, and its transmission gates are no wider than 0.64 um. That saves energy and costs speed; how much of the clock-to-Q gap each part makes has not been measured.
+- **Leakage.** Ours is lower in every state.
+
+Checks beside the figures, each from the same run:
+- **Kit flop.** Its supply energy with D held high is 21.88 fJ a cycle against the 21.9 fJ that the project was given for it, and the script fails beyond 5%. Its clock-to-Q on the bench is 152.3 and 162.1 ps against 173.5 and 169.5 ps in the kit's typical Liberty, read through liberty-parser at our ramp (0.03 ns from 20% to 80%) and 0.005 pF. The script fails beyond 25%. The Liberty's two values lie within 2.3% of each other, so this check cannot tell a swapped Q edge.
+- **Second simulation.** DFFRN_X1's CLK source delivers 2.746 fC on each rising edge, 2.288 fF at 1.2 V, against the rise_capacitance of 2.2748 fF that char/ wrote into our Liberty from its own decks. Its leakage in each of the six states lies within 3.2% of the Liberty's leakage_power for the same `when` (D0 Q0 RN1 is the furthest, 279.2 against 288.4 pW). The script fails beyond 5%.
+- **Hand check of each edge.** Beside each clock edge of DFFRN_X1 and the kit flop with D held stands C V^2 of the nets that rise from below 10% to above 90% of VDD at that edge, read from the held deck one cycle into the count. C counts the extracted wiring capacitors on the net, gate Cox W L with the overlap on both sides, and drain and source junctions from ad, pd, as and ps. The kit's typical toxo, toxovo, lov, cjorbot and cjorsti are typed into the script, and tests/test_energy.py reads them back from the kit's model files. The nets found are CLK and clkp at DFFRN_X1's rising edge and clkn at its falling one; for the kit flop they are CLK and clkpos, then clkneg.
+
+| edge | simulated (fJ) | C V^2 by hand (fJ) | hand over simulated |
+| --- | --- | --- | --- |
+| DFFRN_X1 rising | 9.98 | 17.06 | 1.71 |
+| DFFRN_X1 falling | 10.81 | 16.81 | 1.55 |
+| sg13g2_dfrbpq_1 rising | 13.63 | 20.08 | 1.47 |
+| sg13g2_dfrbpq_1 falling | 13.03 | 20.24 | 1.55 |
+
+Three of the four edges miss the factor of 1.5 that pytest holds, so `request:figure:energy_per_edge` stays in signoff/pending with these figures. The hand value is too high because gate Cox W L counts the whole channel charge at VDD. DFFRN_X1's CLK pin shows it without the other nets: its source delivers 2.29 fF worth of charge against 3.49 fF by hand, of which 0.56 fF is wiring. Neither a swapped edge nor a halved capacitance is caught reliably. Both flops' edges lie within 8% of each other, and half of the high hand value lands nearer the simulation. tests/test_energy.py keeps those cases in as strict expected failures: all four halved cases, and the kit flop's rising edge against its falling edge's hand value.
+
+The sizing bench that stood here before, benches/flop_energy_schematic.py, is gone with its schematic rows. It ran the flops' CDL, and that served only before they were drawn. Its function deck (reset with CLK held high and low) is left to signoff's logic check, which runs every flop through its Verilog and Liberty.
 
 TAP, FILL1 and FILL2 have no logic. They take the bench benches/tie_leakage.sp, supply current with the ring tied, at most 1 pA at each corner. Their extracted netlists hold no device (the ties are wires and the well junction is not extracted), so the bench reads 0 pA.
 
@@ -398,16 +434,16 @@ The times run from the launching CLK pin, and each net is named by its driver. n
 
 ## Build and test
 
-    make          # venv, GDS, LEF, tracks, extraction, Liberty and Verilog, the front end's place and route, its gate-level test
-    make test     # pytest, our ring and pin-access checks, the flop sizing bench, then signoff on both configurations
+    make          # venv, GDS, LEF, tracks, extraction, Liberty and Verilog, the flop energy bench, the front end's place and route, its gate-level test
+    make test     # pytest, our ring and pin-access checks, then signoff on both configurations
 
-`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks), `make characterisation` (extraction, Liberty, Verilog), `make cost` (the characteriser at slow_1p08V_125C and fast_1p32V_m40C for their counts, without Liberty), `make block` (the platform, the SDC and the flow) and `make gls` (the gate-level test with SDF and the critical path in ngspice), and .ci/run times the five as separate stages. `make test` ends with `signoff run signoff/dds11t.toml` and then `signoff run signoff/dds_front.toml`. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, `make flops` DFFRN_X1 with the kit's flop, and `make gates` the gates and the tie with their kit neighbours. `make rules` regenerates tech/rules.toml from the kit. On 2026-12-20 .ci/run took 510 s on a fresh clone with 8 cores (library 24 s, characterisation 200 s, test 286 s) and 1211 s with its processes confined to 2 cores by taskset (24, 744 and 443 s). After the LEF gained its antenna areas it took 584 s on 8 cores (30, 225 and 329 s) and 1483 s on 2 cores (36, 864 and 583 s). After the ring rule gained its implant categories it took 747 s on 8 cores (39, 298 and 410 s) and 1888 s on 2 cores (43, 1111 and 734 s). With the front end it took 1019 s on 8 cores (library 46 s, characterisation 323 s, block 83 s, test 567 s) and 2572 s on 2 cores (47, 1322, 115 and 1088 s), and 77 CPU-minutes on either. With the gate-level test it took 1018 s on 8 cores (library 48 s, characterisation 347 s, block 78 s, gls 10 s, test 535 s) and 2474 s on 2 cores (41, 1313, 98, 12 and 1010 s) on 2026-12-21. With the cut characteriser and its two further corners it took 795 s on 8 cores (library 27 s, characterisation 145 s, corners 246 s, block 51 s, gls 6 s, test 320 s) and 72 CPU-minutes, and 2221 s confined to 2 cores (24, 528, 965, 59, 7 and 638 s) and 71 CPU-minutes, on a fresh clone of commit 522c598 on 2026-12-21. The plan allows 60 minutes.
+`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks), `make characterisation` (extraction, Liberty, Verilog), `make cost` (the characteriser at slow_1p08V_125C and fast_1p32V_m40C for their counts, without Liberty), `make energy` (the flop energy bench and benches/energy.sp), `make block` (the platform, the SDC and the flow) and `make gls` (the gate-level test with SDF and the critical path in ngspice), and .ci/run times the six as separate stages. `make test` ends with `signoff run signoff/dds11t.toml` and then `signoff run signoff/dds_front.toml`. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, `make flops` DFFRN_X1 with the kit's flop, and `make gates` the gates and the tie with their kit neighbours. `make rules` regenerates tech/rules.toml from the kit. On 2026-12-20 .ci/run took 510 s on a fresh clone with 8 cores (library 24 s, characterisation 200 s, test 286 s) and 1211 s with its processes confined to 2 cores by taskset (24, 744 and 443 s). After the LEF gained its antenna areas it took 584 s on 8 cores (30, 225 and 329 s) and 1483 s on 2 cores (36, 864 and 583 s). After the ring rule gained its implant categories it took 747 s on 8 cores (39, 298 and 410 s) and 1888 s on 2 cores (43, 1111 and 734 s). With the front end it took 1019 s on 8 cores (library 46 s, characterisation 323 s, block 83 s, test 567 s) and 2572 s on 2 cores (47, 1322, 115 and 1088 s), and 77 CPU-minutes on either. With the gate-level test it took 1018 s on 8 cores (library 48 s, characterisation 347 s, block 78 s, gls 10 s, test 535 s) and 2474 s on 2 cores (41, 1313, 98, 12 and 1010 s) on 2026-12-21. With the cut characteriser and its two further corners it took 795 s on 8 cores (library 27 s, characterisation 145 s, corners 246 s, block 51 s, gls 6 s, test 320 s) and 72 CPU-minutes, and 2221 s confined to 2 cores (24, 528, 965, 59, 7 and 638 s) and 71 CPU-minutes, on a fresh clone of commit 522c598 on 2026-12-21. The plan allows 60 minutes.
 
 The sign-off tool is `signoff`, which this project needs on the machine. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every item not met yet and every cell, figure and fault of the request not built yet. No release is cut while signoff/pending holds a row.
 
 signoff/dds11t.limits.toml and signoff/dds_front.limits.toml are the specification's part and are locked. They are copied from the shared lock and never edited.
 
-Other tools used: KLayout (the kit's DRC and our ring check rules/ring.drc), OpenROAD (our pin-access check) with the technology LEF of the ORFS ihp-sg13g2 platform in $FLOW_HOME, Magic, Netgen and ngspice through signoff, ngspice for the characteriser, OpenSTA (sta), Yosys, Icarus Verilog and Verilator in the Liberty and Verilog tests and `make adder`, Python 3.11 with gdstk, numpy, pytest and liberty-parser in build/venv. .ci/run installs the Debian packages that are missing and runs `make library`, `make characterisation`, `make cost`, `make block`, `make gls` and `make test`. The flow is OpenROAD-flow-scripts in $FLOW_HOME.
+Other tools used: KLayout (the kit's DRC and our ring check rules/ring.drc), OpenROAD (our pin-access check) with the technology LEF of the ORFS ihp-sg13g2 platform in $FLOW_HOME, Magic, Netgen and ngspice through signoff, ngspice for the characteriser, OpenSTA (sta), Yosys, Icarus Verilog and Verilator in the Liberty and Verilog tests and `make adder`, Python 3.11 with gdstk, numpy, pytest and liberty-parser in build/venv. .ci/run installs the Debian packages that are missing and runs `make library`, `make characterisation`, `make cost`, `make energy`, `make block`, `make gls` and `make test`. The flow is OpenROAD-flow-scripts in $FLOW_HOME.
 
 ## Views
 
