@@ -95,7 +95,7 @@ Findings of the design review
        against its hand value. Three of the four edges stand beyond the
        factor of 1.5. A swapped edge is caught on three of four, and a halved
        capacitance on none, since the hand value runs 1.5 to 1.7 times the
-       simulation and the two edges of each flop lie within 8% of each other.
+       simulation and the two edges of each flop lie within 8.3% of each other.
        These are listed misses, and ``request:figure:energy_per_edge`` stays
        in ``signoff/pending``.
    * - O5 The held word is stable just over two periods, not three

@@ -285,7 +285,7 @@ What the figures say:
 Checks beside the figures, each from the same run:
 - **Kit flop.** Its supply energy with D held high is 21.88 fJ a cycle against the 21.9 fJ that the project was given for it, and the script fails beyond 5%. Its clock-to-Q on the bench is 152.3 and 162.1 ps against 173.5 and 169.5 ps in the kit's typical Liberty, read through liberty-parser at our ramp (0.03 ns from 20% to 80%) and 0.005 pF. The script fails beyond 25%. The Liberty's two values lie within 2.3% of each other, so this check cannot tell a swapped Q edge.
 - **Second simulation.** DFFRN_X1's CLK source delivers 2.746 fC on each rising edge, 2.288 fF at 1.2 V, against the rise_capacitance of 2.2748 fF that char/ wrote into our Liberty from its own decks. Its leakage in each of the six states lies within 3.2% of the Liberty's leakage_power for the same `when` (D0 Q0 RN1 is the furthest, 279.2 against 288.4 pW). The script fails beyond 5%.
-- **Hand check of each edge.** Beside each clock edge of DFFRN_X1 and the kit flop with D held stands C V^2 of the nets that rise from below 10% to above 90% of VDD at that edge, read from the held deck one cycle into the count. C counts the extracted wiring capacitors on the net, gate Cox W L with the overlap on both sides, and drain and source junctions from ad, pd, as and ps. The kit's typical toxo, toxovo, lov, cjorbot and cjorsti are typed into the script, and tests/test_energy.py reads them back from the kit's model files. The nets found are CLK and clkp at DFFRN_X1's rising edge and clkn at its falling one; for the kit flop they are CLK and clkpos, then clkneg.
+- **Hand check of each edge.** Beside each clock edge of DFFRN_X1 and the kit flop with D held stands C V^2 of the nets that rise from below 10% to above 90% of VDD at that edge, read from the held deck around the rising CLK edge at 20.5 ns and the falling one after it. C counts the extracted wiring capacitors on the net, gate Cox W L with the overlap on both sides, and drain and source junctions from ad, pd, as and ps. The kit's typical toxo, toxovo, lov, cjorbot and cjorsti are typed into the script, and tests/test_energy.py reads them back from the kit's model files. The nets found are CLK and clkp at DFFRN_X1's rising edge and clkn at its falling one; for the kit flop they are CLK and clkpos, then clkneg.
 
 | edge | simulated (fJ) | C V^2 by hand (fJ) | hand over simulated |
 | --- | --- | --- | --- |
@@ -294,7 +294,9 @@ Checks beside the figures, each from the same run:
 | sg13g2_dfrbpq_1 rising | 13.63 | 20.08 | 1.47 |
 | sg13g2_dfrbpq_1 falling | 13.03 | 20.24 | 1.55 |
 
-Three of the four edges miss the factor of 1.5 that pytest holds, so `request:figure:energy_per_edge` stays in signoff/pending with these figures. The hand value is too high because gate Cox W L counts the whole channel charge at VDD. DFFRN_X1's CLK pin shows it without the other nets: its source delivers 2.29 fF worth of charge against 3.49 fF by hand, of which 0.56 fF is wiring. Neither a swapped edge nor a halved capacitance is caught reliably. Both flops' edges lie within 8% of each other, and half of the high hand value lands nearer the simulation. tests/test_energy.py keeps those cases in as strict expected failures: all four halved cases, and the kit flop's rising edge against its falling edge's hand value.
+Three of the four edges miss the factor of 1.5 that pytest holds, so `request:figure:energy_per_edge` stays in signoff/pending with these figures. Gate Cox W L is what stands too high. DFFRN_X1's CLK net holds only gates and wiring, and its source delivers 2.29 fF worth of charge against 3.49 fF by hand, of which 0.56 fF is wiring, so its gates take 0.59 of Cox W L with overlap. A halved capacitance is caught on no edge, since half of the high hand value lands nearer the simulation. A swapped edge is caught on three of the four only because those hand values are already too high. The kit flop's rising edge against its falling edge's hand value passes, since each flop's two edges lie within 8.3% of each other. tests/test_energy.py keeps those cases in as strict expected failures: all four halved cases, and the kit flop's rising edge against its falling edge's hand value.
+
+**Cost.** `make energy` is 13 counted runs with 134,568 transient iterations, a count of 12,119,177 as the characteriser counts (transistors times iterations plus 330 a netlist load). The plan gives energy benches 3 CPU-minutes. Its ngspice runs took 79.3 CPU-seconds in .ci/run on 8 cores and 62.4 on 2 cores, on fresh clones of commit d747d4d on 2026-12-21. The stage, with the GDS and the four extractions, took 39 s on 8 cores and 45 s on 2 cores.
 
 The sizing bench that stood here before, benches/flop_energy_schematic.py, is gone with its schematic rows. It ran the flops' CDL, and that served only before they were drawn. Its function deck (reset with CLK held high and low) is left to signoff's logic check, which runs every flop through its Verilog and Liberty.
 
@@ -437,7 +439,7 @@ The times run from the launching CLK pin, and each net is named by its driver. n
     make          # venv, GDS, LEF, tracks, extraction, Liberty and Verilog, the flop energy bench, the front end's place and route, its gate-level test
     make test     # pytest, our ring and pin-access checks, then signoff on both configurations
 
-`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks), `make characterisation` (extraction, Liberty, Verilog), `make cost` (the characteriser at slow_1p08V_125C and fast_1p32V_m40C for their counts, without Liberty), `make energy` (the flop energy bench and benches/energy.sp), `make block` (the platform, the SDC and the flow) and `make gls` (the gate-level test with SDF and the critical path in ngspice), and .ci/run times the six as separate stages. `make test` ends with `signoff run signoff/dds11t.toml` and then `signoff run signoff/dds_front.toml`. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, `make flops` DFFRN_X1 with the kit's flop, and `make gates` the gates and the tie with their kit neighbours. `make rules` regenerates tech/rules.toml from the kit. On 2026-12-20 .ci/run took 510 s on a fresh clone with 8 cores (library 24 s, characterisation 200 s, test 286 s) and 1211 s with its processes confined to 2 cores by taskset (24, 744 and 443 s). After the LEF gained its antenna areas it took 584 s on 8 cores (30, 225 and 329 s) and 1483 s on 2 cores (36, 864 and 583 s). After the ring rule gained its implant categories it took 747 s on 8 cores (39, 298 and 410 s) and 1888 s on 2 cores (43, 1111 and 734 s). With the front end it took 1019 s on 8 cores (library 46 s, characterisation 323 s, block 83 s, test 567 s) and 2572 s on 2 cores (47, 1322, 115 and 1088 s), and 77 CPU-minutes on either. With the gate-level test it took 1018 s on 8 cores (library 48 s, characterisation 347 s, block 78 s, gls 10 s, test 535 s) and 2474 s on 2 cores (41, 1313, 98, 12 and 1010 s) on 2026-12-21. With the cut characteriser and its two further corners it took 795 s on 8 cores (library 27 s, characterisation 145 s, corners 246 s, block 51 s, gls 6 s, test 320 s) and 72 CPU-minutes, and 2221 s confined to 2 cores (24, 528, 965, 59, 7 and 638 s) and 71 CPU-minutes, on a fresh clone of commit 522c598 on 2026-12-21. The plan allows 60 minutes.
+`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks), `make characterisation` (extraction, Liberty, Verilog), `make cost` (the characteriser at slow_1p08V_125C and fast_1p32V_m40C for their counts, without Liberty), `make energy` (the flop energy bench and benches/energy.sp), `make block` (the platform, the SDC and the flow) and `make gls` (the gate-level test with SDF and the critical path in ngspice), and .ci/run times the six as separate stages. `make test` ends with `signoff run signoff/dds11t.toml` and then `signoff run signoff/dds_front.toml`. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, `make flops` DFFRN_X1 with the kit's flop, and `make gates` the gates and the tie with their kit neighbours. `make rules` regenerates tech/rules.toml from the kit. On 2026-12-20 .ci/run took 510 s on a fresh clone with 8 cores (library 24 s, characterisation 200 s, test 286 s) and 1211 s with its processes confined to 2 cores by taskset (24, 744 and 443 s). After the LEF gained its antenna areas it took 584 s on 8 cores (30, 225 and 329 s) and 1483 s on 2 cores (36, 864 and 583 s). After the ring rule gained its implant categories it took 747 s on 8 cores (39, 298 and 410 s) and 1888 s on 2 cores (43, 1111 and 734 s). With the front end it took 1019 s on 8 cores (library 46 s, characterisation 323 s, block 83 s, test 567 s) and 2572 s on 2 cores (47, 1322, 115 and 1088 s), and 77 CPU-minutes on either. With the gate-level test it took 1018 s on 8 cores (library 48 s, characterisation 347 s, block 78 s, gls 10 s, test 535 s) and 2474 s on 2 cores (41, 1313, 98, 12 and 1010 s) on 2026-12-21. With the cut characteriser and its two further corners it took 795 s on 8 cores (library 27 s, characterisation 145 s, corners 246 s, block 51 s, gls 6 s, test 320 s) and 72 CPU-minutes, and 2221 s confined to 2 cores (24, 528, 965, 59, 7 and 638 s) and 71 CPU-minutes, on a fresh clone of commit 522c598 on 2026-12-21. With the flop energy bench it took 853 s on 8 cores (library 23 s, characterisation 129 s, corners 267 s, energy 39 s, block 50 s, gls 7 s, test 338 s) and 2195 s confined to 2 cores (29, 552, 993, 45, 54, 8 and 514 s), on fresh clones of commit d747d4d on 2026-12-21. The plan allows 60 minutes.
 
 The sign-off tool is `signoff`, which this project needs on the machine. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every item not met yet and every cell, figure and fault of the request not built yet. No release is cut while signoff/pending holds a row.
 
