@@ -104,25 +104,29 @@ class Config:
     to Q, 0 where D is tied high inside; stages are the flops that Q settles through."""
     tag: str
     label: str
-    cells: tuple                   # netlists it instantiates
     latency: int
     stages: int
-    hand: bool = False             # hand-checked per edge
-    instances: tuple = ()          # (instance suffix, cell) of each flop, in order from D to Q
+    hand: bool                     # hand-checked per edge
+    instances: tuple               # (instance suffix, cell) of each flop, in order from D to Q
+
+    @property
+    def cells(self):
+        """The netlists it includes."""
+        return tuple(sorted({cell for _, cell in self.instances}))
 
 
 def flop(cell):
     return (("", cell),)
 
 
+PAIR = (("a", KIT_CELL), ("b", KIT_CELL))
 CONFIGS = {
-    "dffrn": Config("dffrn", "DFFRN_X1", ("DFFRN_X1",), 1, 1, True, flop("DFFRN_X1")),
-    "kit_x1": Config("kit_x1", KIT_CELL, (KIT_CELL,), 1, 1, True, flop(KIT_CELL)),
-    "sync2rn": Config("sync2rn", "SYNC2RN_X1", ("SYNC2RN_X1",), 2, 2, False, flop("SYNC2RN_X1")),
-    "kit_x2": Config("kit_x2", f"2 x {KIT_CELL}", (KIT_CELL,), 2, 2, False, (("a", KIT_CELL), ("b", KIT_CELL))),
-    "rstsync": Config("rstsync", "RSTSYNC_X1", ("RSTSYNC_X1",), 0, 2, False, flop("RSTSYNC_X1")),
-    "kit_x2_tied": Config("kit_x2_tied", f"2 x {KIT_CELL}, first D tied high", (KIT_CELL,), 0, 2, False,
-                          (("a", KIT_CELL), ("b", KIT_CELL))),
+    "dffrn": Config("dffrn", "DFFRN_X1", 1, 1, True, flop("DFFRN_X1")),
+    "kit_x1": Config("kit_x1", KIT_CELL, 1, 1, True, flop(KIT_CELL)),
+    "sync2rn": Config("sync2rn", "SYNC2RN_X1", 2, 2, False, flop("SYNC2RN_X1")),
+    "kit_x2": Config("kit_x2", f"2 x {KIT_CELL}", 2, 2, False, PAIR),
+    "rstsync": Config("rstsync", "RSTSYNC_X1", 0, 2, False, flop("RSTSYNC_X1")),
+    "kit_x2_tied": Config("kit_x2_tied", f"2 x {KIT_CELL}, first D tied high", 0, 2, False, PAIR),
 }
 
 # figure name, ours, the kit's; the specification bounds the first two, and RSTSYNC_X1's is a figure alone

@@ -1,6 +1,6 @@
 """The ngspice runner that char/, benches/ and tests/ share: the kit's paths and models, the ngspice
 command, one run folder a worker and the pool that feeds them, batch and pipe-mode runs, ngspice's
-own counts of each run, and the reading of measures."""
+own counts of each run, the reading of measures, and `signoff extract` with the reading of its netlists."""
 import concurrent.futures
 import os
 import re
