@@ -5,6 +5,7 @@ FLOW_HOME ?= /opt/orfs/flow
 TECH_LEF ?= $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
 PDK_ROOT ?= /opt/pdk
 KIT_LIB ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+KIT_LYP ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 CELLS := XOR2_X1 FA_X1 DFFRN_X1 SYNC2RN_X1 RSTSYNC_X1 NAND2_X1 MUX2_X1 INV_X1 INV_X4 BUF_X4 TIEHILO TAP FILL1 FILL2
 LEF_CLASS_XOR2_X1 := CORE
@@ -26,12 +27,12 @@ LEF_CLASS_FILL2 := CORE SPACER
 CHAR_CELLS := XOR2_X1 FA_X1 DFFRN_X1 SYNC2RN_X1 RSTSYNC_X1 NAND2_X1 MUX2_X1 INV_X1 INV_X4 BUF_X4 TIEHILO
 CORNER := typ_1p20V_25C
 
-.PHONY: all library characterisation cost rules gds lef tracks extract lib verilog ring access energy adder flops gates test pytest signoff views clean \
+.PHONY: all library characterisation cost rules gds lef tracks svg extract lib verilog ring access energy gatebench datasheet datasheet-check adder flops gates test pytest signoff views clean \
     platform sdc block gls
 
-all: library characterisation cost energy block gls
+all: library characterisation cost energy gatebench block gls
 
-library: gds lef tracks
+library: gds lef tracks svg
 
 # The stamp is the requirements file that the venv was made from.
 $(VENV)/requirements.txt: requirements.txt
@@ -54,6 +55,9 @@ lef: gds
 tracks: $(SETUP)
 	$(PYTHON) -m layout.tracks -o build/tech/make_tracks.tcl
 
+svg: gds
+	$(PYTHON) -m layout.svg --lyp $(KIT_LYP) -o build/svg $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
+
 characterisation: lib verilog
 
 extract: gds
@@ -75,9 +79,11 @@ verilog: lib
 	$(PYTHON) -m char.verilog --lib build/lib/dds11t_$(CORNER).lib --out build/verilog $(CHAR_CELLS)
 
 # committed views, refreshed by hand after `make` when a layout, the template or a cell changes
-views: lef tracks
+views: lef tracks svg
 	cp build/lef/*.lef lef/
 	cp build/tech/make_tracks.tcl tech/make_tracks.tcl
+	mkdir -p doc/cells
+	cp build/svg/*.svg doc/cells/
 	mkdir -p lib verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
@@ -93,6 +99,19 @@ access: $(SETUP)
 # build/energy/energy.json and benches/energy.sp, the deck that signoff runs as the bench named energy
 energy: gds
 	$(PYTHON) benches/energy.py
+
+# each gate and the tie beside its kit neighbour, all extracted by signoff extract, on one deck;
+# writes build/gatebench/gatebench.json
+gatebench: gds adder
+	$(PYTHON) benches/gate_bench.py
+
+# doc/datasheet.md from the results of make energy and make gatebench, the committed Liberty and LEF
+# and the kit's; datasheet-check holds the committed page to them
+datasheet: $(SETUP)
+	$(PYTHON) doc/datasheet_page.py
+
+datasheet-check: $(SETUP)
+	$(PYTHON) rules/datasheet.py
 
 # FA_X1 from the committed Liberty against ABC's mapping of one adder bit onto the kit's cells,
 # CI to CO at one input slew and output load
@@ -161,8 +180,8 @@ signoff: library
 	signoff run signoff/dds11t.toml
 	signoff run signoff/dds_front.toml
 
-test: pytest ring access signoff
+test: pytest ring access datasheet-check signoff
 
 clean:
-	rm -rf build/gds build/lef build/tech build/ring build/pin_access build/energy build/signoff \
+	rm -rf build/gds build/lef build/tech build/svg build/ring build/pin_access build/energy build/gatebench build/adder build/signoff \
 	    build/extracted build/char build/lib build/verilog build/platform build/block build/gls

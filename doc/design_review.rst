@@ -387,7 +387,9 @@ Icarus 13.
      - high
      - Areas come from each cell's LEF SIZE, and neither the datasheet nor
        its check reads ``build/signoff/``.
-     - signoff's faults check on datasheet_tau_doubled (not built yet).
+     - ``tests/test_datasheet.py`` runs the check on a copy of the project
+       with no ``build/signoff/``. signoff's faults check on
+       datasheet_tau_doubled is not built yet.
    * - S5 The shared energy definition cannot match Liberty's
      - At 0.0966 ns and 0.0234 pF our Liberty gives INV_X1 4.09 fJ rising
        and -0.28 fJ falling. The energy bench's definition adds the load's
@@ -395,7 +397,10 @@ Icarus 13.
      - medium
      - The datasheet states each column's definition and gives gates
        Liberty's definition and the cycle's energy.
-     - The datasheet's second-simulation test (not built yet).
+     - ``benches/gate_bench.py`` computes Liberty's definition from its own
+       run, and ``tests/test_gate_bench.py`` holds INV_X1's delay within 5%
+       and its cycle energy within 10% of our Liberty, run by
+       ``make gatebench``.
 
 Findings of the review of the characteriser's cost and the corners
 ------------------------------------------------------------------

@@ -302,6 +302,50 @@ The sizing bench that stood here before, benches/flop_energy_schematic.py, is go
 
 TAP, FILL1 and FILL2 have no logic. They take the bench benches/tie_leakage.sp, supply current with the ring tied, at most 1 pA at each corner. Their extracted netlists hold no device (the ties are wires and the well junction is not extracted), so the bench reads 0 pA.
 
+## Datasheet
+
+doc/datasheet.md is the library's datasheet: one table of every cell beside its nearest kit cell, with its picture, area, input capacitance, delay, energy, leakage, setup and hold, each figure as ours, the kit's and their ratio, then the leakage of each state, what the ring costs in area, and the synchronisers' tau and T_W. `make datasheet` writes it with doc/datasheet_page.py from the build's results, and the page says so. Every column states its definition and names the run that made it.
+
+| figure | gates and the tie | flops |
+| --- | --- | --- |
+| area | LEF SIZE, ours and the kit's | LEF SIZE |
+| input capacitance | the gate bench | the flop energy bench, CLK |
+| delay | the gate bench | clock-to-Q from the Liberty |
+| energy | the gate bench, Liberty's definition | the flop energy bench, with the source charge |
+| leakage | the gate bench, each input state | the flop energy bench, each state of D, Q and RN |
+| setup and hold | none | the Liberty |
+
+The kit neighbours are those of the cell table above. FA_X1 stands beside the kit's adder bit, ABC's mapping from `make adder` (two sg13g2_xor2_1, sg13g2_and2_1 and sg13g2_a21o_1), and the two-stage cells beside two sg13g2_dfrbpq_1 as on the flop energy bench. TAP has no kit neighbour, and FILL1, FILL2 and TAP have area only. Neither the page nor its check reads build/signoff/, which signoff empties when a run starts.
+
+### Gate bench
+
+benches/gate_bench.py (`make gatebench`) runs each gate and the tie beside its kit neighbour. All are extracted at build time by `signoff extract`, the kit adder bit's four kit cells too, and the bench writes the adder bit as a subcircuit of them from build/adder/kit_adder.v. Each pair runs two decks on the shared runner at typ_1p20V_25C:
+
+- The transient deck holds our cell and the kit cell, each on its own supply, with the same input source and the same 0.0234 pF load behind a 0 V source. One input pin rises and, 2 ns later, falls with a 0.0966 ns slew (20% to 80%), while the other inputs hold the levels that let it through (B high for NAND2_X1, B low for XOR2_X1, A1 and S low for MUX2_X1, A high and B low for FA_X1's CI to CO). Each edge's window is 2 ns, and the output must lie within 0.1% of VDD of its rail when the window closes.
+- The leakage deck holds one instance for each input state at the operating point. A state's leakage is the power that the supply and the inputs held high deliver. TIEHILO's outputs must be at their rails.
+
+The delay runs from 50% to 50%. The energy of each output edge is Liberty's: VDD times the supply's charge, less the load's charge where the output rises, less the leakage of the state after the edge over the window. The input capacitance is the mean of the input source's charge on its two edges over VDD. The bench writes build/gatebench/gatebench.json and stops, naming the cell and the deck, on an ngspice error, a failed measure, a missing or stale netlist, an output that does not reach its rail, or a cycle energy that is not positive.
+
+**Second simulation.** INV_X1 on the bench is held against lib/dds11t_typ_1p20V_25C.lib, which char/ made from its own decks, at the same grid point. From `make gatebench` on 2026-12-21 (ngspice-45):
+
+| figure | bench | Liberty | bound |
+| --- | --- | --- | --- |
+| cell_rise (ps) | 116.15 | 116.07 | 5% |
+| cell_fall (ps) | 103.59 | 103.36 | 5% |
+| energy a cycle, rise_power plus fall_power (fJ) | 3.833 | 3.810 | 10% |
+| input capacitance (fF) | 3.2506 | 3.2358 | 5% |
+| leakage, A low and A high (pW) | 37.48, 78.51 | 37.481, 78.514 | 5% |
+
+The bench fails on any of these, and tests/test_gate_bench.py holds them with cases just inside and just past each bound in both directions, swapped edges and states, and a missing or garbled Liberty. The kit's sg13g2_inv_1 on the same bench lies 9% and 13% below the kit Liberty's delays, 2% above its energy, 8% above its input capacitance and 5% and 14% below its leakage. The kit Liberty was not made from this extraction, so the test holds the kit cell within 25% of it, which catches a wrong pin map or a factor of 2 but not a swapped edge.
+
+**Cost.** `make gatebench` is 15 counted runs with 31,242 transient iterations, a count of 1,072,170, and its ngspice runs took 13 CPU-seconds on 8 cores on 2026-12-21.
+
+### The check
+
+rules/datasheet.py (`make datasheet-check`, part of `make test`) holds the committed page to the build's results. It writes the page that the results give and compares the two cell by cell in every table and line by line in the prose. Every figure must lie within 2% of the build's, and all other text must be the same. It fails when a figure is missing, does not parse or is off, when a row is missing or added, when a cell of the library has no row or no picture, when the page names a pending row that signoff/pending does not hold, and when a results file is missing or garbled. tests/test_datasheet.py takes a figure 1.9% and 2.1% off in both directions, in a table and in the prose, and removes a row, adds one, garbles numbers, and runs the check on a copy of the project without build/signoff/ and without each results file.
+
+The synchroniser rows give tau and T_W as not measured yet, each under its pending row, until the synchroniser study fills them.
+
 ## Front end
 
 block/rtl/dds_front.v is the DDS front end that the library exists for. In the configuration domain cfg_load takes cfg_fcw and cfg_mode into holding registers and toggles a flag. The flag enters the clk domain through SYNC2RN_X1, and a DFFRN_X1 and an XOR2_X1 turn its edge into a one-cycle load, which takes the held word into the fcw register through MUX2_X1 enables. The accumulator has three stages (bits 3..0, bits 7..4 and bit 8), each with a registered carry from the stage below. The word is skewed in and the phase deskewed out, so each output word is one coherent phase, and triangle = phase[7:0] ^ {8{phase[8]}} is registered. Bit 8 drives the eight fold XORs through an INV_X1 and INV_X4 pair instantiated by name. mode follows the fcw register through four stages, so it changes with the first triangle word of the new increment. Each domain has its own RSTSYNC_X1, and every register has the asynchronous clear.
@@ -436,16 +480,16 @@ The times run from the launching CLK pin, and each net is named by its driver. n
 
 ## Build and test
 
-    make          # venv, GDS, LEF, tracks, extraction, Liberty and Verilog, the flop energy bench, the front end's place and route, its gate-level test
-    make test     # pytest, our ring and pin-access checks, then signoff on both configurations
+    make          # venv, GDS, LEF, tracks, pictures, extraction, Liberty and Verilog, the flop energy bench, the gate bench, the front end's place and route, its gate-level test
+    make test     # pytest, our ring, pin-access and datasheet checks, then signoff on both configurations
 
-`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks), `make characterisation` (extraction, Liberty, Verilog), `make cost` (the characteriser at slow_1p08V_125C and fast_1p32V_m40C for their counts, without Liberty), `make energy` (the flop energy bench and benches/energy.sp), `make block` (the platform, the SDC and the flow) and `make gls` (the gate-level test with SDF and the critical path in ngspice), and .ci/run times the six as separate stages. `make test` ends with `signoff run signoff/dds11t.toml` and then `signoff run signoff/dds_front.toml`. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, `make flops` DFFRN_X1 with the kit's flop, and `make gates` the gates and the tie with their kit neighbours. `make rules` regenerates tech/rules.toml from the kit. On 2026-12-20 .ci/run took 510 s on a fresh clone with 8 cores (library 24 s, characterisation 200 s, test 286 s) and 1211 s with its processes confined to 2 cores by taskset (24, 744 and 443 s). After the LEF gained its antenna areas it took 584 s on 8 cores (30, 225 and 329 s) and 1483 s on 2 cores (36, 864 and 583 s). After the ring rule gained its implant categories it took 747 s on 8 cores (39, 298 and 410 s) and 1888 s on 2 cores (43, 1111 and 734 s). With the front end it took 1019 s on 8 cores (library 46 s, characterisation 323 s, block 83 s, test 567 s) and 2572 s on 2 cores (47, 1322, 115 and 1088 s), and 77 CPU-minutes on either. With the gate-level test it took 1018 s on 8 cores (library 48 s, characterisation 347 s, block 78 s, gls 10 s, test 535 s) and 2474 s on 2 cores (41, 1313, 98, 12 and 1010 s) on 2026-12-21. With the cut characteriser and its two further corners it took 795 s on 8 cores (library 27 s, characterisation 145 s, corners 246 s, block 51 s, gls 6 s, test 320 s) and 72 CPU-minutes, and 2221 s confined to 2 cores (24, 528, 965, 59, 7 and 638 s) and 71 CPU-minutes, on a fresh clone of commit 522c598 on 2026-12-21. With the flop energy bench it took 853 s on 8 cores (library 23 s, characterisation 129 s, corners 267 s, energy 39 s, block 50 s, gls 7 s, test 338 s) and 2195 s confined to 2 cores (29, 552, 993, 45, 54, 8 and 514 s), on fresh clones of commit d747d4d on 2026-12-21. The plan allows 60 minutes.
+`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks, cell pictures), `make characterisation` (extraction, Liberty, Verilog), `make cost` (the characteriser at slow_1p08V_125C and fast_1p32V_m40C for their counts, without Liberty), `make energy` (the flop energy bench and benches/energy.sp), `make gatebench` (the gate bench), `make block` (the platform, the SDC and the flow) and `make gls` (the gate-level test with SDF and the critical path in ngspice), and .ci/run times the seven as separate stages. `make test` runs pytest, the ring, pin-access and datasheet checks, and ends with `signoff run signoff/dds11t.toml` and then `signoff run signoff/dds_front.toml`. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, cell pictures, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, `make flops` DFFRN_X1 with the kit's flop, and `make gates` the gates and the tie with their kit neighbours. `make datasheet` writes doc/datasheet.md from the results of `make energy` and `make gatebench`. `make rules` regenerates tech/rules.toml from the kit. On 2026-12-20 .ci/run took 510 s on a fresh clone with 8 cores (library 24 s, characterisation 200 s, test 286 s) and 1211 s with its processes confined to 2 cores by taskset (24, 744 and 443 s). After the LEF gained its antenna areas it took 584 s on 8 cores (30, 225 and 329 s) and 1483 s on 2 cores (36, 864 and 583 s). After the ring rule gained its implant categories it took 747 s on 8 cores (39, 298 and 410 s) and 1888 s on 2 cores (43, 1111 and 734 s). With the front end it took 1019 s on 8 cores (library 46 s, characterisation 323 s, block 83 s, test 567 s) and 2572 s on 2 cores (47, 1322, 115 and 1088 s), and 77 CPU-minutes on either. With the gate-level test it took 1018 s on 8 cores (library 48 s, characterisation 347 s, block 78 s, gls 10 s, test 535 s) and 2474 s on 2 cores (41, 1313, 98, 12 and 1010 s) on 2026-12-21. With the cut characteriser and its two further corners it took 795 s on 8 cores (library 27 s, characterisation 145 s, corners 246 s, block 51 s, gls 6 s, test 320 s) and 72 CPU-minutes, and 2221 s confined to 2 cores (24, 528, 965, 59, 7 and 638 s) and 71 CPU-minutes, on a fresh clone of commit 522c598 on 2026-12-21. With the flop energy bench it took 853 s on 8 cores (library 23 s, characterisation 129 s, corners 267 s, energy 39 s, block 50 s, gls 7 s, test 338 s) and 2195 s confined to 2 cores (29, 552, 993, 45, 54, 8 and 514 s), on fresh clones of commit d747d4d on 2026-12-21. The plan allows 60 minutes.
 
 The sign-off tool is `signoff`, which this project needs on the machine. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every item not met yet and every cell, figure and fault of the request not built yet. No release is cut while signoff/pending holds a row.
 
 signoff/dds11t.limits.toml and signoff/dds_front.limits.toml are the specification's part and are locked. They are copied from the shared lock and never edited.
 
-Other tools used: KLayout (the kit's DRC and our ring check rules/ring.drc), OpenROAD (our pin-access check) with the technology LEF of the ORFS ihp-sg13g2 platform in $FLOW_HOME, Magic, Netgen and ngspice through signoff, ngspice for the characteriser, OpenSTA (sta), Yosys, Icarus Verilog and Verilator in the Liberty and Verilog tests and `make adder`, Python 3.11 with gdstk, numpy, pytest and liberty-parser in build/venv. .ci/run installs the Debian packages that are missing and runs `make library`, `make characterisation`, `make cost`, `make energy`, `make block`, `make gls` and `make test`. The flow is OpenROAD-flow-scripts in $FLOW_HOME.
+Other tools used: KLayout (the kit's DRC and our ring check rules/ring.drc), OpenROAD (our pin-access check) with the technology LEF of the ORFS ihp-sg13g2 platform in $FLOW_HOME, Magic, Netgen and ngspice through signoff, ngspice for the characteriser, OpenSTA (sta), Yosys, Icarus Verilog and Verilator in the Liberty and Verilog tests and `make adder`, Python 3.11 with gdstk, numpy, pytest and liberty-parser in build/venv. .ci/run installs the Debian packages that are missing and runs `make library`, `make characterisation`, `make cost`, `make energy`, `make gatebench`, `make block`, `make gls` and `make test`. The flow is OpenROAD-flow-scripts in $FLOW_HOME.
 
 ## Views
 
@@ -476,6 +520,12 @@ Our figures (lef/ as `make lef` wrote it on 2026-12-20) beside the kit LEF's for
 lib/dds11t_typ_1p20V_25C.lib and verilog/CELL.v are generated by char/ (section Characterisation), and each says so in its opening lines.
 
 tech/make_tracks.tcl lays the template's routing grid for OpenROAD on Metal1 to Metal5 (x = 0.24 + k 0.48, y = k 0.42). layout/tracks.py generates it from tech/template.toml; the pin-access check reads it, and the block's platform copies it.
+
+### Cell pictures
+
+doc/cells/CELL.svg shows each cell as drawn. layout/svg.py writes it from build/gds/CELL.gds with gdstk's SVG writer, at 60 pixels to the um on a white background, in the fill and frame colours that the kit's KLayout layer properties (sg13g2.lyp) give each layer. Every layer is filled at half opacity so that the layers beneath it show. Wells and implants are drawn first, and a layer that the kit draws hollow, such as prBoundary, is drawn as an outline only. A picture holds the cell's own polygons, flattened, and no labels or text layers. A layer that the layer properties do not list stops the writer with its number.
+
+gdstk names each polygon by its memory address, so the writer removes these ids and a rebuild gives the same bytes. Signoff's rebuilt check compares doc/cells/ with build/svg/, and tests/test_cell_pictures.py requires each committed picture to equal one written afresh from build/gds.
 
 ## Pin access
 
