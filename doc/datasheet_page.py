@@ -340,7 +340,7 @@ def render(sheet):
         f"{OUR_LIBERTY} and the kit's from its typical Liberty (run: Liberty).",
         "- **energy** of a gate is Liberty's for each output edge at the same point: the supply's, less the "
         "load's C V^2 where the output rises, less leakage over the window, with no source charge (run: gate "
-        "bench). A falling edge alone can return charge, so the cycle is the figure to compare. Energy of a flop "
+        "bench). Only the arc's output is loaded, so FA_X1's S and the adder bit's s are open. A falling edge alone can return charge, so the cycle is the figure to compare. Energy of a flop "
         "is the flop energy bench's at 500 MHz with 5 fF on Q: each CLK edge with D held high, the rising one "
         "with the CLK source's charge, and the cycle with D changing every other cycle and the CLK and D "
         "sources' charge on their rising edges (run: flop energy bench).",

@@ -159,7 +159,7 @@ def main(argv=None):
     if failures:
         print(f"DATASHEET FAIL: {len(failures)} figures or rows differ from the build's results")
         return 1
-    print(f"DATASHEET PASS: {count} figures within {TOLERANCE:.0%} of the build's results")
+    print(f"DATASHEET PASS: {count} numbers within {TOLERANCE:.0%} of the build's results")
     return 0
 
 

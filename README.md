@@ -315,13 +315,13 @@ doc/datasheet.md is the library's datasheet: one table of every cell beside its 
 | leakage | the gate bench, each input state | the flop energy bench, each state of D, Q and RN |
 | setup and hold | none | the Liberty |
 
-The kit neighbours are those of the cell table above. FA_X1 stands beside the kit's adder bit, ABC's mapping from `make adder` (two sg13g2_xor2_1, sg13g2_and2_1 and sg13g2_a21o_1), and the two-stage cells beside two sg13g2_dfrbpq_1 as on the flop energy bench. TAP has no kit neighbour, and FILL1, FILL2 and TAP have area only. Neither the page nor its check reads build/signoff/, which signoff empties when a run starts.
+The kit neighbours are those of the cell table above. FA_X1 stands beside the kit's adder bit, ABC's mapping from `make adder` (two sg13g2_xor2_1, sg13g2_and2_1 and sg13g2_a21o_1), and the two-stage cells beside two sg13g2_dfrbpq_1 as on the flop energy bench. TAP has no kit neighbour, and FILL1, FILL2 and TAP have area only. Their leakage is measured by signoff's tie_leakage bench, whose report under build/signoff/ the page does not read. Neither the page nor its check reads build/signoff/, which signoff empties when a run starts.
 
 ### Gate bench
 
 benches/gate_bench.py (`make gatebench`) runs each gate and the tie beside its kit neighbour. All are extracted at build time by `signoff extract`, the kit adder bit's four kit cells too, and the bench writes the adder bit as a subcircuit of them from build/adder/kit_adder.v. Each pair runs two decks on the shared runner at typ_1p20V_25C:
 
-- The transient deck holds our cell and the kit cell, each on its own supply, with the same input source and the same 0.0234 pF load behind a 0 V source. One input pin rises and, 2 ns later, falls with a 0.0966 ns slew (20% to 80%), while the other inputs hold the levels that let it through (B high for NAND2_X1, B low for XOR2_X1, A1 and S low for MUX2_X1, A high and B low for FA_X1's CI to CO). Each edge's window is 2 ns, and the output must lie within 0.1% of VDD of its rail when the window closes.
+- The transient deck holds our cell and the kit cell, each on its own supply, with the same input source and the same 0.0234 pF load behind a 0 V source. One input pin rises and, 2 ns later, falls with a 0.0966 ns slew (20% to 80%), while the other inputs hold the levels that let it through (B high for NAND2_X1, B low for XOR2_X1, A1 and S low for MUX2_X1, A high and B low for FA_X1's CI to CO). Only the arc's output is loaded, so FA_X1's S and the adder bit's s are open, though they switch too. Each edge's window is 2 ns, and the output must lie within 0.1% of VDD of its rail when the window closes.
 - The leakage deck holds one instance for each input state at the operating point. A state's leakage is the power that the supply and the inputs held high deliver. TIEHILO's outputs must be at their rails.
 
 The delay runs from 50% to 50%. The energy of each output edge is Liberty's: VDD times the supply's charge, less the load's charge where the output rises, less the leakage of the state after the edge over the window. The input capacitance is the mean of the input source's charge on its two edges over VDD. The bench writes build/gatebench/gatebench.json and stops, naming the cell and the deck, on an ngspice error, a failed measure, a missing or stale netlist, an output that does not reach its rail, or a cycle energy that is not positive.

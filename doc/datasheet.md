@@ -28,7 +28,7 @@ The columns and the runs that made them:
 - **area** is the SIZE of each cell's LEF, lef/CELL.lef and the kit's sg13g2_stdcell.lef, summed over the kit cells that stand together (run: LEF).
 - **input** is the capacitance of the arc's input. For a gate it is the charge that the pin's source gives on its rising edge and takes back on its falling edge over VDD, the mean of the two, at 0.0966 ns and 0.0234 pF (run: gate bench). For a flop it is CLK's, the CLK source's charge on a rising edge over VDD with D held high (run: flop energy bench).
 - **delay** runs from 50% of the input to 50% of the output for each output edge. For a gate it is simulated at 0.0966 ns input slew (20% to 80%) and 0.0234 pF (run: gate bench). For a flop it is clock-to-Q from the Liberty at the same point, ours from lib/dds11t_typ_1p20V_25C.lib and the kit's from its typical Liberty (run: Liberty).
-- **energy** of a gate is Liberty's for each output edge at the same point: the supply's, less the load's C V^2 where the output rises, less leakage over the window, with no source charge (run: gate bench). A falling edge alone can return charge, so the cycle is the figure to compare. Energy of a flop is the flop energy bench's at 500 MHz with 5 fF on Q: each CLK edge with D held high, the rising one with the CLK source's charge, and the cycle with D changing every other cycle and the CLK and D sources' charge on their rising edges (run: flop energy bench).
+- **energy** of a gate is Liberty's for each output edge at the same point: the supply's, less the load's C V^2 where the output rises, less leakage over the window, with no source charge (run: gate bench). Only the arc's output is loaded, so FA_X1's S and the adder bit's s are open. A falling edge alone can return charge, so the cycle is the figure to compare. Energy of a flop is the flop energy bench's at 500 MHz with 5 fF on Q: each CLK edge with D held high, the rising one with the CLK source's charge, and the cycle with D changing every other cycle and the CLK and D sources' charge on their rising edges (run: flop energy bench).
 - **leakage** is the mean over the input states of the power that the supply and the inputs held high deliver, at the operating point for a gate (run: gate bench) and with CLK low for a flop (run: flop energy bench). The states follow below.
 - **setup** and **hold** of D at CLK's rising edge are the larger of D's two edges, from the Liberty at 0.0966 ns on both pins (run: Liberty).
 
