@@ -27,9 +27,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from sim.ngspice import (Count, SimError, extract, extracted, find_ngspice, model_library, pdk_root,  # noqa: E402
-                         ngspice_problems, ngspice_version, prepare_workers, read_measures, run_counted, run_tasks,
-                         counted, transistors)
+from sim.ngspice import (Count, SimError, checked_measures, counted, extract, extracted, find_ngspice,  # noqa: E402
+                         model_library, ngspice_version, pdk_root, prepare_workers, run_counted, run_tasks,
+                         transistors)
 import flop_figures  # noqa: E402
 
 RUN_DIR = ROOT / "build/energy"
@@ -424,17 +424,7 @@ def level_of(voltage):
 
 
 def measured(deck, text, returncode):
-    problems = ngspice_problems(text, returncode)
-    if problems:
-        raise BenchError(f"{deck.label}: " + "; ".join(problems))
-    try:
-        values, _ = read_measures(text, deck.measures)
-    except SimError as error:
-        raise BenchError(f"{deck.label}: {error}") from None
-    failed = [name for name, value in values.items() if value is None or not math.isfinite(value)]
-    if failed:
-        raise BenchError(f"{deck.label}: measure {', '.join(failed[:5])} failed")
-    return values
+    return checked_measures(deck.label, deck.measures, text, returncode, BenchError)[0]
 
 
 def check_follows(config, values, prefix, expected, where):

@@ -18,7 +18,6 @@ reach its rail. It fails, after printing, when INV_X1's figures leave our Libert
 simulation)."""
 import argparse
 import json
-import math
 import os
 import re
 import sys
@@ -28,9 +27,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from sim.ngspice import (Count, SimError, counted, extract, extracted, find_ngspice, model_library,  # noqa: E402
-                         ngspice_problems, ngspice_version, number, prepare_workers, read_measures, run_counted,
-                         run_tasks, subckt_ports, transistors)
+from sim.ngspice import (Count, SimError, checked_measures, counted, extract, extracted, find_ngspice,  # noqa: E402
+                         model_library, ngspice_version, number, prepare_workers, run_counted, run_tasks,
+                         subckt_ports, transistors)
 import flop_figures  # noqa: E402
 
 RUN_DIR = ROOT / "build/gatebench"
@@ -290,17 +289,7 @@ def leakage_deck(gate, ports, includes, weight):
 
 # JUDGING
 def measured(deck, text, returncode):
-    problems = ngspice_problems(text, returncode)
-    if problems:
-        raise BenchError(f"{deck.label}: " + "; ".join(problems))
-    try:
-        values, windows = read_measures(text, deck.measures)
-    except SimError as error:
-        raise BenchError(f"{deck.label}: {error}") from None
-    failed = [name for name, value in values.items() if value is None or not math.isfinite(value)]
-    if failed:
-        raise BenchError(f"{deck.label}: measure {', '.join(failed[:5])} failed")
-    return values, windows
+    return checked_measures(deck.label, deck.measures, text, returncode, BenchError)
 
 
 def transient_figures(gate, side, values, windows, leakage):

@@ -2,6 +2,7 @@
 command, one run folder a worker and the pool that feeds them, batch and pipe-mode runs, ngspice's
 own counts of each run, the reading of measures, and `signoff extract` with the reading of its netlists."""
 import concurrent.futures
+import math
 import os
 import re
 import shutil
@@ -214,6 +215,22 @@ def read_measures(text, names):
                 windows[name] = float(end) - float(start)
         except ValueError:
             raise SimError(f".meas {name} printed {value!r}, not a number") from None
+    return values, windows
+
+
+def checked_measures(where, names, text, returncode, error=SimError):
+    """Values and integral windows of the named measures of a run that must have no ngspice error and
+    no failed or infinite measure; a failure raises error, naming where."""
+    problems = ngspice_problems(text, returncode)
+    if problems:
+        raise error(f"{where}: " + "; ".join(problems))
+    try:
+        values, windows = read_measures(text, names)
+    except SimError as failure:
+        raise error(f"{where}: {failure}") from None
+    failed = [name for name, value in values.items() if value is None or not math.isfinite(value)]
+    if failed:
+        raise error(f"{where}: measure {', '.join(failed[:5])} failed")
     return values, windows
 
 
