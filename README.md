@@ -338,7 +338,7 @@ The delay runs from 50% to 50%. The energy of each output edge is Liberty's: VDD
 
 The bench fails on any of these, and tests/test_gate_bench.py holds them with cases just inside and just past each bound in both directions, swapped edges and states, and a missing or garbled Liberty. The kit's sg13g2_inv_1 on the same bench lies 9% and 13% below the kit Liberty's delays, 2% above its energy, 8% above its input capacitance and 5% and 14% below its leakage. The kit Liberty was not made from this extraction, so the test holds the kit cell within 25% of it, which catches a wrong pin map or a factor of 2 but not a swapped edge.
 
-**Cost.** `make gatebench` is 15 counted runs with 31,242 transient iterations, a count of 1,072,170, and its ngspice runs took 13 CPU-seconds on 8 cores on 2026-12-21.
+**Cost.** `make gatebench` is 15 counted runs with 31,242 transient iterations, a count of 1,072,170. Its ngspice runs took 9.9 CPU-seconds in .ci/run on 6 cores and 7.8 on 2 cores, on fresh clones of commits 9d27c42 and 76fc3ed on 2026-12-21, and the stage took 5 s and 8 s.
 
 ### The check
 
@@ -483,7 +483,7 @@ The times run from the launching CLK pin, and each net is named by its driver. n
     make          # venv, GDS, LEF, tracks, pictures, extraction, Liberty and Verilog, the flop energy bench, the gate bench, the front end's place and route, its gate-level test
     make test     # pytest, our ring, pin-access and datasheet checks, then signoff on both configurations
 
-`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks, cell pictures), `make characterisation` (extraction, Liberty, Verilog), `make cost` (the characteriser at slow_1p08V_125C and fast_1p32V_m40C for their counts, without Liberty), `make energy` (the flop energy bench and benches/energy.sp), `make gatebench` (the gate bench), `make block` (the platform, the SDC and the flow) and `make gls` (the gate-level test with SDF and the critical path in ngspice), and .ci/run times the seven as separate stages. `make test` runs pytest, the ring, pin-access and datasheet checks, and ends with `signoff run signoff/dds11t.toml` and then `signoff run signoff/dds_front.toml`. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, cell pictures, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, `make flops` DFFRN_X1 with the kit's flop, and `make gates` the gates and the tie with their kit neighbours. `make datasheet` writes doc/datasheet.md from the results of `make energy` and `make gatebench`. `make rules` regenerates tech/rules.toml from the kit. On 2026-12-20 .ci/run took 510 s on a fresh clone with 8 cores (library 24 s, characterisation 200 s, test 286 s) and 1211 s with its processes confined to 2 cores by taskset (24, 744 and 443 s). After the LEF gained its antenna areas it took 584 s on 8 cores (30, 225 and 329 s) and 1483 s on 2 cores (36, 864 and 583 s). After the ring rule gained its implant categories it took 747 s on 8 cores (39, 298 and 410 s) and 1888 s on 2 cores (43, 1111 and 734 s). With the front end it took 1019 s on 8 cores (library 46 s, characterisation 323 s, block 83 s, test 567 s) and 2572 s on 2 cores (47, 1322, 115 and 1088 s), and 77 CPU-minutes on either. With the gate-level test it took 1018 s on 8 cores (library 48 s, characterisation 347 s, block 78 s, gls 10 s, test 535 s) and 2474 s on 2 cores (41, 1313, 98, 12 and 1010 s) on 2026-12-21. With the cut characteriser and its two further corners it took 795 s on 8 cores (library 27 s, characterisation 145 s, corners 246 s, block 51 s, gls 6 s, test 320 s) and 72 CPU-minutes, and 2221 s confined to 2 cores (24, 528, 965, 59, 7 and 638 s) and 71 CPU-minutes, on a fresh clone of commit 522c598 on 2026-12-21. With the flop energy bench it took 853 s on 8 cores (library 23 s, characterisation 129 s, corners 267 s, energy 39 s, block 50 s, gls 7 s, test 338 s) and 2195 s confined to 2 cores (29, 552, 993, 45, 54, 8 and 514 s), on fresh clones of commit d747d4d on 2026-12-21. The plan allows 60 minutes.
+`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks, cell pictures), `make characterisation` (extraction, Liberty, Verilog), `make cost` (the characteriser at slow_1p08V_125C and fast_1p32V_m40C for their counts, without Liberty), `make energy` (the flop energy bench and benches/energy.sp), `make gatebench` (the gate bench), `make block` (the platform, the SDC and the flow) and `make gls` (the gate-level test with SDF and the critical path in ngspice), and .ci/run times the seven as separate stages. `make test` runs pytest, the ring, pin-access and datasheet checks, and ends with `signoff run signoff/dds11t.toml` and then `signoff run signoff/dds_front.toml`. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, cell pictures, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, `make flops` DFFRN_X1 with the kit's flop, and `make gates` the gates and the tie with their kit neighbours. `make datasheet` writes doc/datasheet.md from the results of `make energy` and `make gatebench`. `make rules` regenerates tech/rules.toml from the kit. On 2026-12-20 .ci/run took 510 s on a fresh clone with 8 cores (library 24 s, characterisation 200 s, test 286 s) and 1211 s with its processes confined to 2 cores by taskset (24, 744 and 443 s). After the LEF gained its antenna areas it took 584 s on 8 cores (30, 225 and 329 s) and 1483 s on 2 cores (36, 864 and 583 s). After the ring rule gained its implant categories it took 747 s on 8 cores (39, 298 and 410 s) and 1888 s on 2 cores (43, 1111 and 734 s). With the front end it took 1019 s on 8 cores (library 46 s, characterisation 323 s, block 83 s, test 567 s) and 2572 s on 2 cores (47, 1322, 115 and 1088 s), and 77 CPU-minutes on either. With the gate-level test it took 1018 s on 8 cores (library 48 s, characterisation 347 s, block 78 s, gls 10 s, test 535 s) and 2474 s on 2 cores (41, 1313, 98, 12 and 1010 s) on 2026-12-21. With the cut characteriser and its two further corners it took 795 s on 8 cores (library 27 s, characterisation 145 s, corners 246 s, block 51 s, gls 6 s, test 320 s) and 72 CPU-minutes, and 2221 s confined to 2 cores (24, 528, 965, 59, 7 and 638 s) and 71 CPU-minutes, on a fresh clone of commit 522c598 on 2026-12-21. With the flop energy bench it took 853 s on 8 cores (library 23 s, characterisation 129 s, corners 267 s, energy 39 s, block 50 s, gls 7 s, test 338 s) and 2195 s confined to 2 cores (29, 552, 993, 45, 54, 8 and 514 s), on fresh clones of commit d747d4d on 2026-12-21. With the gate bench and the datasheet check it took 765 s on 8 cores (library 23 s, characterisation 118 s, corners 222 s, energy 32 s, gatebench 5 s, block 46 s, gls 4 s, test 315 s) on a fresh clone of commit acd013a, and 2089 s confined to 2 cores (27, 524, 876, 45, 8, 40, 5 and 564 s) on one of commit 76fc3ed, on 2026-12-21. The plan allows 60 minutes.
 
 The sign-off tool is `signoff`, which this project needs on the machine. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every item not met yet and every cell, figure and fault of the request not built yet. No release is cut while signoff/pending holds a row.
 
