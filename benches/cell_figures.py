@@ -5,16 +5,22 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from flop_figures import LOAD, SLEW, FigureError, cell_group, lookup, plain, read_library, templates  # noqa: E402
 
-# our cell, its kit neighbours, and our output pin to the kit's
-NEIGHBOURS = {
-    "INV_X1": (("sg13g2_inv_1",), {"Y": "Y"}),
-    "INV_X4": (("sg13g2_inv_4",), {"Y": "Y"}),
-    "BUF_X4": (("sg13g2_buf_4",), {"Y": "X"}),
-    "NAND2_X1": (("sg13g2_nand2_1",), {"Y": "Y"}),
-    "MUX2_X1": (("sg13g2_mux2_1",), {"Y": "X"}),
-    "XOR2_X1": (("sg13g2_xor2_1",), {"Y": "X"}),
-    "TIEHILO": (("sg13g2_tiehi", "sg13g2_tielo"), {}),
-}
+import gate_bench  # noqa: E402
+
+
+def neighbours():
+    """Our cell to its kit neighbours and our output pins to theirs, as the gate bench pairs them. FA_X1
+    stands beside the kit's adder bit, which `make adder` times."""
+    found = {}
+    for gate in gate_bench.GATES.values():
+        if gate.cell == "FA_X1":
+            continue
+        outputs = {pin: theirs for _, pins in gate.kit for pin, theirs in pins.items() if pin in gate.outputs}
+        found[gate.cell] = (gate.kit_cells, outputs)
+    return found
+
+
+NEIGHBOURS = neighbours()
 
 
 def area(library, name):

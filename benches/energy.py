@@ -27,9 +27,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from sim.ngspice import (Count, SimError, checked_measures, counted, extract, extracted, find_ngspice,  # noqa: E402
-                         model_library, ngspice_version, pdk_root, prepare_workers, run_counted, run_tasks,
-                         transistors)
+from sim.ngspice import (SimError, checked_measures, counted, extract, extracted, find_ngspice,  # noqa: E402
+                         model_library, ngspice_version, pdk_root, prepare_workers, run_counted_decks, transistors)
 import flop_figures  # noqa: E402
 
 RUN_DIR = ROOT / "build/energy"
@@ -707,14 +706,10 @@ def run(jobs, liberty):
 
     folders = prepare_workers(RUN_DIR, min(jobs, len(decks)), texts)
     weights = {deck.name: sum(devices[cell] for cell in deck.instances) for deck in decks}
-    outputs = run_tasks(lambda deck, folder: run_counted(ngspice, deck, folder, weights[deck.name], LOAD_COST),
-                        decks, folders)
-    by_name = {deck.name: (deck, output) for deck, output in zip(decks, outputs)}
-    count = Count()
-    for _, (_, _, deck_count) in by_name.values():
-        count.add(deck_count)
+    outputs, count = run_counted_decks(ngspice, decks, folders, weights, LOAD_COST)
+    by_name = {deck.name: (deck, outputs[deck.name]) for deck in decks}
 
-    deck, (text, returncode, _) = by_name["cycle"]
+    deck, (text, returncode) = by_name["cycle"]
     cycle = measured(deck, text, returncode)
     results, failures = {"configs": {}}, []
     for config in configs:
@@ -724,7 +719,7 @@ def run(jobs, liberty):
         if config.latency:
             figures["clock_to_q_ps"] = clock_to_q(config, cycle)
 
-        deck, (text, returncode, _) = by_name[f"held_{config.tag}"]
+        deck, (text, returncode) = by_name[f"held_{config.tag}"]
         held = measured(deck, text, returncode)
         check_follows(config, held, "ql_", lambda index: 1 if config.latency else expected_q(config, index),
                       "held deck")
@@ -734,7 +729,7 @@ def run(jobs, liberty):
             # printed here and held by tests/test_energy.py, where each edge beyond the factor is a listed miss
             figures["hand"] = hand_check(config, texts[cell], held, nets[config.tag], figures["edges"])
 
-        deck, (text, returncode, _) = by_name[f"leakage_{config.tag}"]
+        deck, (text, returncode) = by_name[f"leakage_{config.tag}"]
         figures["leakage_pw"] = leakage(config, measured(deck, text, returncode), leakage_states(config))
         figures["leakage_mean_pw"] = sum(figures["leakage_pw"].values()) / len(figures["leakage_pw"])
         results["configs"][config.tag] = figures

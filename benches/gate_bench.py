@@ -27,9 +27,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from sim.ngspice import (Count, SimError, checked_measures, counted, extract, extracted, find_ngspice,  # noqa: E402
-                         model_library, ngspice_version, number, prepare_workers, run_counted, run_tasks,
-                         subckt_ports, transistors)
+from sim.ngspice import (SimError, checked_measures, counted, extract, extracted, find_ngspice,  # noqa: E402
+                         model_library, ngspice_version, number, prepare_workers, run_counted_decks, subckt_ports,
+                         transistors)
 import flop_figures  # noqa: E402
 
 RUN_DIR = ROOT / "build/gatebench"
@@ -434,15 +434,12 @@ def run(jobs):
         decks.append(leakage_deck(gate, ports, includes, weight * len(states(gate))))
 
     folders = prepare_workers(RUN_DIR, min(jobs, len(decks)), texts)
-    outputs = run_tasks(lambda deck, folder: run_counted(ngspice, deck, folder, deck.weight, LOAD_COST), decks, folders)
-    by_name = {deck.name: (deck, output) for deck, output in zip(decks, outputs)}
-    count = Count()
-    for _, (_, _, deck_count) in by_name.values():
-        count.add(deck_count)
+    outputs, count = run_counted_decks(ngspice, decks, folders, {deck.name: deck.weight for deck in decks}, LOAD_COST)
+    by_name = {deck.name: (deck, outputs[deck.name]) for deck in decks}
 
     results = {"cells": {}, "adder_instances": list(used)}
     for gate in GATES.values():
-        deck, (text, returncode, _) = by_name[f"{gate.cell}_leakage"]
+        deck, (text, returncode) = by_name[f"{gate.cell}_leakage"]
         values, _ = measured(deck, text, returncode)
         entry = {"kit_label": gate.kit_label, "pin": gate.pin, "output": gate.output,
                  "side": {pin: level for pin, level in gate.side}}
@@ -450,7 +447,7 @@ def run(jobs):
             leakage = leakage_figures(gate, side, values)
             figures = {"leakage_pw": leakage, "leakage_mean_pw": sum(leakage.values()) / len(leakage)}
             if gate.pin:
-                deck, (text, returncode, _) = by_name[f"{gate.cell}_transient"]
+                deck, (text, returncode) = by_name[f"{gate.cell}_transient"]
                 transient, windows = measured(deck, text, returncode)
                 figures.update(transient_figures(gate, side, transient, windows, leakage))
             entry[side] = figures

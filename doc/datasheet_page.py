@@ -232,10 +232,9 @@ def collect(root=ROOT, pdk_root=None):
             else:
                 row = Row(cell, "none", NONE, {"area": (our_area, None)})
             rows.append(row)
+        runs = {"gate bench": gates["run"], "flop energy bench": flops["run"]}
     except (KeyError, TypeError) as error:
         raise SheetError(f"the results lack {error} ({GATE_RESULTS}, {FLOP_RESULTS})") from None
-
-    runs = {"gate bench": gates["run"], "flop energy bench": flops["run"]}
     return Sheet(rows, states, ring_figures(root, rows, kit_lef), runs, pending_rows(root))
 
 

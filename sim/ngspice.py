@@ -179,6 +179,17 @@ def run_decks(ngspice, decks, folders):
     return dict(zip((deck.name for deck in decks), runs))
 
 
+def run_counted_decks(ngspice, decks, folders, weights, load_cost):
+    """Batch decks of one counted run each on the pool: each deck's (output, exit code) by name, and
+    the Count of them all. weights holds each deck's transistors by name."""
+    runs = run_tasks(lambda deck, folder: run_counted(ngspice, deck, folder, weights[deck.name], load_cost),
+                     decks, folders)
+    count = Count()
+    for _, _, deck_count in runs:
+        count.add(deck_count)
+    return {deck.name: (text, returncode) for deck, (text, returncode, _) in zip(decks, runs)}, count
+
+
 def ngspice_problems(text, returncode):
     """Errors of the run. A failed .meas is left to read_measures, which names the measure."""
     problems = [] if returncode == 0 else [f"ngspice exited with {returncode}"]

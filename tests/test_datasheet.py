@@ -77,6 +77,16 @@ def test_results_without_a_figure_fail(tmp_path):
         check.check(root / "doc/datasheet.md", root)
 
 
+def test_results_without_their_run_fail(tmp_path):
+    root = build_root(tmp_path)
+    path = root / "build/gatebench/gatebench.json"
+    results = json.loads(path.read_text())
+    del results["run"]
+    path.write_text(json.dumps(results))
+    with pytest.raises(check.CheckError, match="lack 'run'"):
+        check.check(root / "doc/datasheet.md", root)
+
+
 def test_missing_page_fails(tmp_path):
     with pytest.raises(check.CheckError, match="missing"):
         check.check(tmp_path / "datasheet.md")
