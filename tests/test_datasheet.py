@@ -67,23 +67,18 @@ def test_garbled_results_file_fails(tmp_path):
         check.check(root / "doc/datasheet.md", root)
 
 
-def test_results_without_a_figure_fail(tmp_path):
+@pytest.mark.parametrize("name, keys", [("build/energy/energy.json", ("configs", "dffrn", "cycle")),
+                                        ("build/gatebench/gatebench.json", ("run",))])
+def test_results_without_a_figure_fail(tmp_path, name, keys):
     root = build_root(tmp_path)
-    path = root / "build/energy/energy.json"
+    path = root / name
     results = json.loads(path.read_text())
-    del results["configs"]["dffrn"]["cycle"]
+    parent = results
+    for key in keys[:-1]:
+        parent = parent[key]
+    del parent[keys[-1]]
     path.write_text(json.dumps(results))
-    with pytest.raises(check.CheckError, match="lack 'cycle'"):
-        check.check(root / "doc/datasheet.md", root)
-
-
-def test_results_without_their_run_fail(tmp_path):
-    root = build_root(tmp_path)
-    path = root / "build/gatebench/gatebench.json"
-    results = json.loads(path.read_text())
-    del results["run"]
-    path.write_text(json.dumps(results))
-    with pytest.raises(check.CheckError, match="lack 'run'"):
+    with pytest.raises(check.CheckError, match=f"lack '{keys[-1]}'"):
         check.check(root / "doc/datasheet.md", root)
 
 
