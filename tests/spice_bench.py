@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 LIBERTY = ROOT / "lib/dds11t_typ_1p20V_25C.lib"
 EXTRACTED = ROOT / "build/extracted"
 
-PORTS = {"SYNC2RN_X1": ("D", "CLK", "RN", "Q", "VDD", "VSS"), "RSTSYNC_X1": ("CLK", "RN", "Q", "VDD", "VSS"),
-         "TIEHILO": ("HI", "LO", "VDD", "VSS")}
+PORTS = {"DFFRN_X1": ("D", "CLK", "RN", "Q", "VDD", "VSS"), "SYNC2RN_X1": ("D", "CLK", "RN", "Q", "VDD", "VSS"),
+         "RSTSYNC_X1": ("CLK", "RN", "Q", "VDD", "VSS"), "TIEHILO": ("HI", "LO", "VDD", "VSS")}
 NODES = {"VDD": "vdd", "VSS": "0"}
 
 INDEX_TOLERANCE = 1e-6             # in the axis's unit, between an index point and the grid point
@@ -114,6 +114,36 @@ def grid_value(table, indexes, grid, where):
     if len(indexes) == 1:
         return rows[0][column]
     return rows[column][index_of(indexes[1], *grid[1], f"{where} index_2")]
+
+
+def constraint_value(library, cell_name, pin_name, timing_type, key, constrained_slew, related_slew):
+    """The table entry at a grid point, the constrained slew along index_1 and CLK's slew along index_2
+    (ns); a 1-D table is read at the constrained slew."""
+    pin = pin_group(library, cell_name, pin_name)
+    where = f"{cell_name} pin {pin_name}"
+    timings = []
+    for timing in pin.get_groups("timing"):
+        if plain(attribute(timing, "timing_type", where)) != timing_type:
+            continue
+        if timing_type != "min_pulse_width" and plain(attribute(timing, "related_pin", where)) != "CLK":
+            continue
+        timings.append(timing)
+    where = f"{where} {timing_type}"
+    timing = one(timings, where)
+    where = f"{where} {key}"
+    table = one(timing.get_groups(key), where)
+
+    dimensions = 1 if timing_type == "min_pulse_width" else 2
+    template = templates(library, "lu_table_template").get(plain(table.args[0])) if table.args else None
+    variables = ("constrained_pin_transition", "related_pin_transition")[:dimensions]
+    indexes = []
+    for axis, variable in enumerate(variables, start=1):
+        if template is not None and template.get_attributes(f"variable_{axis}"):
+            named = plain(attribute(template, f"variable_{axis}", f"template {plain(table.args[0])}"))
+            if named != variable:
+                raise BenchError(f"{where}: variable_{axis} is {named}, not {variable}")
+        indexes.append(axis_index(table, template, axis, where))
+    return grid_value(table, indexes, ((constrained_slew, "ns"), (related_slew, "ns")), where)
 
 
 # STIMULUS

@@ -3,8 +3,8 @@ from dataclasses import dataclass
 
 import pytest
 
-from spice_bench import (LIBERTY, PORTS, ROOT, VDD, BenchError, attribute, axis_index, fill, grid_value, level,
-                         one, pin_group, plain, pwl_source, ramp, read_liberty, run_ngspice, templates)
+from spice_bench import (LIBERTY, PORTS, ROOT, VDD, BenchError, constraint_value, fill, level, pwl_source, ramp,
+                         read_liberty, run_ngspice)
 
 CASES = ROOT / "tests/cases/two_stage"
 DECK = CASES / "constraint.sp"
@@ -13,6 +13,7 @@ MADE_UP = CASES / "liberty_made_up_two_stage.lib"
 # GRID POINT
 CONSTRAINED_SLEW = 0.51636         # ns, index_1 point 1 of the 4x4 tables and the point of the 1-D tables
 RELATED_SLEW = 0.0186              # ns, index_2 point 0, CLK's slew
+GRID = (CONSTRAINED_SLEW, RELATED_SLEW)
 
 # TRANSIENT
 FAST_SLEW = 0.0186                 # ns, edges that only set up a state
@@ -21,36 +22,6 @@ SET_UP = 1.0                       # ns between set-up edges
 HALF_PERIOD = 2.0                  # ns, CLK low and high before the second rising edge
 READ_AFTER = 1.0                   # ns from the second rising edge, or an RN pulse, to a reading of Q
 SHORTENING = 0.3                   # of the Liberty value, for the run that must fail
-
-
-# LIBERTY
-def constraint_value(library, cell_name, pin_name, timing_type, key):
-    """The table entry at the grid point, constrained slew along index_1 and CLK's slew along index_2."""
-    pin = pin_group(library, cell_name, pin_name)
-    where = f"{cell_name} pin {pin_name}"
-    timings = []
-    for timing in pin.get_groups("timing"):
-        if plain(attribute(timing, "timing_type", where)) != timing_type:
-            continue
-        if timing_type != "min_pulse_width" and plain(attribute(timing, "related_pin", where)) != "CLK":
-            continue
-        timings.append(timing)
-    where = f"{where} {timing_type}"
-    timing = one(timings, where)
-    where = f"{where} {key}"
-    table = one(timing.get_groups(key), where)
-
-    dimensions = 1 if timing_type == "min_pulse_width" else 2
-    template = templates(library, "lu_table_template").get(plain(table.args[0])) if table.args else None
-    variables = ("constrained_pin_transition", "related_pin_transition")[:dimensions]
-    indexes = []
-    for axis, variable in enumerate(variables, start=1):
-        if template is not None and template.get_attributes(f"variable_{axis}"):
-            named = plain(attribute(template, f"variable_{axis}", f"template {plain(table.args[0])}"))
-            if named != variable:
-                raise BenchError(f"{where}: variable_{axis} is {named}, not {variable}")
-        indexes.append(axis_index(table, template, axis, where))
-    return grid_value(table, indexes, ((CONSTRAINED_SLEW, "ns"), (RELATED_SLEW, "ns")), where)
 
 
 # STIMULUS
@@ -243,7 +214,7 @@ def library():
 
 @pytest.mark.parametrize("constraint", CONSTRAINTS)
 def test_q_captures_at_liberty_value_and_not_when_shorter(library, constraint, tmp_path):
-    value = constraint_value(library, constraint.cell, constraint.pin, constraint.timing_type, constraint.key)
+    value = constraint_value(library, constraint.cell, constraint.pin, constraint.timing_type, constraint.key, *GRID)
     shorter = value - SHORTENING * abs(value)
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = list(pool.map(lambda offset, name: simulate(constraint, offset, tmp_path / name),
@@ -258,14 +229,14 @@ def test_q_captures_at_liberty_value_and_not_when_shorter(library, constraint, t
 # LIBERTY READER
 def test_reader_takes_row_1_column_0():
     library = read_liberty(MADE_UP)
-    assert constraint_value(library, "SYNC2RN_X1", "D", "setup_rising", "rise_constraint") == 1.1
-    assert constraint_value(library, "SYNC2RN_X1", "D", "setup_rising", "fall_constraint") == -1.1
-    assert constraint_value(library, "SYNC2RN_X1", "CLK", "min_pulse_width", "rise_constraint") == 0.22
+    assert constraint_value(library, "SYNC2RN_X1", "D", "setup_rising", "rise_constraint", *GRID) == 1.1
+    assert constraint_value(library, "SYNC2RN_X1", "D", "setup_rising", "fall_constraint", *GRID) == -1.1
+    assert constraint_value(library, "SYNC2RN_X1", "CLK", "min_pulse_width", "rise_constraint", *GRID) == 0.22
 
 
 def test_index_within_tolerance_of_the_grid_slew_is_read():
     library = read_liberty(MADE_UP)
-    assert constraint_value(library, "SYNC2RN_X1", "RN", "recovery_rising", "rise_constraint") == 1.1
+    assert constraint_value(library, "SYNC2RN_X1", "RN", "recovery_rising", "rise_constraint", *GRID) == 1.1
 
 
 @pytest.mark.parametrize("cell, pin, timing_type, key, message", [
@@ -278,7 +249,7 @@ def test_index_within_tolerance_of_the_grid_slew_is_read():
 ], ids=["missing-table", "missing-cell", "swapped-axes", "short-table", "index-just-past", "garbled-value"])
 def test_bad_table_fails(cell, pin, timing_type, key, message):
     with pytest.raises(BenchError, match=message):
-        constraint_value(read_liberty(MADE_UP), cell, pin, timing_type, key)
+        constraint_value(read_liberty(MADE_UP), cell, pin, timing_type, key, *GRID)
 
 
 # STIMULUS
