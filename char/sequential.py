@@ -1,3 +1,4 @@
+import functools
 import itertools
 import math
 from dataclasses import dataclass
@@ -12,6 +13,7 @@ from char.spice import (DELAY_LEVEL, LEAD, OUTPUT_EDGE, OUTPUT_EDGE_PER_PF, SETT
 CONSTRAINT_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)    # ns, the kit's constraint index on both axes
 PRIME_SLEW = 0.0186                # ns, edges that only set up a state
 CONSTRAINT_SET_UP = 0.25           # ns between set-up edges
+RUNNING_PERIOD = 1.25              # ns, the front end's clock; a running flop's CLK is high for half of it
 
 # THRESHOLDS
 STORED_LEVEL = 0.9                 # of the swing, reached by a stored value that passes
@@ -553,61 +555,86 @@ def checks(cell):
 def trial_deck(cell, corner, check):
     """A run of a constraint whose test edges move with the parameters offset, rc and rr (the
     constrained and related ramps, ns) and window, so that one ngspice process serves a whole search.
-    Fast edges set the stored value up, the constrained and the related pin then move with the offset
-    between their 50% points, and the stored net is read once the window after the later edge has passed."""
+    Fast edges set the stored value up, as an idle flop or, with the parameter running, as a running
+    flop has it. The constrained and the related pin then move with the offset between their 50%
+    points, and the stored net is read once the window after the later edge has passed."""
     vdd = corner.vdd
     initial = {cell.clear: 0, cell.clock: 0}
     if cell.data:
         initial[cell.data] = 1
     prime = ramp(PRIME_SLEW)
-    points = {pin: [] for pin in cell.inputs}
-    cursor = LEAD
-
-    # Every trial repeats the set-up edges. Starting from an operating point instead moved a hold of
-    # DFFRN_X1 by 78 ps, since the floating nodes of the keeper stacks then sit at their DC levels and
-    # not where the edges leave them.
-    def set_up(pin, level):
-        nonlocal cursor
-        points[pin] += [(cursor, 1 - level), (cursor + prime, level)]
-        cursor += prime + CONSTRAINT_SET_UP
-
     expected = 1
     if check.type in ("setup_rising", "hold_rising"):
         new = int(check.edge == "rise")
         before = 1 - new if check.type == "setup_rising" else new
         expected = new if check.type == "setup_rising" else 1 - new
         initial[cell.data] = before
-        set_up(cell.clear, 1)
-        if before:
-            set_up(cell.clock, 1)
-            set_up(cell.clock, 0)
-        if check.type == "hold_rising":
-            set_up(cell.data, 1 - new)
     elif check.type == "removal_rising":
         expected = 0
-    elif check.width and check.pin == cell.clock:
-        if check.edge == "fall":
-            initial[cell.clock] = 1
-        set_up(cell.clear, 1)
-    elif check.width:
+    elif check.width and check.pin == cell.clock and check.edge == "fall":
+        initial[cell.clock] = 1
+    elif check.width and check.pin == cell.clear:
         expected = 0
-        set_up(cell.clear, 1)
-        for _ in range(cell.stages):
-            set_up(cell.clock, 1)
-            set_up(cell.clock, 0)
     initial_stored = 0 if check.type == "removal_rising" else 1 - expected
+
+    # Every trial repeats the set-up edges. Starting from an operating point instead moved a hold of
+    # DFFRN_X1 by 78 ps, since the floating nodes of the keeper stacks then sit at their DC levels and
+    # not where the edges leave them.
+    def set_up_edges(running):
+        """The set-up corners of each pin as (ns, level) and the time the test edges may start. An idle
+        flop sees a clock edge only where one must store a 1. A running flop has seen a clock pulse a
+        stage that stored the old value, or as many during the clear, the last high for half the front
+        end's period. After a stored 0 that pulse leaves the master keeper's stack node lower than the
+        operating point does, the lower the longer CLK is high, and the master takes a new 1 later."""
+        points = {pin: [] for pin in cell.inputs}
+        cursor = LEAD
+
+        def set_up(pin, level, gap=CONSTRAINT_SET_UP):
+            nonlocal cursor
+            points[pin] += [(cursor, 1 - level), (cursor + prime, level)]
+            cursor += prime + gap
+
+        def clock_cycle(high=CONSTRAINT_SET_UP):
+            set_up(cell.clock, 1, high)
+            set_up(cell.clock, 0)
+
+        def running_cycles():
+            for _ in range(cell.stages - 1):
+                clock_cycle()
+            clock_cycle(RUNNING_PERIOD / 2 - prime)
+
+        if check.type in ("setup_rising", "hold_rising"):
+            set_up(cell.clear, 1)
+            if running:
+                running_cycles()
+            elif initial[cell.data]:
+                clock_cycle()
+            if check.type == "hold_rising":
+                set_up(cell.data, 1 - new)
+        elif check.type in ("recovery_rising", "removal_rising"):
+            if running:
+                running_cycles()
+        elif check.width and check.pin == cell.clock:
+            set_up(cell.clear, 1)
+        else:
+            set_up(cell.clear, 1)
+            for _ in range(cell.stages):
+                clock_cycle()
+        return points, cursor
+
+    set_ups = {running: set_up_edges(running) for running in (False, True)}
 
     # A clear pulse must clear every stage, so it is judged on the output as well.
     watched = [cell.stored_node]
     if check.width and check.pin == cell.clear and cell.stored != cell.output:
         watched.append(node(cell.output))
 
-    # All test times in ns; each run gives offset, rc, rr (the constrained and related ramps) and window.
-    start = cursor
+    # All test times in ns; each run gives offset, rc, rr (the constrained and related ramps), window
+    # and running.
     level = int(check.edge == "rise")
     clock_low_pulse = check.pin == cell.clock and check.edge == "fall"
 
-    def times(offset, rc, rr, window):
+    def times(start, offset, rc, rr, window):
         """The test corners of each pin as (ns, level) and the reference and checked times."""
         moving = {pin: [] for pin in cell.inputs}
         if check.width:
@@ -630,7 +657,9 @@ def trial_deck(cell, corner, check):
     step = number(CONSTRAINT_STEP * 1e-9)
 
     def plan(parameters):
-        moving, reference, checked = times(**parameters)
+        parameters = dict(parameters)
+        points, cursor = set_ups[parameters.pop("running", False)]
+        moving, reference, checked = times(cursor, **parameters)
         before = []
         for pin in cell.inputs:
             corners = [(0, initial.get(pin, 0))] + points[pin] + moving[pin]
@@ -716,6 +745,20 @@ def search(trial, start, step, where, resolution=RESOLUTION, expansions=EXPANSIO
     return high
 
 
+def search_worse(trials, start, step, where):
+    """The least offset that passes every trial, each a set-up of the same check, and the position of
+    the trial that set it. The search runs with the first; each other trial then runs at the offset
+    found, and where it fails the search goes on from there with all the trials so far, the failing
+    one first."""
+    found, worst = search(trials[0], start, step, where), 0
+    for index, trial in enumerate(trials[1:], start=1):
+        if not trial(found):
+            chosen = (trial,) + tuple(trials[:index])
+            found = search(lambda offset: all(each(offset) for each in chosen), found, PLANE_STEP, where)
+            worst = index
+    return found, worst
+
+
 def relaxed_check(cell, check):
     """The check whose relaxed run times the stored net's move for the window of this one."""
     if check.capture == "clear":
@@ -775,8 +818,9 @@ def run_check(ngspice, cell, corner, check, folder, devices, load_cost, slews=CO
         sessions.append(Session(ngspice, trial_deck(cell, corner, which), folder, devices, load_cost))
         return sessions[-1]
 
-    def simulate(runner, constrained_slew, related_slew, offset, window):
-        parameters = {"offset": offset, "rc": ramp(constrained_slew), "rr": ramp(related_slew), "window": window}
+    def simulate(runner, constrained_slew, related_slew, offset, window, running=False):
+        parameters = {"offset": offset, "rc": ramp(constrained_slew), "rr": ramp(related_slew), "window": window,
+                      "running": running}
         return judge_trial(runner.deck, runner.run(*runner.deck.sweep(parameters)), 0, corner.vdd)
 
     try:
@@ -791,7 +835,7 @@ def run_check(ngspice, cell, corner, check, folder, devices, load_cost, slews=CO
             windows[slew] = WINDOW_FACTOR * shape[-1]
 
         runner = session(check)
-        values = {}
+        values, order = {}, [True, False]
         rows = slews
         columns = (None,) if check.width else slews
         for row, constrained_slew in enumerate(rows):
@@ -803,12 +847,25 @@ def run_check(ngspice, cell, corner, check, folder, devices, load_cost, slews=CO
                 where = (f"{cell.name} pin {check.pin} {check.type} {check.edge}, slews {constrained_slew:g} ns "
                          f"(constrained) and {related_slew:g} ns (related)")
 
-                def trial(offset):
+                seen = {}
+
+                def trial(offset, running=False):
                     if check.width and offset <= 0:
                         return False
-                    return simulate(runner, constrained_slew, related_slew, offset, window)[0]
+                    if (offset, running) not in seen:
+                        seen[(offset, running)] = simulate(runner, constrained_slew, related_slew, offset, window,
+                                                           running)[0]
+                    return seen[(offset, running)]
 
-                values[(row, column)] = search(trial, start, step, where)
+                # A pulse width has one set-up; a setup, hold, recovery or removal takes the worse of
+                # a running flop and an idle one, and searches first with the one that was worse at
+                # the point before.
+                if check.width:
+                    values[(row, column)] = search(trial, start, step, where)
+                else:
+                    trials = [functools.partial(trial, running=running) for running in order]
+                    values[(row, column)], worst = search_worse(trials, start, step, where)
+                    order.insert(0, order.pop(worst))
     finally:
         for runner in sessions:
             count.add(runner.close())

@@ -215,11 +215,11 @@ Findings of the design review
 Cases from the second review
 ----------------------------
 
-Three cases were filed after the design review. The first two were found by
+Four cases were filed after the design review. The first two were found by
 reading the plan, nothing was simulated, and both hold for the plan as
 written. The third was found by deleting one shape at a time from the built
 GDS of the cells and running signoff drc, lvs and lef and our ring check on
-each.
+each. The fourth was found by running the extracted flops after a clock edge.
 
 .. list-table::
    :header-rows: 1
@@ -271,6 +271,11 @@ each.
        leg pSD 5 nm short of the leg's end, pSD over an ntap leg and the bare
        TIEHILO beside INV_X1 in a row each fail, and the unchanged cells
        pass. ``make ring`` in CI on every cell and the abutted row.
+   * - 4 Setup of D rising measured on an idle flop
+     - After a CLK edge storing 0, DFFRN_X1 needs 25 ps at 0.51636 ns,
+       against the Liberty's 16 ps.
+     - Each trial takes the worse of an idle and a running set-up.
+     - ``tests/test_running_setup.py``
 
 Findings of the block's review
 ------------------------------

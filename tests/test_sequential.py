@@ -67,6 +67,24 @@ def test_search_stops_on_a_cell_that_passes_short_and_fails_long():
         seq.search(lambda offset: offset < 0.1, 0.1, 0.016, "inverted")
 
 
+@pytest.mark.parametrize("first, second", [(0.05, 0.0612), (0.0612, 0.05), (0.0612, 0.0612)],
+                         ids=["second-later", "first-later", "equal"])
+def test_search_worse_takes_the_later_pass_time_in_either_order(first, second):
+    trial_first, _ = counted(first)
+    trial_second, tried = counted(second)
+    found, worst = seq.search_worse((trial_first, trial_second), 0.0, seq.FIRST_STEP, "worse")
+    assert max(first, second) <= found <= max(first, second) + seq.RESOLUTION
+    assert worst == (1 if second > first else 0)
+    if second <= first:
+        assert len(tried) == 1
+
+
+def test_search_worse_fails_where_the_second_set_up_never_passes_within_reach():
+    trial_first, _ = counted(0.05)
+    with pytest.raises(CharError, match="never: no bracket"):
+        seq.search_worse((trial_first, lambda offset: False), 0.0, seq.FIRST_STEP, "never")
+
+
 SLEWS = (0.0186, 0.51636, 1.263, 2.5074)
 
 
@@ -152,6 +170,60 @@ def test_a_timeline_that_starts_released_counts_every_edge_as_moving():
     timeline = seq.Timeline(flop(), {"RN": 1, "CLK": 0, "D": 1})
     timeline.edge("D", 0)
     assert timeline.slots[-1][3] == "pause"
+
+
+# TRIAL SET-UP
+def trial_edges(cell_name, kind, edge, running):
+    """The 50% times (ns) of each input's rising and falling edges in one trial at 0.51636 ns on both
+    pins, and the time of its related edge."""
+    cell = flop(cell_name)
+    check = next(item for item in seq.checks(cell) if (item.type, item.edge) == (kind, edge))
+    deck = seq.trial_deck(cell, char.CORNERS["typ_1p20V_25C"], check)
+    before, _, after = deck.sweep({"offset": 0.02, "rc": seq.ramp(0.51636), "rr": seq.ramp(0.51636),
+                                   "window": 0.5, "running": running})
+    edges = {}
+    for pin in cell.inputs:
+        line = next(line for line in before if line.startswith(f"alter @VIN_{pin}[pwl]"))
+        words = [float(word) for word in line.split("[ ")[1].rstrip(" ]").split()]
+        corners = list(zip(words[::2], words[1::2]))
+        middles = [((start + end) / 2 * 1e9, high > low) for (start, low), (end, high) in zip(corners, corners[1:])
+                   if high != low]
+        edges[pin] = ([time for time, rising in middles if rising], [time for time, rising in middles if not rising])
+    reference = float(next(line for line in after if line.startswith("echo reference")).split()[-1])
+    return edges, reference
+
+
+@pytest.mark.parametrize("cell_name, stages", [("DFFRN_X1", 1), ("SYNC2RN_X1", 2)])
+@pytest.mark.parametrize("kind, edge", [("setup_rising", "rise"), ("setup_rising", "fall"), ("hold_rising", "rise"),
+                                        ("hold_rising", "fall")])
+def test_a_running_trial_clocks_the_old_value_into_every_stage(cell_name, stages, kind, edge):
+    edges, reference = trial_edges(cell_name, kind, edge, True)
+    rises, falls = edges["CLK"]
+    assert len(rises) == stages + 1 and len(falls) == stages and rises[-1] == pytest.approx(reference)
+    # the last pulse is high for half a period
+    assert falls[-1] - rises[-2] == pytest.approx(seq.RUNNING_PERIOD / 2)
+    assert rises[-1] - falls[-1] >= seq.CONSTRAINT_SET_UP
+
+
+@pytest.mark.parametrize("kind, edge, edges_before", [("setup_rising", "rise", 0), ("setup_rising", "fall", 1),
+                                                      ("hold_rising", "rise", 1), ("hold_rising", "fall", 0),
+                                                      ("recovery_rising", "rise", 0),
+                                                      ("removal_rising", "rise", 0)])
+def test_an_idle_trial_clocks_only_a_stored_one(kind, edge, edges_before):
+    edges, reference = trial_edges("DFFRN_X1", kind, edge, False)
+    rises = edges["CLK"][0]
+    assert len(rises) == edges_before + 1 and rises[-1] == pytest.approx(reference)
+
+
+@pytest.mark.parametrize("cell_name, stages", [("DFFRN_X1", 1), ("RSTSYNC_X1", 2)])
+@pytest.mark.parametrize("kind", ["recovery_rising", "removal_rising"])
+def test_a_running_recovery_or_removal_clocks_during_the_clear(cell_name, stages, kind):
+    edges, reference = trial_edges(cell_name, kind, "rise", True)
+    rises, falls = edges["CLK"]
+    released = edges["RN"][0]
+    assert len(rises) == stages + 1 and rises[-1] == pytest.approx(reference)
+    assert falls[-1] - rises[-2] == pytest.approx(seq.RUNNING_PERIOD / 2)
+    assert len(released) == 1 and falls[-1] < released[0]
 
 
 # SIDE STATES

@@ -189,18 +189,18 @@ CONSTRAINTS = [
                     "so 0.0063 ns does not fail"),
     constraint_case("SYNC2RN_X1", "D", "hold_rising", "fall_constraint"),
     constraint_case("SYNC2RN_X1", "RN", "recovery_rising", "rise_constraint",
-                    "Q captures for recoveries down to -0.0037 ns against the Liberty's 0.002 ns, "
-                    "so 0.0014 ns does not fail"),
+                    "Q captures for recoveries down to -0.0037 ns against the Liberty's 0.00466 ns, "
+                    "so 0.00326 ns does not fail"),
     constraint_case("SYNC2RN_X1", "RN", "removal_rising", "rise_constraint"),
     constraint_case("SYNC2RN_X1", "CLK", "min_pulse_width", "rise_constraint"),
     constraint_case("SYNC2RN_X1", "CLK", "min_pulse_width", "fall_constraint"),
     constraint_case("SYNC2RN_X1", "RN", "min_pulse_width", "fall_constraint"),
     constraint_case("RSTSYNC_X1", "RN", "recovery_rising", "rise_constraint",
-                    "Q captures for recoveries down to 0.0002 ns against the Liberty's 0.006 ns, "
-                    "so 0.0042 ns does not fail"),
+                    "Q captures for recoveries down to 0.0003 ns against the Liberty's 0.00912 ns, "
+                    "so 0.00638 ns does not fail"),
     constraint_case("RSTSYNC_X1", "RN", "removal_rising", "rise_constraint",
-                    "the Liberty gives 0 ns, which 30% leaves at zero, "
-                    "and Q stays low for removals down to -0.0002 ns"),
+                    "Q stays low for removals down to -0.0002 ns against the Liberty's -0.00012 ns, "
+                    "so -0.000156 ns does not fail"),
     constraint_case("RSTSYNC_X1", "CLK", "min_pulse_width", "rise_constraint"),
     constraint_case("RSTSYNC_X1", "CLK", "min_pulse_width", "fall_constraint"),
     constraint_case("RSTSYNC_X1", "RN", "min_pulse_width", "fall_constraint"),

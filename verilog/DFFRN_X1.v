@@ -21,9 +21,9 @@ module DFFRN_X1 (D, CLK, RN, Q);
     (posedge CLK => (Q +: D)) = (0.540, 0.476);
     (negedge RN => (Q +: 1'b0)) = (0.381, 0.381);
 `ifndef __ICARUS__
-    $setuphold(posedge CLK, posedge D, 0.006, 0.082);
-    $setuphold(posedge CLK, negedge D, 0.048, 0.003);
-    $recrem(posedge RN, posedge CLK, -0.054, 0.058);
+    $setuphold(posedge CLK, posedge D, 0.014, 0.082);
+    $setuphold(posedge CLK, negedge D, 0.049, 0.003);
+    $recrem(posedge RN, posedge CLK, -0.050, 0.058);
 `ifndef YOSYS
     $width(posedge CLK, 0.235);
     $width(negedge CLK, 0.218);

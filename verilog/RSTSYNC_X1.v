@@ -24,7 +24,7 @@ module RSTSYNC_X1 (CLK, RN, Q);
     (posedge CLK => (Q +: IQ1)) = (0.600, 0.600);
     (negedge RN => (Q +: 1'b0)) = (0.365, 0.365);
 `ifndef __ICARUS__
-    $recrem(posedge RN, posedge CLK, -0.156, 0.158);
+    $recrem(posedge RN, posedge CLK, -0.155, 0.158);
 `ifndef YOSYS
     $width(posedge CLK, 0.284);
     $width(negedge CLK, 0.285);

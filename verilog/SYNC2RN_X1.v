@@ -25,9 +25,9 @@ module SYNC2RN_X1 (D, CLK, RN, Q);
     (posedge CLK => (Q +: IQ1)) = (0.606, 0.510);
     (negedge RN => (Q +: 1'b0)) = (0.366, 0.366);
 `ifndef __ICARUS__
-    $setuphold(posedge CLK, posedge D, -0.077, 0.129);
+    $setuphold(posedge CLK, posedge D, -0.066, 0.129);
     $setuphold(posedge CLK, negedge D, 0.006, 0.020);
-    $recrem(posedge RN, posedge CLK, -0.162, 0.165);
+    $recrem(posedge RN, posedge CLK, -0.161, 0.165);
 `ifndef YOSYS
     $width(posedge CLK, 0.291);
     $width(negedge CLK, 0.288);

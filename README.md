@@ -120,10 +120,12 @@ DFFRN_X1, SYNC2RN_X1 and RSTSYNC_X1 are described in char/cells.toml by their da
 
 - **Constraint grid.** The 4 x 4 grid is the kit's, 0.0186, 0.51636, 1.263 and 2.5074 ns on both axes. Rows are the constrained pin's slew and columns the related pin's. Offsets run between the 50% points of the two edges.
 - **Pass.** A trial passes when the stored net reaches 90% of its swing towards the value the cell should hold, and is still there, one window after the later of the two edges. A clear pulse must clear Q as well as q1. The window is 1.5 times the time from CLK's 50% point to the stored net's 90% point with relaxed timing, measured at each related slew. Q carries 0.001 pF, the tables' least load, during the trials. In scratch runs a CLK pulse of 120.8 ps at 0.0186 ns left DFFRN_X1's Q low again after it had risen halfway with 0.001 pF on Q, while a 115 ps pulse latched with 0.0234 pF, and signoff's arcs check had failed the 115 ps that a characterisation with 0.0234 pF gave. We take the difference to be the output inverter's kick back into the slave node through its gate-drain capacitance, which we have not measured.
+- **Set-up.** A trial sets the stored value up with edges of 0.0186 ns in one of two ways, and each point of a setup, hold, recovery or removal table takes the worse of the two. An idle flop has seen no clock edge since RN rose, but for one that stores a 1 where the trial needs it. A running flop has seen one clock pulse a stage that stored the old value in every stage, or as many pulses during the clear for a recovery or removal, the last of them high for 0.625 ns, half the front end's period. While CLK is high the master keeper's PMOS stack node (master_keep_p in DFFRN_X1, master1_keep_p in the two-stage cells) follows m, so after a stored 0 it is lower than the operating point leaves it and the master takes a new 1 later. A point searches with the set-up that was worse at the point before, the running one at a table's first point. The other set-up then runs at the value found, and where it fails there the search goes on upward with both. Pulse widths have the idle set-up alone. Against the idle set-up alone, the running one lengthens the setup of D rising by 2 to 20 ps in DFFRN_X1 and by 2 to 27 ps in SYNC2RN_X1, and recoveries, removals and SYNC2RN_X1's hold of D rising by up to 6 ps. The other tables moved by at most the search's bracket of 1 ps (`make lib` on 2026-12-21). tests/test_running_setup.py runs the setup of D rising of both cells through Q at 0.51636 ns on both pins, from an idle start and after a CLK edge that stored 0 a 1.25 ns period before, and requires Q to take the new value at the Liberty value.
+- **High time.** The longer CLK is high before the measured edge, the lower the keeper node goes and the longer the setup of D rising. In scratch runs on 2026-12-21, whose scripts are not kept, DFFRN_X1 at 0.51636 ns on both pins needed 22.7, 25.0, 26.0, 26.6 and 27.1 ps after CLK was high for 0.1, 0.625, 2.5, 10 and 40 ns, and SYNC2RN_X1 needed -78.5, -72.3, -71.1, -70.1 and -69.3 ps. The low time after the pulse moved it by at most 0.2 ps between 0.35 and 19.75 ns. So the Liberty holds for CLK high for at most half the front end's period, and a clock that stays high longer needs about 1 ps more for each factor of 4 in its high time. tests/test_running_setup.py keeps a clock of 20 ns period as a listed miss (strict xfail).
 - **Search.** Each table is one ngspice process in pipe mode, which alters the sources and runs a new transient, so the netlist is expanded once a table. Every trial repeats the set-up edges. Starting the trials from an operating point with the set-up's levels as `.nodeset` moved DFFRN_X1's hold of D rising by up to 78 ps at the slowest D, because the floating nodes of the keeper stacks then sit at their DC levels (master_keep_p at 1.16 V against the 1.35 V that the edges leave). The relaxed run at each slew also gives the shape of the first row and column: a later internal clock shortens a setup or recovery and lengthens a hold or removal by about the change of the relaxed clock-to-stored time, a slower constrained edge lengthens a setup or recovery and shortens a removal about as much, and a pulse width grows with its own slew. So a point on the first row or column starts from the point before moved by that change, with a first step of 16 ps, or, with two points before, from their change scaled to the change of that time, with 8 ps; a hold down the first column starts from the point before. A point inside the grid starts from the plane through three found neighbours with 4 ps, and the first point from 0 (half the relaxed time for a pulse width) with 32 ps. From the start the search steps away in the direction the first trial shows, each step twice the last plus the first, up to six steps, until the outcome changes; past that the run fails, naming cell, pin, check and slews. The bisection then takes a counted number of steps to a bracket of 1 ps and keeps its passing end. The step limit is 10 ps. In scratch runs on 2026-12-20, whose scripts are not kept, 5 ps gave the same values for DFFRN_X1's setup of D rising at two slews, and 15 ps moved SYNC2RN_X1's holds at the slowest slews by up to 8 ps.
 - **Energy.** An edge's energy is VDD times the charge from VDD over its window, less the load's charge where Q rises, less leakage. An input that moves no node of the cell only trades charge with VDD through junction and coupling capacitance, so its cycle energy is zero but for the integration; the characteriser allows it 0.0005 pJ below zero and no more.
 - **Leakage.** A floating node between two off transistors settles through leakage alone, over microseconds, so a transient would have to run that long. Each state is set up with fast edges in a short transient that prints every net of the cell at its end, and an operating point then starts from those levels with `.nodeset`. It keeps the latches in the state set up, which the run checks on Q, and lets the floating nodes find their DC level.
-- **Two-stage cells.** signoff does not simulate the constraints of SYNC2RN_X1 and RSTSYNC_X1, which have `vectors` for their logic. tests/test_two_stage_constraints.py runs each of them again through Q after the second clock edge at one grid point (constrained slew 0.51636 ns, CLK 0.0186 ns), with its own decks in tests/cases/two_stage/. It requires Q to be right at the Liberty value and wrong 30% shorter. Ten of its fourteen cases pass. Four are listed misses (strict xfail) and stand in signoff/pending: SYNC2RN_X1's hold of D rising (9 ps) and recovery (2 ps), and RSTSYNC_X1's recovery (6 ps) and removal (0 ps) still work 30% shorter. Through Q these limits lie a few ps lower than the Liberty gives. In a scratch probe of the hold, q1 stood at 0.41 to 0.74 V 0.3 ns after the edge for holds of 0 to 9 ps and had settled by 0.5 ns, after the window closed and long before the second stage samples it.
+- **Two-stage cells.** signoff does not simulate the constraints of SYNC2RN_X1 and RSTSYNC_X1, which have `vectors` for their logic. tests/test_two_stage_constraints.py runs each of them again through Q after the second clock edge at one grid point (constrained slew 0.51636 ns, CLK 0.0186 ns), with its own decks in tests/cases/two_stage/. It requires Q to be right at the Liberty value and wrong 30% shorter. Ten of its fourteen cases pass. Four are listed misses (strict xfail) and stand in signoff/pending: SYNC2RN_X1's hold of D rising (9 ps) and recovery (4.7 ps), and RSTSYNC_X1's recovery (9.1 ps) and removal (-0.1 ps) still work 30% shorter. Through Q these limits lie a few ps lower than the Liberty gives. In a scratch probe of the hold, q1 stood at 0.41 to 0.74 V 0.3 ns after the edge for holds of 0 to 9 ps and had settled by 0.5 ns, after the window closed and long before the second stage samples it.
 - **Energies signoff does not simulate.** signoff finds no input sequence that shows the input energies of the two-stage cells or RSTSYNC_X1's CLK to Q energy. tests/test_flop_energy_second_sim.py simulates nine of them again with its own decks in tests/cases/flop_energy/, at 0.0966 ns and 0.0234 pF, and holds each edge within 10% of the Liberty. On 2026-12-20 they agreed within 0.5%, except the two negative RN release energies, which came out 2.7% and 5.7% smaller in magnitude.
 
 ### Views
@@ -142,22 +144,22 @@ A run costs its netlist's transistors times its transient iterations, and each n
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | XOR2_X1 | 10 | 200 | 228 | 2802000 | 200 | 32 | 1792570 | 0.640 | 2116500 | 1810550 |
 | FA_X1 | 28 | 890 | 1016 | 34909504 | 890 | 134 | 23889488 | 0.684 | 22829856 | 23874200 |
-| DFFRN_X1 | 26 | 1273 | 1389 | 42467178 | 1095 | 140 | 26089050 | 0.614 | 28973568 | 24175658 |
-| SYNC2RN_X1 | 46 | 1283 | 1399 | 84312342 | 1097 | 140 | 50016490 | 0.593 | 56569742 | 45992824 |
-| RSTSYNC_X1 | 45 | 575 | 627 | 34522245 | 489 | 64 | 19529010 | 0.566 | 21091410 | 18035280 |
+| DFFRN_X1 | 26 | 1273 | 1389 | 42467178 | 1264 | 140 | 32466876 | 0.765 | 36095124 | 30006938 |
+| SYNC2RN_X1 | 46 | 1283 | 1399 | 84312342 | 1306 | 140 | 67523262 | 0.801 | 76332906 | 61367266 |
+| RSTSYNC_X1 | 45 | 575 | 627 | 34522245 | 593 | 64 | 26293950 | 0.762 | 28679670 | 24104205 |
 | NAND2_X1 | 4 | 102 | 116 | 552580 | 102 | 18 | 330060 | 0.597 | 311416 | 337984 |
 | MUX2_X1 | 14 | 302 | 344 | 5751788 | 302 | 50 | 3918250 | 0.681 | 3707536 | 3912566 |
 | INV_X1 | 2 | 51 | 58 | 135546 | 51 | 9 | 81484 | 0.601 | 78966 | 83626 |
 | INV_X4 | 8 | 51 | 58 | 936824 | 51 | 9 | 360856 | 0.385 | 340368 | 377968 |
 | BUF_X4 | 12 | 51 | 58 | 1399320 | 51 | 9 | 716280 | 0.512 | 675084 | 742008 |
 | TIEHILO | 8 | 1 | 1 | 2640 | 1 | 1 | 2640 | 1.000 | 2640 | 2640 |
-| all | | 4779 | 5294 | 207791967 | 4329 | 606 | 126726178 | 0.610 | 136697086 | 119345304 |
+| all | | 4779 | 5294 | 207791967 | 4811 | 606 | 157375716 | 0.757 | 171170066 | 146619951 |
 
 - **Baseline.** The characteriser of commit 6b1c30e, which counts but has not been cut, at typ_1p20V_25C: 207791967 in two `make lib` runs on 2026-12-21, with the same runs, loads and iterations in both, and 26.60 and 24.21 CPU-minutes (202 and 201 s on 8 workers).
-- **Cut.** typ_1p20V_25C costs 126726178, 0.610 of the baseline, and the three corners together 382768568, 1.842 of it, in `make lib` and `make cost` on 2026-12-21 (17.14, 20.60 and 15.76 CPU-minutes). The budget asks for at most 1.0, so `request:figure:characterisation_cost` stands. All three corners pass the characteriser's own checks. At slow_1p08V_125C 92 loads of the decks ran again with the settling doubled.
+- **Cut.** typ_1p20V_25C costs 157375716, 0.757 of the baseline, and the three corners together 475165733, 2.287 of it, in `make lib` and `make cost` on 2026-12-21 (19.68, 20.23 and 15.06 CPU-minutes). The searches' running set-up (section Sequential cells) added 30649538 at typ_1p20V_25C to the cut's 126726178 before it. The budget asks for at most 1.0, so `request:figure:characterisation_cost` stands. All three corners pass the characteriser's own checks. At slow_1p08V_125C 92 loads of the decks ran again with the settling doubled.
 - **Where the cut came from.** Netlist loads went from 5294 to 606: a sweep or a search runs in one ngspice, which alters the load and the sources and starts a new transient, in place of `alterparam` and `reset` before every run. Set-up edges of the flops that move only nodes inside the cell wait 0.5 ns in place of 0.5 ns and 40 ns a pF, the gates' settling follows the drive, and the gates' decks stop one step after the fall's window in place of one input ramp after it. The step limit of a load follows the output edge that the load before gave (section Characterisation). A search's first row and column start from the relaxed clock-to-stored time, which took DFFRN_X1's searched trials from 908 to 725, and the relaxed runs leave 0.5 ns in place of 1 ns on either side, which moved their clock-to-stored times by at most 1 fs.
 - **CI.** On a fresh clone of commit 522c598 on 2026-12-21, `.ci/run` gave the same three counts. The characterisation stage took 145 s on 8 cores and 528 s confined to 2 (347 and 1313 s before the cut), and the corners stage 246 and 965 s. ngspice's CPU for typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C was 18.23, 15.47 and 15.73 CPU-minutes on 8 cores and 17.17, 16.20 and 15.36 on 2.
-- **Where it goes now.** The decks cost 66727128 at typ_1p20V_25C and the searches 58613973. In the decks at 0.001 pF, which are a third of the decks' iterations, a step limit of 5 ps holds through input ramps of up to 4.18 ns and the settling after them, where only the charge integral is measured. In the searches a point takes 6.7 trials and each trial repeats its set-up edges.
+- **Where it goes now.** The decks cost 66727128 at typ_1p20V_25C and the searches 89263511. In the decks at 0.001 pF, which are a third of the decks' iterations, a step limit of 5 ps holds through input ramps of up to 4.18 ns and the settling after them, where only the charge integral is measured. In the searches a point takes 8.6 trials and each trial repeats its set-up edges, which for a running flop hold CLK high for 0.625 ns.
 - **Tried and not kept.** Each was run on the whole library at typ_1p20V_25C on 2026-12-21, and none of their scripts is kept.
   - Trials started from an operating point with the set-up's levels as `.nodeset`: DFFRN_X1's hold of D rising moved by up to 78 ps (section Sequential cells). Started from those levels with `.ic` and `uic`, one trial's clock-to-stored time moved from 0.350 to 0.416 ns.
   - Settling after a gate's edge of a tenth of its ramp and 0.2 ns: 5% fewer, and 28 points past the accuracy bar, among them FA_X1's CO energy at 2.5074 ns and 0.18 pF 7% from the reference.
@@ -181,7 +183,7 @@ A run costs its netlist's transistors times its transient iterations, and each n
 | RSTSYNC_X1 recovery_rising rise of RN against CLK | 40 | each run | 7.19 | 5.025 | 3.283 | 14223 | 1248885 |
 | RSTSYNC_X1 recovery_rising rise of RN against CLK | 40 | none | 3.96 | 0.200 | 3.036 | 14223 | 654885 |
 
-Without the resets the count of each pair falls by 0.754, 0.581, 0.814, 0.579, 0.677 and 0.524 and its CPU by 0.764, 0.587, 0.791, 0.594, 0.693 and 0.551, so the two move by the same factor within 5%. Over the whole corner, from the baseline to the cut, the count moved by 0.610 and the CPU by 0.644 and 0.708 against the two baseline runs; the decks by 0.639 in count and 0.772 in CPU, and the searches by 0.575 and 0.511 (baseline's first run against the cut's `make lib`).
+Without the resets the count of each pair falls by 0.754, 0.581, 0.814, 0.579, 0.677 and 0.524 and its CPU by 0.764, 0.587, 0.791, 0.594, 0.693 and 0.551, so the two move by the same factor within 5%. Over the whole corner, from the baseline to the cut of commit 1e610b3, before the running set-up, the count moved by 0.610 and the CPU by 0.644 and 0.708 against the two baseline runs; the decks by 0.639 in count and 0.772 in CPU, and the searches by 0.575 and 0.511 (baseline's first run against the cut's `make lib`).
 
 **Accuracy.** A fixed sample runs at a quarter of the baseline's step limit as a reference: every cell with logic at the three largest slews and the two largest loads, and one constraint table of each flop (DFFRN_X1's setup of D rising, SYNC2RN_X1's hold of D falling, RSTSYNC_X1's recovery). tests/cases/char_accuracy/reference.py runs it with the characteriser of the tree it is given, and the reference there was run with the baseline's tree (commit 6b1c30e); the reference's and the baseline's results are committed beside it. `python -m char.accuracy` compares a cut's results with both. A point passes when the cut is no further from the reference than the baseline is, plus 1% or 1 ps for delays and transitions, 2 ps for constraints and 2% of the point's cycle energy (rise plus fall) for energies; pin capacitance and leakage must lie within 1% of the reference. The largest distances of the cut of 2026-12-21 (`make lib`):
 
@@ -192,9 +194,9 @@ Without the resets the count of each pair falls by 0.754, 0.581, 0.814, 0.579, 0
 | energy, of the cycle energy | 389.47% | 164.77% |
 | pin capacitance | 0.92% | 0.94% |
 | leakage | 0.00% | 0.00% |
-| constraint | 2.00 ps | 2.00 ps |
+| constraint | 2.00 ps | 20.01 ps |
 
-The largest delay distances are at 0.3 pF, where the baseline's step limit of 155 ps is itself 4% from the reference. The energy column's largest figures come from inputs that move no node of the cell, whose cycle energy is nearly zero. Four points are past the bar and are listed misses:
+The largest delay distances are at 0.3 pF, where the baseline's step limit of 155 ps is itself 4% from the reference. The energy column's largest figures come from inputs that move no node of the cell, whose cycle energy is nearly zero. The reference and the baseline start every constraint trial idle, while the cut takes the worse of a running and an idle set-up (section Sequential cells). So the constraint row and its twenty points past the bar, DFFRN_X1's setup of D rising at fifteen points and RSTSYNC_X1's recovery at five, measure the set-up's change and not the step's. The sample's three tables run again at the quarter step with this tree lie within 2.0 ps of `make lib`, which is the constraint bar (reference.py with the three flops alone, a scratch run on 2026-12-21 whose results are not committed). Four more points are past the bar and are listed misses:
 
 - SYNC2RN_X1 RN to Q at 1.263 ns and 0.3 pF, fall_power 0.0544 pJ against the reference's 0.0392 and the baseline's 0.0459. The clear arc takes the side state with the larger cell_fall, and CLK low with D high and with D low differ by 5 fs in the cut and by 145 fs the other way in the baseline, so the two take the energies of different states, 8.4 fJ apart.
 - DFFRN_X1's D energy with CLK high at 2.5074 ns (rise), and SYNC2RN_X1's D energy with CLK high at 0.6408 ns (rise) and 2.5074 ns (fall): each within 1.5e-6 pJ of the reference, against bars of 2e-7 to 7e-7 pJ, 2% of cycle energies near zero.
@@ -234,9 +236,9 @@ A track counts as blocked when a 0.20 um Metal2 wire on it would come within M2.
 | --- | --- | --- |
 | CLK to Q, Q rising (ps) | 331.4 | 259.6 |
 | CLK to Q, Q falling (ps) | 292.7 | 246.8 |
-| setup, D rising (ps) | -10.4 | 126.1 |
-| setup, D falling (ps) | 19.6 | 120.7 |
-| hold, D rising (ps) | 52.9 | -71.6 |
+| setup, D rising (ps) | -5.6 | 126.1 |
+| setup, D falling (ps) | 20.3 | 120.7 |
+| hold, D rising (ps) | 52.7 | -71.6 |
 | hold, D falling (ps) | 4.0 | -42.8 |
 | leakage, mean of the states (pW) | 318.5 | 510.5 |
 | area (um2) | 51.0 | 49.0 |
@@ -246,7 +248,7 @@ A track counts as blocked when a 0.20 um Metal2 wire on it would come within M2.
 | SYNC2RN_X1 | 86.49 | 543.3 | 97.98, 1021.0 |
 | RSTSYNC_X1 | 88.70 | 564.1 | 97.98, 1021.0 |
 
-The figures are from `make flops` on 2026-12-20, which reads lib/dds11t_typ_1p20V_25C.lib and the kit's typical Liberty. Delays are the tables' entries at 0.0966 ns and 0.0234 pF. Setup and hold are interpolated in both 4 x 4 tables at 0.0966 ns on both pins, which lies between the first two index points. Our flop's setup is about 130 ps shorter and its hold about 120 ps longer than the kit's, and its CLK to Q is 70 ps longer. The hold of DFFRN_X1 is positive (53 ps for D rising), so a path from one of our flops to the next needs at least that much delay beyond the clock skew. We have not measured which part of the circuit sets that shift. The kit's constraint criterion is not stated in its Liberty, so part of the gap may be in the criterion and not in the circuits.
+The figures are from `make flops` on 2026-12-21, which reads lib/dds11t_typ_1p20V_25C.lib and the kit's typical Liberty. Delays are the tables' entries at 0.0966 ns and 0.0234 pF. Setup and hold are interpolated in both 4 x 4 tables at 0.0966 ns on both pins, which lies between the first two index points. Our flop's setup is 100 to 132 ps shorter and its hold 47 to 124 ps longer than the kit's, and its CLK to Q is 46 to 72 ps longer. The hold of DFFRN_X1 is positive (53 ps for D rising), so a path from one of our flops to the next needs at least that much delay beyond the clock skew. We have not measured which part of the circuit sets that shift. The kit's constraint criterion is not stated in its Liberty, so part of the gap may be in the criterion and not in the circuits.
 
 ## Flop energy beside the kit's flop
 
@@ -403,7 +405,7 @@ tests/test_block_synthesis.py requires FA_X1, XOR2_X1, MUX2_X1, DFFRN_X1 and TIE
 
 ### Sign-off of the block
 
-signoff/dds_front.toml includes the locked signoff/dds_front.limits.toml and adds block/design.json, the flow's files, the platform's views, our typical Liberty and the crossing entries of the configuration domain. `make test` runs it after the cells' configuration. On 2026-12-20 it ended SIGNOFF OPEN with 26 checks passed and two open:
+signoff/dds_front.toml includes the locked signoff/dds_front.limits.toml and adds block/design.json, the flow's files, the platform's views, our typical Liberty and the crossing entries of the configuration domain. `make test` runs it after the cells' configuration. On 2026-12-21 it ended SIGNOFF OPEN with 27 checks passed and two open:
 
 - **crossings.** signoff reads a Liberty cell with two ff groups as a macro, so SYNC2RN_X1 and RSTSYNC_X1 are no flip-flops to it, and the synchroniser entry of cfg_flag and the locked reset entry of rst_n fail. Both rows start with 'tool:'. block/crossing_cells.py stands in on the final netlist. It requires rst_n to reach only the RN pins of one RSTSYNC_X1 on each clock, through buffers alone, and each RSTSYNC_X1 to clear only flip-flops of its own clock. It requires cfg_flag to reach exactly one SYNC2RN_X1 D through buffers alone, besides its own toggle, with that SYNC2RN_X1 clocked by clk and cleared by clk's RSTSYNC_X1. tests/test_crossing_cells.py runs it on the final netlist and on a small case netlist with logic, clocks and clears planted wrong. The qualified entry of the held word passes in signoff.
 - **corners.** This release has Liberty at typ_1p20V_25C only, so the block has no slow corner with max RC and no fast one with min RC.
@@ -413,16 +415,16 @@ signoff/dds_front.toml includes the locked signoff/dds_front.limits.toml and add
 | cells | DFFRN_X1 63, BUF_X4 46, MUX2_X1 20, XOR2_X1 12, INV_X1 9, FA_X1 8, RSTSYNC_X1 2, SYNC2RN_X1 1, INV_X4 1, TIEHILO 1, with TAP 42, FILL1 60 and FILL2 877 | `make block`, the final database counted by master |
 | cell area (um2) | 5570.6 in 163 cells, no fill or tap | signoff placement |
 | core area (um2) | 9779.6 (100.8 x 97.02 um), 58.9% used | signoff placement |
-| worst setup slack at 1.25 ns (ns) | 0.157 | signoff slack, typ_1p20V_25C |
-| worst hold slack (ns) | 0.034 | signoff slack, typ_1p20V_25C |
-| power (mW) | 1.577, of which clock 0.598 | signoff power, the increments run (6929 ns) |
-| IR drop (mV) | 4.5 (0.38%) | signoff ir |
-| wire length (um) | 3883, of which Metal2 1991, Metal3 1832 and Metal4 60 | signoff routing |
-| clock skew (ps) | 7.6, latency 199 ps | signoff clocks |
+| worst setup slack at 1.25 ns (ns) | 0.165 | signoff slack, typ_1p20V_25C |
+| worst hold slack (ns) | 0.039 | signoff slack, typ_1p20V_25C |
+| power (mW) | 1.569, of which clock 0.592 | signoff power, the increments run (6929 ns) |
+| IR drop (mV) | 4.5 (0.37%) | signoff ir |
+| wire length (um) | 3762, of which Metal2 1888, Metal3 1811 and Metal4 63 | signoff routing |
+| clock skew (ps) | 6.0, latency 194 ps | signoff clocks |
 | CI stage `make block` (s) | 83 on 8 cores, 115 on 2 | .ci/run on a fresh clone, 2026-12-20 |
 | CI stage `make test` with both sign-off runs (s) | 567 on 8 cores, 1088 on 2 | the same runs |
 
-The figures but the stage times are from `signoff run signoff/dds_front.toml --record` on 2026-12-20 (runs/signoff.csv), on the block of `make block` from the same day. The stage times are from .ci/run on a fresh clone with an empty HOME, on 8 cores and confined to 2 by taskset. signoff's drc ran the kit's main and extra rules on the GDS with no marker, and lvs compared every cell at transistor level against our CDL.
+The figures but the stage times are from `signoff run signoff/dds_front.toml --record` on 2026-12-21 (runs/signoff.csv), on the block of `make block` from the same day with the Liberty whose trials take the running set-up. The flow times its steps from that Liberty, so a change of its constraints moves the placement and routing. The stage times are from .ci/run on a fresh clone with an empty HOME, on 8 cores and confined to 2 by taskset. signoff's drc ran the kit's main and extra rules on the GDS with no marker, and lvs compared every cell at transistor level against our CDL.
 
 ### Gate-level test with SDF
 
@@ -441,7 +443,7 @@ The wrapper times edges of six arcs during every run and fails the run when one 
 | CI to CO of an adder fed by another adder | _87_ (FA_X1) | 758 | 0 |
 | A to Y and B to Y of the XOR2_X1 whose COND values differ most | _59_ | 608 and 555 | 0 |
 | the routed clock net into that flop's CLK | clkbuf_3_0__f_clk/Y | 17177 | 0 |
-| the routed net with the longest delay (42.8 to 43.2 ps) | place27/Y to triangle[5]$_DFF_PN0_/RN | 34 | 0 |
+| the routed net with the longest delay (30.6 to 32.0 ps) | place27/Y to triangle[4]$_DFF_PN0_/RN | 34 | 0 |
 
 | run | result |
 | --- | --- |
@@ -451,14 +453,14 @@ The wrapper times edges of six arcs during every run and fails the run when one 
 | phases | BENCH PASS, the load after 7 clk edges at cfg_clk phases 0.05 to 0.85 and after 8 at 0.95 |
 | clock_stop | BENCH PASS |
 
-The tables are from `make gls` on 2026-12-21 on the block of `make block` from 2026-12-20.
+The tables are from `make gls` on 2026-12-21 on the block of `make block` from the same day.
 
-With the routed delays rst_n takes 0.738 ns through RSTSYNC_X1, the reset tree and a flop's clear to triangle[5], by OpenSTA with the clear arcs on. The bench sampled the cycle in which rst_n fell only 0.3 clk periods after it fell, and so failed the reset, phases and clock_stop runs with the clear arcs in the SDF. rst_n now falls 0.05 clk periods after the clk edge, and the model's words are unchanged. The SDC's bound of 1.25 ns from rst_n, with the port budgets of 0.3 ns at each end, would miss by 0.288 ns on this path if OpenSTA timed clear arcs. OpenSTA leaves them out by default, and the flow and signoff's slack item time the block that way.
+With the routed delays rst_n takes 0.740 ns through RSTSYNC_X1, the reset tree and a flop's clear to triangle[5], by OpenSTA with the clear arcs on. The bench sampled the cycle in which rst_n fell only 0.3 clk periods after it fell, and so failed the reset, phases and clock_stop runs with the clear arcs in the SDF. rst_n now falls 0.05 clk periods after the clk edge, and the model's words are unchanged. The SDC's bound of 1.25 ns from rst_n, with the port budgets of 0.3 ns at each end, would miss by 0.290 ns on this path if OpenSTA timed clear arcs. OpenSTA leaves them out by default, and the flow and signoff's slack item time the block that way.
 
 **Planted cases.** tests/test_gls.py runs four cases on copies of the build's files, and each must fail:
 
-- the SDF with every IOPATH of the worst clk path's five cells doubled, so that the path takes 1.876 ns from the launching CLK pin, fails every run with BENCH FAIL;
-- the unchanged SDF at a clock of 0.798 ns, 15% shorter than the path's 0.939 ns, fails every run with BENCH FAIL, the words off by 8 (bit 3, the path's endpoint);
+- the SDF with every IOPATH of the worst clk path's five cells doubled, so that the path takes 1.858 ns from the launching CLK pin, fails every run with BENCH FAIL;
+- the unchanged SDF at a clock of 0.79 ns, 15% shorter than the path's 0.930 ns, fails every run with BENCH FAIL, the words off by 8 (bit 3, the path's endpoint);
 - OpenSTA's SDF given to Icarus unconverted fails with COND and TIMINGCHECK messages;
 - the copy with its typical values taken out raises no SDF message, and every timed arc is off.
 
@@ -468,13 +470,13 @@ The path and its arrival come from OpenSTA's report in the session that wrote th
 
 | stage | arc | side inputs | wire (pF) | OpenSTA (ns) | ngspice (ns) |
 | --- | --- | --- | --- | --- | --- |
-| acc_low[0]$_DFF_PN0_ (DFFRN_X1) | CLK to Q falling | RN high | 0.00225 | 0.2329 | 0.2384 |
-| _92_ (FA_X1) | B to CO falling | A high, CI low | 0.00192 | 0.4091 | 0.4256 |
-| _90_ (FA_X1) | CI to CO falling | A high, B low | 0.00057 | 0.5687 | 0.5923 |
-| _89_ (FA_X1) | CI to CO falling | A high, B low | 0.00125 | 0.7288 | 0.7596 |
-| _88_ (FA_X1) | CI to S rising, to acc_low[3]$_DFF_PN0_/D | A low, B high | 0.00052 | 0.9390 | 0.9752 |
+| acc_low[0]$_DFF_PN0_ (DFFRN_X1) | CLK to Q falling | RN high | 0.00201 | 0.2310 | 0.2365 |
+| _92_ (FA_X1) | B to CO falling | A high, CI low | 0.00037 | 0.4013 | 0.4175 |
+| _90_ (FA_X1) | CI to CO falling | A high, B low | 0.00166 | 0.5625 | 0.5863 |
+| _89_ (FA_X1) | CI to CO falling | A high, B low | 0.00056 | 0.7215 | 0.7524 |
+| _88_ (FA_X1) | CI to S rising, to acc_low[3]$_DFF_PN0_/D | A low, B high | 0.00036 | 0.9300 | 0.9663 |
 
-The times run from the launching CLK pin, and each net is named by its driver. ngspice is 3.9% slower than OpenSTA (ratio 1.0385), 2 to 6% at every stage. The Liberty tables are coarse at the low end (slews 0.0186 and 0.0966 ns, loads 0.001 and 0.0234 pF), and the characteriser's own deck at the stage's slew and load gives 0.1832 ns for _92_'s B to CO where the table interpolates 0.1756 ns. The figures are from `make gls` on 2026-12-21 (build/gls/critical_path.txt, deck in build/gls/critical_path/). tests/test_critical_path.py holds the comparison at 9% and 11% apart in both orders, refuses a missing or garbled report, SPEF or deck output, and runs the real path.
+The times run from the launching CLK pin, and each net is named by its driver. ngspice is 3.9% slower than OpenSTA (ratio 1.0391), 2 to 6% at every stage. The Liberty tables are coarse at the low end (slews 0.0186 and 0.0966 ns, loads 0.001 and 0.0234 pF), and the characteriser's own deck at the stage's slew and load (0.083 ns and 0.00816 pF, `python -m char.characterise --slews 0.083 --loads 0.00816 FA_X1`) gives 0.1770 ns for _92_'s B to CO where the table interpolates 0.1693 ns. The figures are from `make gls` on 2026-12-21 (build/gls/critical_path.txt, deck in build/gls/critical_path/). tests/test_critical_path.py holds the comparison at 9% and 11% apart in both orders, refuses a missing or garbled report, SPEF or deck output, and runs the real path.
 
 `make gls` took 16 CPU-seconds on 2026-12-21 against the plan's 3 CPU-minutes: the extraction (since moved into `make block`), the SDF and Icarus's five runs 3 s, and the path deck with its six side-state runs 13 s. The stage took 10 s in .ci/run on 8 cores and 12 s on 2 cores.
 
