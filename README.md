@@ -12,7 +12,7 @@ Layout is generated in Python with gdstk. tech/rules.py reads the rule values ou
 | FA_X1 | S = A ^ B ^ CI, CO = majority | 9.12 x 4.62 | 42.13 | none; ABC maps one adder bit onto two sg13g2_xor2_1, sg13g2_and2_1 and sg13g2_a21o_1 | 50.80 |
 | DFFRN_X1 | rising-edge flop, RN low clears Q | 11.04 x 4.62 | 51.01 | sg13g2_dfrbpq_1 (12.96 x 3.78) | 48.99 |
 | SYNC2RN_X1 | two such stages in series, common clear | 18.72 x 4.62 | 86.49 | two sg13g2_dfrbpq_1 | 97.98 |
-| RSTSYNC_X1 | reset synchroniser, Q rises on the second CLK edge after RN rises | 19.20 x 4.62 | 88.70 | two sg13g2_dfrbpq_1 | 97.98 |
+| RSTSYNC_X1 | reset synchroniser, Q rises on the second CLK edge after RN meets recovery. The recovery is negative, so an RN that rises just after an edge can give Q on the first | 19.20 x 4.62 | 88.70 | two sg13g2_dfrbpq_1 | 97.98 |
 | NAND2_X1 | Y = !(A & B) | 2.40 x 4.62 | 11.09 | sg13g2_nand2_1 (1.92 x 3.78) | 7.26 |
 | MUX2_X1 | Y = S ? A1 : A0 | 5.28 x 4.62 | 24.39 | sg13g2_mux2_1 (4.80 x 3.78) | 18.14 |
 | INV_X1 | Y = !A | 1.92 x 4.62 | 8.87 | sg13g2_inv_1 (1.44 x 3.78) | 5.44 |
@@ -408,7 +408,7 @@ tests/test_block_synthesis.py requires FA_X1, XOR2_X1, MUX2_X1, DFFRN_X1 and TIE
 signoff/dds_front.toml includes the locked signoff/dds_front.limits.toml and adds block/design.json, the flow's files, the platform's views, our typical Liberty and the crossing entries of the configuration domain. `make test` runs it after the cells' configuration. On 2026-12-21 it ended SIGNOFF OPEN with 27 checks passed and two open:
 
 - **crossings.** signoff reads a Liberty cell with two ff groups as a macro, so SYNC2RN_X1 and RSTSYNC_X1 are no flip-flops to it, and the synchroniser entry of cfg_flag and the locked reset entry of rst_n fail. Both rows start with 'tool:'. block/crossing_cells.py stands in on the final netlist. It requires rst_n to reach only the RN pins of one RSTSYNC_X1 on each clock, through buffers alone, and each RSTSYNC_X1 to clear only flip-flops of its own clock. It requires cfg_flag to reach exactly one SYNC2RN_X1 D through buffers alone, besides its own toggle, with that SYNC2RN_X1 clocked by clk and cleared by clk's RSTSYNC_X1. tests/test_crossing_cells.py runs it on the final netlist and on a small case netlist with logic, clocks and clears planted wrong. The qualified entry of the held word passes in signoff.
-- **corners.** This release has Liberty at typ_1p20V_25C only, so the block has no slow corner with max RC and no fast one with min RC.
+- **corners.** This release has Liberty at typ_1p20V_25C only, so the block has no slow corner with max RC and no fast one with min RC. At slow_1p08V_125C the cells are too slow for 1.25 ns, so the block fails at that corner. Its timing there follows with `make corners`.
 
 | figure | value | run |
 | --- | --- | --- |
