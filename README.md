@@ -158,7 +158,7 @@ A run costs its netlist's transistors times its transient iterations, and each n
 - **Baseline.** The characteriser of commit 6b1c30e, which counts but has not been cut, at typ_1p20V_25C: 207791967 in two `make lib` runs on 2026-12-21, with the same runs, loads and iterations in both, and 26.60 and 24.21 CPU-minutes (202 and 201 s on 8 workers).
 - **Cut.** typ_1p20V_25C costs 157375716, 0.757 of the baseline, and the three corners together 475165733, 2.287 of it, in `make lib` and `make cost` on 2026-12-21 (19.68, 20.23 and 15.06 CPU-minutes). The searches' running set-up (section Sequential cells) added 30649538 at typ_1p20V_25C to the cut's 126726178 before it. The budget asks for at most 1.0, so `request:figure:characterisation_cost` stands. All three corners pass the characteriser's own checks. At slow_1p08V_125C 92 loads of the decks ran again with the settling doubled.
 - **Where the cut came from.** Netlist loads went from 5294 to 606: a sweep or a search runs in one ngspice, which alters the load and the sources and starts a new transient, in place of `alterparam` and `reset` before every run. Set-up edges of the flops that move only nodes inside the cell wait 0.5 ns in place of 0.5 ns and 40 ns a pF, the gates' settling follows the drive, and the gates' decks stop one step after the fall's window in place of one input ramp after it. The step limit of a load follows the output edge that the load before gave (section Characterisation). A search's first row and column start from the relaxed clock-to-stored time, which took DFFRN_X1's searched trials from 908 to 725, and the relaxed runs leave 0.5 ns in place of 1 ns on either side, which moved their clock-to-stored times by at most 1 fs.
-- **CI.** On a fresh clone of commit 522c598 on 2026-12-21, `.ci/run` gave the same three counts. The characterisation stage took 145 s on 8 cores and 528 s confined to 2 (347 and 1313 s before the cut), and the corners stage 246 and 965 s. ngspice's CPU for typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C was 18.23, 15.47 and 15.73 CPU-minutes on 8 cores and 17.17, 16.20 and 15.36 on 2.
+- **CI.** On a fresh clone of commit 522c598 on 2026-12-21, `.ci/run` gave the same three counts. The characterisation stage took 145 s on 8 cores and 528 s confined to 2 (347 and 1313 s before the cut), and the corners stage 246 and 965 s. ngspice's CPU for typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C was 18.23, 15.47 and 15.73 CPU-minutes on 8 cores and 17.17, 16.20 and 15.36 on 2. With the running set-up, on fresh clones of commit 0d83977 run side by side, `.ci/run` gave the same three counts as `make lib` and `make cost`. The characterisation stage took 212 s on 6 cores and 555 s on 2, and the corners stage 337 and 1015 s. ngspice's CPU for the three corners was 17.99, 19.62 and 12.87 CPU-minutes on 6 cores and 17.77, 17.69 and 15.60 on 2.
 - **Where it goes now.** The decks cost 66727128 at typ_1p20V_25C and the searches 89263511. In the decks at 0.001 pF, which are a third of the decks' iterations, a step limit of 5 ps holds through input ramps of up to 4.18 ns and the settling after them, where only the charge integral is measured. In the searches a point takes 8.6 trials and each trial repeats its set-up edges, which for a running flop hold CLK high for 0.625 ns.
 - **Tried and not kept.** Each was run on the whole library at typ_1p20V_25C on 2026-12-21, and none of their scripts is kept.
   - Trials started from an operating point with the set-up's levels as `.nodeset`: DFFRN_X1's hold of D rising moved by up to 78 ps (section Sequential cells). Started from those levels with `.ic` and `uic`, one trial's clock-to-stored time moved from 0.350 to 0.416 ns.
@@ -485,7 +485,7 @@ The times run from the launching CLK pin, and each net is named by its driver. n
     make          # venv, GDS, LEF, tracks, pictures, extraction, Liberty and Verilog, the flop energy bench, the gate bench, the front end's place and route, its gate-level test
     make test     # pytest, our ring, pin-access and datasheet checks, then signoff on both configurations
 
-`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks, cell pictures), `make characterisation` (extraction, Liberty, Verilog), `make cost` (the characteriser at slow_1p08V_125C and fast_1p32V_m40C for their counts, without Liberty), `make energy` (the flop energy bench and benches/energy.sp), `make gatebench` (the gate bench), `make block` (the platform, the SDC and the flow) and `make gls` (the gate-level test with SDF and the critical path in ngspice), and .ci/run times the seven as separate stages. `make test` runs pytest, the ring, pin-access and datasheet checks, and ends with `signoff run signoff/dds11t.toml` and then `signoff run signoff/dds_front.toml`. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, cell pictures, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, `make flops` DFFRN_X1 with the kit's flop, and `make gates` the gates and the tie with their kit neighbours. `make datasheet` writes doc/datasheet.md from the results of `make energy` and `make gatebench`. `make rules` regenerates tech/rules.toml from the kit. On 2026-12-20 .ci/run took 510 s on a fresh clone with 8 cores (library 24 s, characterisation 200 s, test 286 s) and 1211 s with its processes confined to 2 cores by taskset (24, 744 and 443 s). After the LEF gained its antenna areas it took 584 s on 8 cores (30, 225 and 329 s) and 1483 s on 2 cores (36, 864 and 583 s). After the ring rule gained its implant categories it took 747 s on 8 cores (39, 298 and 410 s) and 1888 s on 2 cores (43, 1111 and 734 s). With the front end it took 1019 s on 8 cores (library 46 s, characterisation 323 s, block 83 s, test 567 s) and 2572 s on 2 cores (47, 1322, 115 and 1088 s), and 77 CPU-minutes on either. With the gate-level test it took 1018 s on 8 cores (library 48 s, characterisation 347 s, block 78 s, gls 10 s, test 535 s) and 2474 s on 2 cores (41, 1313, 98, 12 and 1010 s) on 2026-12-21. With the cut characteriser and its two further corners it took 795 s on 8 cores (library 27 s, characterisation 145 s, corners 246 s, block 51 s, gls 6 s, test 320 s) and 72 CPU-minutes, and 2221 s confined to 2 cores (24, 528, 965, 59, 7 and 638 s) and 71 CPU-minutes, on a fresh clone of commit 522c598 on 2026-12-21. With the flop energy bench it took 853 s on 8 cores (library 23 s, characterisation 129 s, corners 267 s, energy 39 s, block 50 s, gls 7 s, test 338 s) and 2195 s confined to 2 cores (29, 552, 993, 45, 54, 8 and 514 s), on fresh clones of commit d747d4d on 2026-12-21. With the gate bench and the datasheet check it took 765 s on 8 cores (library 23 s, characterisation 118 s, corners 222 s, energy 32 s, gatebench 5 s, block 46 s, gls 4 s, test 315 s) on a fresh clone of commit acd013a, and 2089 s confined to 2 cores (27, 524, 876, 45, 8, 40, 5 and 564 s) on one of commit 76fc3ed, on 2026-12-21. The plan allows 60 minutes.
+`make` makes build/venv from requirements.txt with python3 (3.11) when the venv is missing or older than requirements.txt. `make` is `make library` (GDS, LEF, tracks, cell pictures), `make characterisation` (extraction, Liberty, Verilog), `make cost` (the characteriser at slow_1p08V_125C and fast_1p32V_m40C for their counts, without Liberty), `make energy` (the flop energy bench and benches/energy.sp), `make gatebench` (the gate bench), `make block` (the platform, the SDC and the flow) and `make gls` (the gate-level test with SDF and the critical path in ngspice), and .ci/run times the seven as separate stages. `make test` runs pytest, the ring, pin-access and datasheet checks, and ends with `signoff run signoff/dds11t.toml` and then `signoff run signoff/dds_front.toml`. `make test` reads the Liberty that `make` built. `make views` copies the freshly built LEF, tech/make_tracks.tcl, cell pictures, Liberty and Verilog over the committed files after a change; signoff's rebuilt check compares them. `make adder` compares FA_X1 with the kit's mapping of one adder bit, `make flops` DFFRN_X1 with the kit's flop, and `make gates` the gates and the tie with their kit neighbours. `make datasheet` writes doc/datasheet.md from the results of `make energy` and `make gatebench`. `make rules` regenerates tech/rules.toml from the kit. On 2026-12-20 .ci/run took 510 s on a fresh clone with 8 cores (library 24 s, characterisation 200 s, test 286 s) and 1211 s with its processes confined to 2 cores by taskset (24, 744 and 443 s). After the LEF gained its antenna areas it took 584 s on 8 cores (30, 225 and 329 s) and 1483 s on 2 cores (36, 864 and 583 s). After the ring rule gained its implant categories it took 747 s on 8 cores (39, 298 and 410 s) and 1888 s on 2 cores (43, 1111 and 734 s). With the front end it took 1019 s on 8 cores (library 46 s, characterisation 323 s, block 83 s, test 567 s) and 2572 s on 2 cores (47, 1322, 115 and 1088 s), and 77 CPU-minutes on either. With the gate-level test it took 1018 s on 8 cores (library 48 s, characterisation 347 s, block 78 s, gls 10 s, test 535 s) and 2474 s on 2 cores (41, 1313, 98, 12 and 1010 s) on 2026-12-21. With the cut characteriser and its two further corners it took 795 s on 8 cores (library 27 s, characterisation 145 s, corners 246 s, block 51 s, gls 6 s, test 320 s) and 72 CPU-minutes, and 2221 s confined to 2 cores (24, 528, 965, 59, 7 and 638 s) and 71 CPU-minutes, on a fresh clone of commit 522c598 on 2026-12-21. With the flop energy bench it took 853 s on 8 cores (library 23 s, characterisation 129 s, corners 267 s, energy 39 s, block 50 s, gls 7 s, test 338 s) and 2195 s confined to 2 cores (29, 552, 993, 45, 54, 8 and 514 s), on fresh clones of commit d747d4d on 2026-12-21. With the gate bench and the datasheet check it took 765 s on 8 cores (library 23 s, characterisation 118 s, corners 222 s, energy 32 s, gatebench 5 s, block 46 s, gls 4 s, test 315 s) on a fresh clone of commit acd013a, and 2089 s confined to 2 cores (27, 524, 876, 45, 8, 40, 5 and 564 s) on one of commit 76fc3ed, on 2026-12-21. With the running set-up of the constraint trials it took 959 s confined to 6 cores (library 16 s, characterisation 212 s, corners 337 s, energy 38 s, gatebench 7 s, block 51 s, gls 5 s, test 293 s) and 2106 s confined to 2 cores (16, 555, 1015, 42, 9, 54, 7 and 408 s), on fresh clones of commit 0d83977 run side by side on 2026-12-21. The plan allows 60 minutes.
 
 The sign-off tool is `signoff`, which this project needs on the machine. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every item not met yet and every cell, figure and fault of the request not built yet. No release is cut while signoff/pending holds a row.
 
