@@ -22,6 +22,9 @@ INDEX_TOLERANCE = 1e-6             # in the axis's unit, between an index point 
 VDD = 1.2
 SWING = 0.6                        # 20% to 80% of a full-swing ramp
 RAIL = 0.1                         # of VDD, how near its rail a node must read
+FAST_SLEW = 0.0186                 # ns, edges that only set up a state
+LEAD = 0.2                         # ns before the first edge
+SET_UP = 1.0                       # ns between set-up edges
 CPU_SECONDS = 60                   # of one ngspice run, counted by the kernel
 WALL_SECONDS = 300                 # guard against a run that hangs without using CPU
 
@@ -149,6 +152,47 @@ def constraint_value(library, cell_name, pin_name, timing_type, key, constrained
 # STIMULUS
 def ramp(slew):
     return slew / SWING
+
+
+class Stimulus:
+    """Input edges by their 50% points in ns, set-up edges one after another from a cursor."""
+
+    def __init__(self, levels):
+        self.initial = dict(levels)
+        self.edges = {pin: [] for pin in levels}
+        self.cursor = LEAD
+
+    def edge(self, pin, middle, level, slew):
+        self.edges[pin].append((middle, level, ramp(slew)))
+
+    def set_up(self, pin, level):
+        self.edge(pin, self.cursor + ramp(FAST_SLEW) / 2, level, FAST_SLEW)
+        self.cursor += SET_UP
+
+    def clock_cycle(self):
+        self.set_up("CLK", 1)
+        self.set_up("CLK", 0)
+
+    def waveform(self, pin):
+        """PWL points in ns and V. A pulse narrower than its ramps is cut to a triangle whose
+        50% crossings stay where they are."""
+        level = self.initial[pin]
+        points = [(0.0, level * VDD)]
+        previous = None
+        for middle, new, full in sorted(self.edges[pin]):
+            start, end = middle - full / 2, middle + full / 2
+            if start <= points[-1][0]:
+                if previous is None or previous[2] != full or middle <= previous[0]:
+                    raise BenchError(f"edges of {pin} at {middle:.4f} ns and before overlap")
+                points.pop()
+                width = middle - previous[0]
+                peak = VDD * (width + full) / (2 * full)
+                points.append((previous[0] + width / 2, peak if level else VDD - peak))
+            else:
+                points.append((start, level * VDD))
+            points.append((end, new * VDD))
+            level, previous = new, (middle, new, full)
+        return points
 
 
 def pwl_source(pin, points):

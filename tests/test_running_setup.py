@@ -2,8 +2,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from spice_bench import ROOT, constraint_value, fill, level, pwl_source, ramp, read_liberty, run_ngspice
-from test_two_stage_constraints import FAST_SLEW, Stimulus
+from spice_bench import (FAST_SLEW, LIBERTY, ROOT, Stimulus, constraint_value, fill, level, pwl_source, ramp,
+                         read_liberty, run_ngspice)
 
 DECK = ROOT / "tests/cases/running_setup/setup.sp"
 
@@ -63,8 +63,7 @@ CASES = [case(cell, period, name) for cell in ("DFFRN_X1", "SYNC2RN_X1")
 
 @pytest.mark.parametrize("cell, period", CASES)
 def test_d_rising_is_taken_at_the_liberty_setup(cell, period, tmp_path):
-    value = constraint_value(read_liberty(ROOT / "lib/dds11t_typ_1p20V_25C.lib"), cell, "D", "setup_rising",
-                             "rise_constraint", SLEW, SLEW)
+    value = constraint_value(read_liberty(LIBERTY), cell, "D", "setup_rising", "rise_constraint", SLEW, SLEW)
     q = q_after(cell, value, period, tmp_path)
     assert level(q) == 1, f"{cell}: Q ends at {q:.3f} V with D rising {value * 1e3:.2f} ps before CLK"
 

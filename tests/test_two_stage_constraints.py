@@ -3,8 +3,8 @@ from dataclasses import dataclass
 
 import pytest
 
-from spice_bench import (LIBERTY, PORTS, ROOT, VDD, BenchError, constraint_value, fill, level, pwl_source, ramp,
-                         read_liberty, run_ngspice)
+from spice_bench import (FAST_SLEW, LIBERTY, PORTS, ROOT, VDD, BenchError, Stimulus, constraint_value, fill, level,
+                         pwl_source, ramp, read_liberty, run_ngspice)
 
 CASES = ROOT / "tests/cases/two_stage"
 DECK = CASES / "constraint.sp"
@@ -16,33 +16,14 @@ RELATED_SLEW = 0.0186              # ns, index_2 point 0, CLK's slew
 GRID = (CONSTRAINED_SLEW, RELATED_SLEW)
 
 # TRANSIENT
-FAST_SLEW = 0.0186                 # ns, edges that only set up a state
-LEAD = 0.2                         # ns before the first edge
-SET_UP = 1.0                       # ns between set-up edges
 HALF_PERIOD = 2.0                  # ns, CLK low and high before the second rising edge
 READ_AFTER = 1.0                   # ns from the second rising edge, or an RN pulse, to a reading of Q
 SHORTENING = 0.3                   # of the Liberty value, for the run that must fail
 
 
 # STIMULUS
-class Stimulus:
-    """Input edges by their 50% points in ns, set-up edges one after another from a cursor."""
-
-    def __init__(self, levels):
-        self.initial = dict(levels)
-        self.edges = {pin: [] for pin in levels}
-        self.cursor = LEAD
-
-    def edge(self, pin, middle, level, slew):
-        self.edges[pin].append((middle, level, ramp(slew)))
-
-    def set_up(self, pin, level):
-        self.edge(pin, self.cursor + ramp(FAST_SLEW) / 2, level, FAST_SLEW)
-        self.cursor += SET_UP
-
-    def clock_cycle(self):
-        self.set_up("CLK", 1)
-        self.set_up("CLK", 0)
+class ConstraintStimulus(Stimulus):
+    """The bench's stimulus with a constrained edge against CLK and a pulse, at the grid point's slews."""
 
     def against_clock(self, pin, level, offset, after):
         """CLK rises and pin moves offset before it (or after it); returns the later 50% point."""
@@ -60,27 +41,6 @@ class Stimulus:
         self.edge(pin, first, level, CONSTRAINED_SLEW)
         self.edge(pin, first + width, 1 - level, CONSTRAINED_SLEW)
         return first + width
-
-    def waveform(self, pin):
-        """PWL points in ns and V. A pulse narrower than its ramps is cut to a triangle whose
-        50% crossings stay where they are."""
-        level = self.initial[pin]
-        points = [(0.0, level * VDD)]
-        previous = None
-        for middle, new, full in sorted(self.edges[pin]):
-            start, end = middle - full / 2, middle + full / 2
-            if start <= points[-1][0]:
-                if previous is None or previous[2] != full or middle <= previous[0]:
-                    raise BenchError(f"edges of {pin} at {middle:.4f} ns and before overlap")
-                points.pop()
-                width = middle - previous[0]
-                peak = VDD * (width + full) / (2 * full)
-                points.append((previous[0] + width / 2, peak if level else VDD - peak))
-            else:
-                points.append((start, level * VDD))
-            points.append((end, new * VDD))
-            level, previous = new, (middle, new, full)
-        return points
 
 
 @dataclass(frozen=True)
@@ -112,7 +72,7 @@ def stimulus(case, offset):
     clock_low = case.pin == "CLK" and case.edge == "fall"
     if clock_low:
         levels["CLK"] = 1
-    timeline = Stimulus(levels)
+    timeline = ConstraintStimulus(levels)
 
     # SET-UP
     if case.timing_type not in ("recovery_rising", "removal_rising"):
@@ -263,7 +223,7 @@ def crossings(points, threshold):
 
 @pytest.mark.parametrize("width", [0.2, 2.0], ids=["narrower-than-ramp", "wider-than-ramp"])
 def test_pulse_crosses_half_swing_at_its_stated_times(width):
-    timeline = Stimulus({"RN": 1})
+    timeline = ConstraintStimulus({"RN": 1})
     end = timeline.pulse("RN", 0, width)
     assert crossings(timeline.waveform("RN"), VDD / 2) == pytest.approx([end - width, end])
 
